@@ -1,0 +1,33 @@
+Vanlume op: operating point of the stacked stage and the output stage
+* Headroom of the current-reused stack (design review DR5): v(s2), v(g2) and Vds - Vdsat of
+* M1 and M2, with the branch currents. The amplifier sits in the bench environment with
+* its ports terminated in 50 ohm. Currents are taken from a transient's end as well, since a
+* failed operating point becomes a transient one in ngspice without saying so.
+.include env.spice
+.include ../ip/vanlume.spice
+.include ../ip/core.spice
+.include ../ip/ind_q12.spice
+.include ../ip/wires.spice
+
+Xenv p1 p2 ret vsup vanlume_env
+Vsup vsup 0 {vdd}
+R1 p1 ret 50
+R2 p2 ret 50
+
+.control
+op
+let s2_v = v(xenv.xpa.s2)
+let g2_v = v(xenv.xpa.g2c)
+let d1_v = v(xenv.xpa.d1)
+let vb1_v = v(xenv.xpa.xcore.vb1)
+let vb3_v = v(xenv.xpa.xcore.vb3)
+let m1_ma = @n.xenv.xpa.xcore.xreu.xm1.nsg13_lv_nmos[ids]*1000
+let m2_ma = @n.xenv.xpa.xcore.xreu.xm2.nsg13_lv_nmos[ids]*1000
+let m3_ma = @n.xenv.xpa.xcore.xout.xm3.nsg13_lv_nmos[ids]*1000
+let m1_vds_vdsat = @n.xenv.xpa.xcore.xreu.xm1.nsg13_lv_nmos[vds] - @n.xenv.xpa.xcore.xreu.xm1.nsg13_lv_nmos[vdss]
+let m2_vds_vdsat = @n.xenv.xpa.xcore.xreu.xm2.nsg13_lv_nmos[vds] - @n.xenv.xpa.xcore.xreu.xm2.nsg13_lv_nmos[vdss]
+let m3_vds_vdsat = @n.xenv.xpa.xcore.xout.xm3.nsg13_lv_nmos[vds] - @n.xenv.xpa.xcore.xout.xm3.nsg13_lv_nmos[vdss]
+let idd_ma = -i(vsup)*1000
+print s2_v g2_v d1_v vb1_v vb3_v m1_ma m2_ma m3_ma m1_vds_vdsat m2_vds_vdsat m3_vds_vdsat idd_ma
+.endc
+.end

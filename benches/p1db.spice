@@ -1,0 +1,48 @@
+Vanlume p1db: output 1 dB compression at 6 GHz from a stepped-amplitude transient
+* A 6 GHz sine from a 50 ohm source, its EMF stepped through plateaus of available power
+* (EMF = sqrt(8 * 50 ohm * P)): -25 dBm, then finer steps near compression, up to +5 dBm.
+* Each plateau lasts 2.5 ns (15 cycles) after a 0.1 ns ramp; meas.compression takes the
+* fundamental over the last half of each plateau. The supply's tank is damped (core), so a
+* plateau settles well within that time (design review DR9).
+* Also prints M3's idle current (current in L6 over the idle first nanosecond) (DR6).
+.include env.spice
+.include ../ip/vanlume.spice
+.include ../ip/core.spice
+.include ../ip/ind_q12.spice
+.include ../ip/wires.spice
+
+Xenv p1 p2 ret vsup vanlume_env
+Vsup vsup 0 {vdd}
+* EMF amplitude in volts at each plateau (dBm available):
+*   -25 0.03557  -20 0.06325  -17 0.08934  -15 0.11247  -13 0.14159  -12 0.15887
+*   -11 0.17825  -10 0.20000   -9 0.22440   -8 0.25179   -7 0.28251   -6 0.31698
+*    -4 0.39905   -2 0.50238    0 0.63246   +2 0.79621   +5 1.12468
+Vamp amp 0 PWL(0n 0 1n 0 1.1n 0.03557 3.5n 0.03557 3.6n 0.06325 6n 0.06325
++ 6.1n 0.08934 8.5n 0.08934 8.6n 0.11247 11n 0.11247 11.1n 0.14159 13.5n 0.14159
++ 13.6n 0.15887 16n 0.15887 16.1n 0.17825 18.5n 0.17825 18.6n 0.20000 21n 0.20000
++ 21.1n 0.22440 23.5n 0.22440 23.6n 0.25179 26n 0.25179 26.1n 0.28251 28.5n 0.28251
++ 28.6n 0.31698 31n 0.31698 31.1n 0.39905 33.5n 0.39905 33.6n 0.50238 36n 0.50238
++ 36.1n 0.63246 38.5n 0.63246 38.6n 0.79621 41n 0.79621 41.1n 1.12468 43.5n 1.12468)
+* the bench's signal source: EMF = amplitude x 6 GHz sine, behind 50 ohm, returning at ret
+Bsrc emf ret V = v(amp) * sin(2*3.14159265358979*6e9*time)
+Rsrc emf p1 50
+Rload p2 ret 50
+
+.save v(emf) v(p1) v(p2) v(ret) v(xenv.xpa.d3) v(xenv.xpa.g3c) v(xenv.xpa.xl6.m) v(xenv.xpa.d3l)
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p 43.5n 0 2p
+let emf = v(emf) - v(ret)
+let rfout = v(p2) - v(ret)
+let vd3 = v(xenv.xpa.d3) - v(ret)
+let vg3 = v(xenv.xpa.g3c) - v(ret)
+* current in L6 from the voltage across its series loss resistor, w0 L6 / 24
+let i_l6 = (v(xenv.xpa.xl6.m) - v(xenv.xpa.d3l)) / (2*3.14159265*6e9*@l.xenv.xpa.xl6.lmain[inductance]/24)
+meas tran m3_idle_a avg i_l6 from=0.2n to=1n
+let m3_idle_ma = m3_idle_a * 1000
+print m3_idle_ma
+wrdata p1db.txt emf rfout vd3 vg3
+.endc
+.end
