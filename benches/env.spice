@@ -13,3 +13,12 @@ Rbond vsup vb 0.1
 Lbond vb vddc 1n
 Lgnd ret 0 {lgnd}
 .ends vanlume_env
+
+* The self-biased bias has a zero state and a threshold point that are DC solutions too
+* (design notes); a deck's operating point could land on either. This nodeset starts the
+* DC solution near the running state (typical values; the solver moves on from them). The
+* start-up deck shows that the supply ramp reaches the same state. Decks name the
+* environment Xenv.
+.nodeset v(xenv.xpa.xcore.xbias.vn)=0.5 v(xenv.xpa.xcore.xbias.vp)=0.65
++ v(xenv.xpa.xcore.xbias.su)=1.1 v(xenv.xpa.xcore.xbias.sb)=0.55
++ v(xenv.xpa.xcore.xbias.pc)=0.65 v(xenv.xpa.xcore.xbias.a)=0.22

@@ -26,8 +26,8 @@ let isup = -i(vsup)
 meas tran imin min isup from=11u to=12u
 meas tran imax max isup from=11u to=12u
 meas tran iavg avg isup from=11u to=12u
-let iop_ma = op1.iop[0] * 1000
-let off_op = abs(iavg - op1.iop[0]) / op1.iop[0]
+let iop_ma = op1.iop * 1000
+let off_op = abs(iavg - op1.iop) / op1.iop
 let ripple = (imax - imin) / iavg
 let idd_ma = imin * 1000
 if off_op > 0.03

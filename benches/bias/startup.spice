@@ -1,0 +1,35 @@
+* vanlume_bias: start-up from rest on a 10 us supply ramp
+* vdd rises from 0 to {vdd} in 10 us from the zero state (uic: every node at 0 V); the M1
+* and M3 loads are as in dc.spice, their drains ramped with the supply. Printed: the least
+* M3, M1 and bias supply currents over the last microsecond (11-12 us), and the M3 ripple
+* over it (max - min).
+
+.param vdd=1.2
+
+Vdd  vdd 0 pwl(0 0 10u {vdd})       $ the block's supply
+Vd1  d1 0 pwl(0 0 10u 0.45)         $ M1 drain, where the stack holds it
+Vd3  d3 0 pwl(0 0 10u {vdd})        $ M3 drain, at vdd through its choke
+
+Xbias vb1 vb3 vdd 0 vanlume_bias
+
+XR1  vb1 g1 0 rppd w=2u l=0.6u b=0   $ 100 ohm gate feed of M1
+XM1  d1 g1 0 0 sg13_lv_nmos w=80u l=0.13u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u
+XR3  vb3 g3 0 rppd w=1u l=1u b=0     $ ~300 ohm gate feed of M3
+XM3  d3 g3 0 0 sg13_lv_nmos w=128u l=0.13u ng=64 as=24.92p ad=24.32p ps=156.9u pd=152.3u
+
+.save i(Vdd) i(Vd1) i(Vd3)
+
+.control
+tran 10n 12u 0 20n uic
+* source currents are negative when delivered: the least delivered current is the max
+meas tran im1_least max i(Vd1) from=11u to=12u
+meas tran im3_least max i(Vd3) from=11u to=12u
+meas tran im3_most  min i(Vd3) from=11u to=12u
+meas tran ibias_least max i(Vdd) from=11u to=12u
+let i_m1_ma = -1e3*im1_least
+let i_m3_ma = -1e3*im3_least
+let i_bias_ma = -1e3*ibias_least
+let i_m3_ripple_ma = 1e3*(im3_least - im3_most)
+print i_m1_ma i_m3_ma i_bias_ma i_m3_ripple_ma
+.endc
+.end

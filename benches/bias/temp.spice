@@ -1,0 +1,37 @@
+* vanlume_bias: M1 and M3 currents from -40 to 105 C
+* The loads of dc.spice, at the corner's process and {vdd}, swept in temperature by a .dc
+* temp sweep in 5 C steps. A DC sweep cannot run the start-up, and the held zero state is
+* a DC solution by design, so .nodeset puts the first point on the running state; each
+* step then starts from the one before. Prints the least and greatest M1 and M3 currents
+* over the range, the bias supply current's greatest, and M3 at both ends.
+
+.param vdd=1.2
+
+Vdd  vdd 0 {vdd}                    $ the block's own supply
+Vd1  d1 0 0.45                      $ M1 drain, where the stack holds it
+Vd3  d3 0 {vdd}                     $ M3 drain at vdd
+
+Xbias vb1 vb3 vdd 0 vanlume_bias
+
+XR1  vb1 g1 0 rppd w=2u l=0.6u b=0   $ 100 ohm gate feed of M1
+XM1  d1 g1 0 0 sg13_lv_nmos w=80u l=0.13u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u
+XR3  vb3 g3 0 rppd w=1u l=1u b=0     $ ~300 ohm gate feed of M3
+XM3  d3 g3 0 0 sg13_lv_nmos w=128u l=0.13u ng=64 as=24.92p ad=24.32p ps=156.9u pd=152.3u
+
+.nodeset v(xbias.vn)=0.45 v(xbias.vp)=0.65 v(xbias.su)=1 v(xbias.ns)=0.1 v(xbias.a)=0.25 v(xbias.sb)=0.6 v(xbias.pc)=0.6
+
+.control
+dc temp -40 105 5
+let im1 = -1e3*i(Vd1)
+let im3 = -1e3*i(Vd3)
+let ib  = -1e3*i(Vdd)
+let i_m1_min_ma = vecmin(im1)
+let i_m1_max_ma = vecmax(im1)
+let i_m3_min_ma = vecmin(im3)
+let i_m3_max_ma = vecmax(im3)
+let i_bias_max_ma = vecmax(ib)
+let i_m3_at_m40_ma = im3[0]
+let i_m3_at_105_ma = im3[29]
+print i_m1_min_ma i_m1_max_ma i_m3_min_ma i_m3_max_ma i_bias_max_ma i_m3_at_m40_ma i_m3_at_105_ma
+.endc
+.end
