@@ -5,7 +5,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: sim op test pytest signoff pending clean
+.PHONY: setup sim op dr2 plots test pytest signoff pending clean
+
+# the Python packages that meas/ and the tests import
+setup:
+	$(PYTHON) -m pip install -q numpy scikit-rf matplotlib pytest
 
 sim:
 	signoff sim signoff/vanlume.toml sp --corner typ
@@ -16,6 +20,20 @@ sim:
 # operating point of the stacked stage at every corner (design review DR5)
 op:
 	for c in typ slow_hot slow_cold fast_cold; do signoff sim signoff/vanlume.toml op --corner $$c; done
+
+# sp at typical with the down-bond at 0.2 nH and at about zero (design review DR2)
+dr2:
+	for l in 0.2e-9 1e-15; do \
+	  signoff sim signoff/vanlume.toml sp --corner typ --samples 0 --at lgnd=$$l > /dev/null; \
+	  echo "lgnd = $$l"; $(PYTHON) -m meas.sparams build/signoff/vanlume.sim.sp/spec/sp/typ*/sp.s2p; done
+
+# the datasheet's S-parameter page (docs/sparams.png, generated: see docs/plot_sparams.py)
+plots:
+	mkdir -p build/plots
+	for c in typ slow_hot slow_cold fast_cold; do \
+	  signoff sim signoff/vanlume.toml sp --corner $$c --samples 0 > /dev/null; \
+	  cp build/signoff/vanlume.sim.sp/spec/sp/$$c/sp.s2p build/plots/$$c.s2p; done
+	PYTHONPATH=. $(PYTHON) docs/plot_sparams.py docs/sparams.png $(foreach c,typ slow_hot slow_cold fast_cold,$(c)=build/plots/$(c).s2p)
 
 test: pytest signoff pending
 

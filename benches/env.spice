@@ -5,7 +5,8 @@
 * 20 fF of wire at rfin (the input comes from an on-chip driver); 80 fF of pad and ESD
 * estimate at rfout; vdd from vsup through 1 nH and 0.1 ohm; the chip's vss to the bench
 * ground through a {lgnd} down-bond that carries only the supply return.
-.subckt vanlume_env p1 p2 ret vsup lgnd=0.2n
+.param lgnd=0.2n
+.subckt vanlume_env p1 p2 ret vsup
 Xpa p1 p2 vddc ret vanlume
 Cwin p1 ret 20f
 Cpad p2 ret 80f

@@ -4,7 +4,8 @@ Vanlume p1db: output 1 dB compression at 6 GHz from a stepped-amplitude transien
 * Each plateau lasts 2.5 ns (15 cycles) after a 0.1 ns ramp; meas.compression takes the
 * fundamental over the last half of each plateau. The supply's tank is damped (core), so a
 * plateau settles well within that time (design review DR9).
-* Also prints M3's idle current (current in L6 over the idle first nanosecond) (DR6).
+* Also prints M3's idle current as the current in L6 over the idle first nanosecond (DR6);
+* Rd3, across L6, takes about 0.3 mA more of M3's drain current, which this leaves out.
 .include env.spice
 .include ../ip/vanlume.spice
 .include ../ip/core.spice

@@ -41,15 +41,15 @@ XMS2  su vp vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20
 XMS3  su vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-down of su (<1 uA), the only start-up current once running
 
 * --- M1 mirror: vb1 ---
-XMP3  vb1 vp vdd vdd sg13_lv_pmos w=103u l=1u ng=11 as=20.97p ad=20.97p ps=116.8u pd=116.8u $ 10.3/4 x I0 into MR1: M1 at 5 mA
-XMR1  vb1 vb1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ one finger of M1 (2u/0.13u): M1 is 40 of these
+XMP3  vb1 vp vdd vdd sg13_lv_pmos w=76u l=1u ng=8 as=15.47p ad=15.47p ps=86u pd=86u       $ 7.6/4 x I0 into MR1: M1 at 5 mA
+XMR1  vb1 vb1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ one finger of M1 (2u/0.13u): M1 is 54 of these
 XC1   vb1 vss cap_cmim w=64u l=64u                                                       $ 6.1 pF: under 7 ohm at 4 GHz, RF ground for R1
 
 * --- M3 mirror: vb3 ---
 XMP4  vb3 vp vdd vdd sg13_lv_pmos w=50u l=1u ng=5 as=11p ad=11p ps=62.2u pd=62.2u        $ PTAT share: 5/4 x I0
 XMP5  vb3 pc vdd vdd sg13_lv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u $ CTAT share: 16/3 x Vgs(MV)/RC
 XMSS  vb3 nd vss vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u   $ supply share, taken from MR3: 4 x MSD; l=2u for a steady ratio at Vds = vb3
-XMR3  vb3 vb3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ one finger of M3 (2u/0.13u): M3 is 64 of these
+XMR3  vb3 vb3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ one finger of M3 (2u/0.13u): M3 is 68 of these
 XC3   vb3 vss cap_cmim w=64u l=64u                                                       $ 6.1 pF: RF ground for R3
 XMSD  nd nd vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ diode of the supply share: (vdd - Vgs)/RSD, ~15 uA
 XRSD  vdd nd vss rppd w=0.5u l=103u b=0                                                 $ 53k: sets the supply share (passive: also pulls vb3 down while the core is off)

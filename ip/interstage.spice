@@ -3,7 +3,7 @@
 * C3 with L5 resonates against Cgs3 and R3 a little below the band's top, tilting the
 * response up by about 1 dB to offset the output stage's roll-off.
 .subckt vanlume_interstage d2 y
-* C3: 220 fF series capacitor (DC block between M2's drain at vdd and g3 at vb3); with
-* L5 (1.0 nH) it resonates near 6 GHz against Cgs3.
-XC3 d2 y cap_cmim w=12.1u l=12.1u
+* C3: 250 fF series capacitor (DC block between M2's drain at vdd and g3 at vb3); with
+* L5 (0.91 nH) it resonates near 6 GHz against Cgs3.
+XC3 d2 y cap_cmim w=12.9u l=12.9u
 .ends vanlume_interstage

@@ -9,7 +9,7 @@
 *   L5 y-g3      with C3, the series LC interstage
 *   L6 vdd-d3    M3's load and the shunt arm of the output L-C match
 *   L7 rfout     series inductor from the core's rfout to the pad, absorbs the pad capacitance
-.subckt vanlume rfin rfout vdd vss l1=0.82n l2=3.4n l3=1.9n l4=1.6n l5=1.0n l6=5n l7=0.75n lead=60
+.subckt vanlume rfin rfout vdd vss l1=0.95n l2=3.7n l3=2.15n l4=1.56n l5=0.91n l6=3.9n l7=0.68n lead=60
 Xcore rfin n_in g1c d1 s2 x g2c d2 y g3c d3 rfo vdd vss vanlume_core
 Xwire rfin n_in g1c d1 s2 x g2c d2 y g3c d3 rfo vdd vss vanlume_wires
 * leads from the core pins to the inductors, {lead} um each

@@ -13,9 +13,9 @@ Vd3  d3 0 pwl(0 0 10u {vdd})        $ M3 drain, at vdd through its choke
 Xbias vb1 vb3 vdd 0 vanlume_bias
 
 XR1  vb1 g1 0 rppd w=2u l=0.6u b=0   $ 100 ohm gate feed of M1
-XM1  d1 g1 0 0 sg13_lv_nmos w=80u l=0.13u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u
+XM1  d1 g1 0 0 sg13_lv_nmos w=108u l=0.13u ng=54 ad=21.6p as=22.4p pd=21.6u ps=26.4u
 XR3  vb3 g3 0 rppd w=1u l=1u b=0     $ ~300 ohm gate feed of M3
-XM3  d3 g3 0 0 sg13_lv_nmos w=128u l=0.13u ng=64 as=24.92p ad=24.32p ps=156.9u pd=152.3u
+XM3  d3 g3 0 0 sg13_lv_nmos w=136u l=0.13u ng=68 ad=27.2p as=28p pd=27.2u ps=32u
 
 .save i(Vdd) i(Vd1) i(Vd3)
 
