@@ -3,13 +3,20 @@
 # configuration in signoff/, then prints the pending list.
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
 
 .PHONY: setup sim op dr2 plots test pytest signoff pending clean
 
-# the Python packages that meas/ and the tests import
-setup:
-	$(PYTHON) -m pip install -q numpy scikit-rf matplotlib pytest
+# install the packages that meas/ and the tests import
+# The system's python3 may be externally managed, so they go into a virtual environment in
+# the project, which every Python call here and every post command of signoff/ uses.
+setup: $(VENV)/installed
+
+$(VENV)/installed:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scikit-rf matplotlib pytest
+	touch $@
 
 sim:
 	signoff sim signoff/vanlume.toml sp --corner typ

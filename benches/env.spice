@@ -20,6 +20,4 @@ Lgnd ret 0 {lgnd}
 * DC solution near the running state (typical values; the solver moves on from them). The
 * start-up deck shows that the supply ramp reaches the same state. Decks name the
 * environment Xenv.
-.nodeset v(xenv.xpa.xcore.xbias.vn)=0.5 v(xenv.xpa.xcore.xbias.vp)=0.65
-+ v(xenv.xpa.xcore.xbias.su)=1.1 v(xenv.xpa.xcore.xbias.sb)=0.55
-+ v(xenv.xpa.xcore.xbias.pc)=0.65 v(xenv.xpa.xcore.xbias.a)=0.22
+.nodeset v(xenv.xpa.vn)=0.5 v(xenv.xpa.vp)=0.65

@@ -22,7 +22,7 @@
 * is off; once the core runs, MS2 (a copy of I0) lifts su and MS1 is off (Vsg = 0).
 * The slaved CTAT loop has no start-up of its own: MZ holds it off unless the core feeds it.
 
-.subckt vanlume_bias vb1 vb3 vdd vss
+.subckt vanlume_bias vb1 vb3 vn vp vdd vss
 
 * --- constant-gm core ---
 XMN1  vn vn vss vss sg13_lv_nmos w=12u l=5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u   $ 60 um2 (DR4 >= 55); W/L=2.4: headroom at 1.08 V, -40 C, and low leakage at 105 C

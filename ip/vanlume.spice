@@ -10,7 +10,7 @@
 *   L6 vdd-d3    M3's load and the shunt arm of the output L-C match
 *   L7 rfout     series inductor from the core's rfout to the pad, absorbs the pad capacitance
 .subckt vanlume rfin rfout vdd vss l1=0.95n l2=3.7n l3=2.15n l4=1.56n l5=0.91n l6=3.9n l7=0.68n lead=60
-Xcore rfin n_in g1c d1 s2 x g2c d2 y g3c d3 rfo vdd vss vanlume_core
+Xcore rfin n_in g1c d1 s2 x g2c d2 y g3c d3 rfo vn vp vdd vss vanlume_core
 Xwire rfin n_in g1c d1 s2 x g2c d2 y g3c d3 rfo vdd vss vanlume_wires
 * leads from the core pins to the inductors, {lead} um each
 Xa1 n_in n_inL vss vanlume_lead len={lead}

@@ -1,0 +1,7 @@
+* Vanlume core, LVS schematic
+.include inmatch.spice
+.include reuse.spice
+.include interstage.spice
+.include output.spice
+.include bias.spice
+.include core.spice
