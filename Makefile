@@ -1,16 +1,22 @@
-# Vanlume: make sim runs the main job (sp and pulse at typical) and prints the results;
-# make test runs the measurement code's tests, then the whole sign-off on every
-# configuration in signoff/, then prints the pending list.
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# Vanlume
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := typ slow_hot slow_cold fast_cold
+CROSSINGS := slow_hot_lowres slow_cold_lowres fast_hot_low fast_hot_low_highres fast_cold_highres \
+             sf_cold_low sf_hot_high fs_cold_low fs_hot_high
+comma := ,
+space := $(subst ,, )
+list = $(subst $(space),$(comma),$(strip $(1)))
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+SIM := signoff sim signoff/vanlume.toml
+RECORDS := build/records
 
-.PHONY: setup sim op dr2 plots test pytest signoff pending clean
+.PHONY: setup sim layout op dr2 ramps crossings p1db_long plots picture test pytest signoff pending clean
 
-# install the packages that meas/ and the tests import
-# The system's python3 may be externally managed, so they go into a virtual environment in
-# the project, which every Python call here and every post command of signoff/ uses.
+# install the Python packages in a virtual environment
+# The system's python3 may be externally managed, so every Python call here and every post
+# command in signoff/ runs from the project's own environment.
 setup: $(VENV)/installed
 
 $(VENV)/installed:
@@ -18,31 +24,57 @@ $(VENV)/installed:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scikit-rf matplotlib pytest
 	touch $@
 
-sim:
-	signoff sim signoff/vanlume.toml sp --corner typ
-	signoff sim signoff/vanlume.toml pulse --corner typ
+# run the main job at typical
+sim: layout
+	$(SIM) sp --corner typ
+	$(SIM) pulse --corner typ
 	@echo
 	@cat build/signoff/vanlume.sim.sp/spec/table.md build/signoff/vanlume.sim.pulse/spec/table.md
 
-# operating point of the stacked stage at every corner (design review DR5)
-op:
-	for c in typ slow_hot slow_cold fast_cold; do signoff sim signoff/vanlume.toml op --corner $$c; done
+# draw the core
+layout:
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/core.py
 
-# sp at typical with the down-bond at 0.2 nH and at about zero (design review DR2)
-dr2:
+# print the operating point at every corner and crossing, on the schematic
+op:
+	mkdir -p $(RECORDS)
+	$(SIM) op --schematic --corner $(call list,$(CORNERS) $(CROSSINGS)) | tee $(RECORDS)/op.txt
+
+# run sp at typical with the down-bond at 0.2 nH and at about zero
+dr2: layout
 	for l in 0.2e-9 1e-15; do \
-	  signoff sim signoff/vanlume.toml sp --corner typ --samples 0 --at lgnd=$$l > /dev/null; \
+	  $(SIM) sp --corner typ --samples 0 --at lgnd=$$l > /dev/null; \
 	  echo "lgnd = $$l"; $(PYTHON) -m meas.sparams build/signoff/vanlume.sim.sp/spec/sp/typ*/sp.s2p; done
 
-# the datasheet's S-parameter page (docs/sparams.png, generated: see docs/plot_sparams.py)
-plots:
-	mkdir -p build/plots
-	for c in typ slow_hot slow_cold fast_cold; do \
-	  signoff sim signoff/vanlume.toml sp --corner $$c --samples 0 > /dev/null; \
-	  cp build/signoff/vanlume.sim.sp/spec/sp/$$c/sp.s2p build/plots/$$c.s2p; done
-	PYTHONPATH=. $(PYTHON) docs/plot_sparams.py docs/sparams.png $(foreach c,typ slow_hot slow_cold fast_cold,$(c)=build/plots/$(c).s2p)
+# start up from a supply step, a 10 ns ramp and a 1 ms ramp at every corner
+ramps: layout
+	mkdir -p $(RECORDS)
+	$(SIM) startup --corner $(call list,$(CORNERS)) --samples 0 --at ramp=1p,10n,1m | tee $(RECORDS)/ramps.txt
 
-test: pytest signoff pending
+# run the crossing grid under 10 mismatch samples
+crossings: layout
+	mkdir -p $(RECORDS)
+	signoff sim benches/grid.toml sp p1db headroom --samples 10 | tee $(RECORDS)/crossings.txt
+
+# run p1db at slow_hot with plateaus four times longer
+p1db_long: layout
+	mkdir -p $(RECORDS)
+	$(SIM) p1db --corner slow_hot --samples 0 --at stretch=1,4 | tee $(RECORDS)/p1db_long.txt
+
+# draw the datasheet's S-parameter page
+plots: layout
+	mkdir -p build/plots
+	for c in $(CORNERS); do \
+	  $(SIM) sp --corner $$c --samples 0 > /dev/null; \
+	  cp build/signoff/vanlume.sim.sp/spec/sp/$$c/sp.s2p build/plots/$$c.s2p; done
+	PYTHONPATH=. $(PYTHON) doc/plot_sparams.py doc/sparams.png $(foreach c,$(CORNERS),$(c)=build/plots/$(c).s2p)
+
+# draw the layout picture
+picture: layout
+	$(KLAYOUT) -r doc/plot_layout.py -rd gds=build/gds/vanlume_core.gds -rd png=doc/layout.png
+
+test: layout pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest tests -q

@@ -28,7 +28,10 @@ let m3_ma = @n.xenv.xpa.xcore.xout.xm3.nsg13_lv_nmos[ids]*1000
 let m1_vds_vdsat = @n.xenv.xpa.xcore.xreu.xm1.nsg13_lv_nmos[vds] - @n.xenv.xpa.xcore.xreu.xm1.nsg13_lv_nmos[vdss]
 let m2_vds_vdsat = @n.xenv.xpa.xcore.xreu.xm2.nsg13_lv_nmos[vds] - @n.xenv.xpa.xcore.xreu.xm2.nsg13_lv_nmos[vdss]
 let m3_vds_vdsat = @n.xenv.xpa.xcore.xout.xm3.nsg13_lv_nmos[vds] - @n.xenv.xpa.xcore.xout.xm3.nsg13_lv_nmos[vdss]
+let m1_gm_ms = @n.xenv.xpa.xcore.xreu.xm1.nsg13_lv_nmos[gm]*1000
+let m2_gm_ms = @n.xenv.xpa.xcore.xreu.xm2.nsg13_lv_nmos[gm]*1000
+let m3_gm_ms = @n.xenv.xpa.xcore.xout.xm3.nsg13_lv_nmos[gm]*1000
 let idd_ma = -i(vsup)*1000
-print s2_v g2_v d1_v vb1_v vb3_v m1_ma m2_ma m3_ma m1_vds_vdsat m2_vds_vdsat m3_vds_vdsat idd_ma
+print s2_v g2_v d1_v vb1_v vb3_v m1_ma m2_ma m3_ma m1_vds_vdsat m2_vds_vdsat m3_vds_vdsat m1_gm_ms m2_gm_ms m3_gm_ms idd_ma
 .endc
 .end

@@ -1,35 +1,51 @@
-Vanlume startup: bias start-up of the whole amplifier from a 10 us supply ramp
-* vdd rises from 0 to {vdd} in 10 us from rest (every node at 0 V, uic). The figure idd_ma
-* is the least supply current over the microsecond that ends 2 us after the ramp, and it is
-* printed as 0 when that window's mean is off the operating point's current by over 3% or
-* its current ripples by over 2% (design review DR8). The operating point is solved first
-* with the supply at {vdd}, and is the one that every RF bench starts from.
+Vanlume startup: bias start-up of the whole amplifier from a supply ramp
+* vdd rises from 0 to {vdd} in {ramp} (10 us for the row) from rest: every node at 0 V (uic).
+* idd_ma is the least supply current over the microsecond that ends 2 us after the ramp.
+* It is printed as 0 when that window's mean is off the operating point's current by over 3%
+* or its current ripples by over 2%. The operating point, solved first with the supply at
+* {vdd}, is the one that every RF bench starts from.
 .include env.spice
 .include ../ip/vanlume.spice
 .include ../ip/core.spice
 .include ../ip/ind_q12.spice
 .include ../ip/wires.spice
 
+.param ramp=10u
+
 Xenv p1 p2 ret vsup vanlume_env
 * dc value for the operating point; the ramp for the transient
-Vsup vsup 0 dc {vdd} PWL(0 0 10u {vdd})
+Vsup vsup 0 dc {vdd} PWL(0 0 {ramp} {vdd})
 Rsrc p1 ret 50
 Rload p2 ret 50
 
-.save i(vsup)
+* the ramp's length, read back by the control block
+Vramp ramp_len 0 {ramp}
+Rramp ramp_len 0 1meg
+
+.save i(vsup) v(ramp_len)
 .options method=gear reltol=1e-4
 .control
 op
 let iop = -i(vsup)
-tran 5n 12u 0 20n uic
+let ramp = v(ramp_len)
+let tstop = ramp + 2u
+let ta = ramp + 1u
+* Take 20 ns steps at most, and ramp/20000 on a ramp over 400 us.
+let tmax = 20n
+if ramp > 400u
+  let tmax = ramp / 20000
+end
+set window_start = $&ta
+set window_end = $&tstop
+tran 5n $&tstop 0 $&tmax uic
 let isup = -i(vsup)
-meas tran imin min isup from=11u to=12u
-meas tran imax max isup from=11u to=12u
-meas tran iavg avg isup from=11u to=12u
+meas tran isup_min min isup from=$window_start to=$window_end
+meas tran isup_max max isup from=$window_start to=$window_end
+meas tran isup_avg avg isup from=$window_start to=$window_end
 let iop_ma = op1.iop * 1000
-let off_op = abs(iavg - op1.iop) / op1.iop
-let ripple = (imax - imin) / iavg
-let idd_ma = imin * 1000
+let off_op = abs(isup_avg - op1.iop) / op1.iop
+let ripple = (isup_max - isup_min) / isup_avg
+let idd_ma = isup_min * 1000
 if off_op > 0.03
   let idd_ma = 0
 end

@@ -11,6 +11,8 @@ and over the whole file (which must cover --span):
     mu_min       lowest Edwards-Sinsky factor
                  mu = (1 - |S11|^2) / (|S22 - conj(S11) Delta| + |S12 S21|),
                  Delta = S11 S22 - S12 S21;  mu > 1 <=> unconditionally stable.
+and from --mu-from (1 GHz) to the file's end:
+    mu_high_min  lowest mu there; below 1 GHz mu tends to 1/|S22| on near-lossless ports
 
 The file is read by scikit-rf, after a strict check of its layout here (scikit-rf
 takes a falling frequency as the start of noise data, and a missing option line as
@@ -30,6 +32,7 @@ from meas.records import RecordError, read_text, resolve, run
 
 BAND = (4.0e9, 8.0e9)
 SPAN = (0.1e9, 20.0e9)
+MU_FROM = 1.0e9
 MIN_POINTS = 100        # in the band: the bench's 10 MHz grid gives 401
 REL = 1e-9              # slack on band edges for printed frequencies
 UNITS = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
@@ -144,7 +147,7 @@ def db(x: np.ndarray) -> np.ndarray:
 
 
 def figures(f: np.ndarray, s: np.ndarray, path="S-parameters", band=BAND,
-            min_points=MIN_POINTS, span=SPAN) -> dict[str, float]:
+            min_points=MIN_POINTS, span=SPAN, mu_from=MU_FROM) -> dict[str, float]:
     lo, hi = band
     if f[0] > lo * (1 + REL) or f[-1] < hi * (1 - REL):
         raise RecordError(path, f"grid {f[0]:.4g}..{f[-1]:.4g} Hz does not cover the band {lo:.4g}..{hi:.4g} Hz")
@@ -153,21 +156,26 @@ def figures(f: np.ndarray, s: np.ndarray, path="S-parameters", band=BAND,
     inband = (f >= lo * (1 - REL)) & (f <= hi * (1 + REL))
     if inband.sum() < min_points:
         raise RecordError(path, f"{int(inband.sum())} points in the band, fewer than {min_points}")
+    high = f >= mu_from * (1 - REL)
+    if high.sum() < min_points:
+        raise RecordError(path, f"{int(high.sum())} points from {mu_from:.4g} Hz, fewer than {min_points}")
     sb = s[inband]
     s21 = db(sb[:, 1, 0])
+    m = mu(s)
     return {
         "s21_min_db": s21.min(),
         "flatness_db": s21.max() - s21.min(),
         "s11_max_db": db(sb[:, 0, 0]).max(),
         "s22_max_db": db(sb[:, 1, 1]).max(),
         "s12_max_db": db(sb[:, 0, 1]).max(),
-        "mu_min": mu(s).min(),
+        "mu_min": m.min(),
+        "mu_high_min": m[high].min(),
     }
 
 
-def measure(path, band=BAND, min_points=MIN_POINTS, span=SPAN) -> dict[str, float]:
+def measure(path, band=BAND, min_points=MIN_POINTS, span=SPAN, mu_from=MU_FROM) -> dict[str, float]:
     net = read_s2p(path)
-    return figures(net.f, net.s, path, band, min_points, span)
+    return figures(net.f, net.s, path, band, min_points, span, mu_from)
 
 
 def main(argv=None) -> int:
@@ -177,9 +185,11 @@ def main(argv=None) -> int:
     ap.add_argument("--min-points", type=int, default=MIN_POINTS)
     ap.add_argument("--span", nargs=2, type=float, default=SPAN, metavar=("FLO", "FHI"),
                     help="range the file must cover; mu_min is taken over the whole file")
+    ap.add_argument("--mu-from", type=float, default=MU_FROM, help="start of mu_high_min, Hz")
     a = ap.parse_args(argv)
     path = resolve(a.file)
-    return run("meas.sparams", path, lambda: measure(path, tuple(a.band), a.min_points, tuple(a.span)))
+    return run("meas.sparams", path,
+               lambda: measure(path, tuple(a.band), a.min_points, tuple(a.span), a.mu_from))
 
 
 if __name__ == "__main__":

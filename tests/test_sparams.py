@@ -66,7 +66,7 @@ def test_pi_network_through_ngspice(ngspice, tmp_path):
     assert fig["s22_max_db"] == pytest.approx(db(ref[1, 1]), abs=1e-4)
     assert fig["s12_max_db"] == pytest.approx(db(ref[0, 1]), abs=1e-4)
     assert fig["mu_min"] == pytest.approx(sparams.mu(ref), rel=1e-5)
-    assert set(fig) == {"s21_min_db", "flatness_db", "s11_max_db", "s22_max_db", "s12_max_db", "mu_min"}
+    assert set(fig) == {"s21_min_db", "flatness_db", "s11_max_db", "s22_max_db", "s12_max_db", "mu_min", "mu_high_min"}
 
 
 def test_swapped_ports_in_the_deck_are_caught(ngspice, tmp_path):
@@ -155,6 +155,19 @@ def test_mu_over_a_frequency_axis():
     ss[1500] = s[1]                          # one unstable point out of band, at 15 GHz
     fig = sparams.figures(f, ss)
     assert fig["mu_min"] == pytest.approx(mu_by_hand(*CASES_MU["unstable"]))
+    assert fig["mu_high_min"] == pytest.approx(mu_by_hand(*CASES_MU["unstable"]))
+
+
+@pytest.mark.parametrize("low, high", [("unstable", "stable"), ("stable", "unstable")])
+def test_mu_high_starts_at_1ghz(low, high):
+    """mu_high_min sees only 1 GHz up; mu_min sees the whole file; both orders."""
+    f = np.linspace(0.1e9, 20e9, 1991)
+    ss = np.repeat(two_port(*CASES_MU[high])[None], len(f), axis=0)
+    ss[f < 1e9 - 1] = two_port(*CASES_MU[low])
+    fig = sparams.figures(f, ss)
+    worst = min(mu_by_hand(*CASES_MU[low]), mu_by_hand(*CASES_MU[high]))
+    assert fig["mu_min"] == pytest.approx(worst)
+    assert fig["mu_high_min"] == pytest.approx(mu_by_hand(*CASES_MU[high]))
 
 
 # ---- grid checks ----

@@ -1,7 +1,7 @@
-"""Draws the datasheet's S-parameter page, docs/sparams.png, from Touchstone files that the
+"""Draws the datasheet's S-parameter page, doc/sparams.png, from Touchstone files that the
 sp deck wrote (make plots runs the deck at each corner, no mismatch, on the schematic).
 
-    python3 docs/plot_sparams.py OUT.png CORNER=FILE.s2p [CORNER=FILE.s2p ...]
+    python3 doc/plot_sparams.py OUT.png CORNER=FILE.s2p [CORNER=FILE.s2p ...]
 """
 
 import sys

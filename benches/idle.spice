@@ -1,0 +1,25 @@
+Vanlume idle: supply current of the drawn core, loaded by the top level's inductors
+* The core alone has no DC path for the stack or M3: the top level (ip/vanlume.spice) adds
+* the inductors and their leads. The ports see 50 ohm; vdd is the supply itself. idd_ma is
+* the mean supply current over the last 10 ns of a 20 ns transient from the operating point.
+.include ../ip/vanlume.spice
+.include ../ip/core.spice
+.include ../ip/ind_q12.spice
+
+.nodeset v(xpa.vn)=0.5 v(xpa.vp)=0.65
+
+Xpa p1 p2 vdd 0 vanlume
+Vdd vdd 0 {vdd}
+R1 p1 0 50
+R2 p2 0 50
+
+.save i(vdd)
+.options method=gear reltol=1e-4
+.control
+tran 10p 20n 0 50p
+let isup = -i(vdd)
+meas tran isup_avg avg isup from=10n to=20n
+let idd_ma = isup_avg * 1000
+print idd_ma
+.endc
+.end
