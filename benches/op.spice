@@ -8,7 +8,6 @@ Vanlume op: operating point of the stacked stage and the output stage
 .include ../ip/vanlume.spice
 .include ../ip/core.spice
 .include ../ip/ind_q12.spice
-.include ../ip/wires.spice
 
 Xenv p1 p2 ret vsup vanlume_env
 Vsup vsup 0 {vdd}

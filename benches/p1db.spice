@@ -10,7 +10,6 @@ Vanlume p1db: output 1 dB compression at 6 GHz from a stepped-amplitude transien
 .include ../ip/vanlume.spice
 .include ../ip/core.spice
 .include ../ip/ind_q12.spice
-.include ../ip/wires.spice
 
 Xenv p1 p2 ret vsup vanlume_env
 Vsup vsup 0 {vdd}

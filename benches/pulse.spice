@@ -8,7 +8,6 @@ Vanlume pulse: a Gaussian-modulated 6 GHz pulse through the whole amplifier into
 .include ../ip/vanlume.spice
 .include ../ip/core.spice
 .include ../ip/ind_q12.spice
-.include ../ip/wires.spice
 
 Xenv p1 p2 ret vsup vanlume_env
 Vsup vsup 0 {vdd}

@@ -6,7 +6,6 @@ Vanlume sp: S-parameters of the whole amplifier from 0.1 to 20 GHz in 10 MHz ste
 .include ../ip/vanlume.spice
 .include ../ip/core.spice
 .include ../ip/ind_q12.spice
-.include ../ip/wires.spice
 
 Xenv p1 p2 ret vsup vanlume_env
 Vsup vsup 0 {vdd}

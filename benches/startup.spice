@@ -8,7 +8,6 @@ Vanlume startup: bias start-up of the whole amplifier from a supply ramp
 .include ../ip/vanlume.spice
 .include ../ip/core.spice
 .include ../ip/ind_q12.spice
-.include ../ip/wires.spice
 
 .param ramp=10u
 

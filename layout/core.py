@@ -1,0 +1,366 @@
+# Vanlume drawn core
+
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bias  # noqa: E402
+import parts  # noqa: E402
+from parts import via, rect, wire, label, pin  # noqa: E402
+
+OUTPUT = "build/gds/vanlume_core.gds"
+DBU = 0.001
+HEIGHT = 150.0
+SUPPLY = 154.2                 # left edge of the Cdamp column
+CHANNEL_S = (SUPPLY + 76.2, SUPPLY + 82.2)   # vss, vdd and vb1 beside the bias
+BIAS = (SUPPLY + 83.8, 0.0)    # lower left corner of the bias region
+BIAS_TOP = 121.0               # highest the bias block may reach, below the strip over it
+CHANNEL_D = None               # vss and vdd right of the bias, set by fit_bias
+OUT = None                     # origin of the output stage's coordinates, set by fit_bias
+D2 = SUPPLY - 4.0              # d2 trunk, between C2 and Cdamp1
+RING_AB, RING_D = 76.0, 58.0  # lower edges of the tie rings of M1 and M2, and of M3
+RAIL_AB = (72.0, RING_AB + parts.RING)   # vss rail under M1 and M2
+RAIL_D = (54.0, RING_D + parts.RING)     # vss rail under M3
+STRIP = {"vdd": (128.0, 136.0), "vss": (140.0, 145.0), "vb3": (145.5, 148.5)}
+VB1_LANE = (95.0, 96.0)
+
+
+def bias_cell(layout):
+    """The bias block and its extent."""
+    cell = bias.draw(layout)
+    return cell, cell.dbbox()
+
+
+def fit_bias(extent):
+    """Set the columns right of the bias region from the bias block's extent."""
+    global CHANNEL_D, OUT
+    if extent.height() > BIAS_TOP - BIAS[1]:
+        raise RuntimeError(f"core: the bias block is {extent.height():.1f} um tall, more than its region's "
+                           f"{BIAS_TOP - BIAS[1]:.1f} um")
+    right = BIAS[0] + extent.width()
+    CHANNEL_D = (right + 5.0, right + 11.0)
+    OUT = CHANNEL_D[0]
+    print(f"core: bias block {extent.width():.1f} x {extent.height():.1f} um at {BIAS[0]:.1f}, {BIAS[1]:.1f}")
+
+
+def bias_ports(cell):
+    """Each labelled port of the bias cell: its metal, its label's place and the polygon under it."""
+    layout = cell.layout()
+    found = {}
+    for metal in parts.METALS:
+        number = parts.LAYERS[metal][0]
+        polygons = pya.Region(cell.begin_shapes_rec(layout.layer(*parts.LAYERS[metal]))).merged()
+        for purpose in (parts.LABEL, 2, 0):
+            index = layout.find_layer(number, purpose)
+            if index is None:
+                continue
+            for text in cell.shapes(index).each(pya.Shapes.STexts):
+                point = pya.Point(text.text_trans.disp.x, text.text_trans.disp.y)
+                under = polygons.interacting(pya.Region(pya.Box(point, point).enlarged(1, 1)))
+                if not under.is_empty():
+                    found[text.text_string] = (metal, point.to_dtype(layout.dbu), under)
+    return found
+
+
+def edge_port(ports, name, side, extent, shift):
+    """A bias port's metal and, in the core's coordinates, the span of its metal along the given edge."""
+    metal, point, polygon = ports[name]
+    box = polygon.bbox().to_dtype(DBU)
+    at = {"left": extent.left, "right": extent.right, "bottom": extent.bottom, "top": extent.top}[side]
+    band = pya.DBox(at - 0.05, extent.bottom, at + 0.05, extent.top) if side in ("left", "right") else \
+        pya.DBox(extent.left, at - 0.05, extent.right, at + 0.05)
+    touching = polygon & pya.Region(band.to_itype(DBU))
+    if touching.is_empty() or not box.contains(point):
+        raise RuntimeError(f"core: bias port {name} does not reach the block's {side} edge")
+    return metal, touching.bbox().to_dtype(DBU).moved(shift), point + shift
+
+
+def input_match(layout):
+    cell = layout.create_cell("vanlume_inmatch")
+
+    # draw C1 with rfin on its top plate
+    parts.cmim(cell, 0.6, 111.0, 38.4)
+    label(cell, "TopMetal1", 20.0, 130.0, "rfin")
+    rect(cell, "Metal5", 39.0, 144.0, 44.5, 150.0)
+    n_in = via(cell, "Metal5", "TopMetal2", 41.0, 144.0, 44.5, 150.0)
+    label(cell, "TopMetal2", n_in.center().x, n_in.center().y, "n_in")
+
+    # feed M1's gate from vb1 through R1
+    low, high = parts.resistor(cell, "rppd", 48.0, 100.0, 4, 0.97)
+    vb1 = via(cell, "Metal1", "Metal4", 48.0, 96.6, 52.0, low.top)
+    g1 = via(cell, "Metal1", "TopMetal2", 48.0, high.bottom, 52.0, high.bottom + 3.0)
+    label(cell, "Metal4", vb1.center().x, vb1.center().y, "vb1")
+    label(cell, "TopMetal2", g1.center().x, g1.center().y, "g1")
+
+    # tie the substrate under the vss rail
+    tie = parts.ptap(cell, 40.0, 73.0, 46.0, 73.78)
+    label(cell, "Metal1", tie.center().x, tie.center().y, "vss")
+    return cell
+
+
+def reuse(layout):
+    cell = layout.create_cell("vanlume_reuse")
+
+    # place M1 and M2 on the vss rail
+    m1 = parts.nmos(cell, 8.0, parts.above_ring(RING_AB, "Metal3", 3.0), 54, source_top="Metal3", source_height=3.0)
+    m2 = parts.nmos(cell, 80.0, parts.above_ring(RING_AB, "TopMetal2", 2.0), 80, source_top="TopMetal2",
+                    source_height=2.0)
+
+    # bring their gates up at the left ends
+    gates = {}
+    for name, m in (("g1", m1), ("g2", m2)):
+        stack = via(cell, "Metal2", "TopMetal2", m["gate"].left - 4.9, m["gate"].center().y - 1.1,
+                    m["gate"].left - 2.7, m["gate"].center().y + 1.1)
+        rect(cell, "Metal2", stack.right, m["gate"].bottom, m["gate"].left, m["gate"].top)
+        label(cell, "TopMetal2", stack.center().x, stack.center().y, name)
+        gates[name] = stack
+    for m, stack in ((m1, gates["g1"]), (m2, gates["g2"])):
+        box = pya.DBox(stack.left, m["source"].bottom, m["extent"].right, max(stack.top, m["extent"].top))
+        parts.ring(cell, box.enlarged(parts.RING_GAP, parts.RING_GAP))
+
+    # join M1's source and the rings to the rail
+    via(cell, "Metal1", "Metal3", m1["extent"].left, RAIL_AB[0], m1["extent"].right, m1["source"].top)
+    rail = via(cell, "Metal1", "Metal3", 0.0, RAIL_AB[0], 146.0, RAIL_AB[1])
+    label(cell, "Metal3", 60.0, rail.center().y, "vss")
+
+    # run d1 from M1's drain up to Cc and down to its pin
+    wire(cell, "TopMetal2", [(m1["drain"].right, m1["drain"].center().y), (70.0, m1["drain"].center().y)], 3.0)
+    wire(cell, "TopMetal2", [(70.0, 2.0), (70.0, 126.0), (79.0, 126.0)], 4.0)
+    label(cell, "TopMetal2", 70.0, 40.0, "d1")
+
+    # draw Cc and Rcc from d1 to x
+    parts.cmim(cell, 76.6, 123.8, 25.6)
+    via(cell, "TopMetal1", "TopMetal2", 77.0, 124.3, 81.0, 127.7)
+    low, high = parts.resistor(cell, "rppd", 104.0, 140.0, 6, 0.6)
+    via(cell, "Metal1", "Metal5", 104.0, 136.5, 110.0, low.top)
+    rect(cell, "Metal5", 102.0, 136.5, 104.0, 139.87)
+    x = via(cell, "Metal1", "TopMetal2", 104.0, high.bottom, 110.0, 150.0)
+    label(cell, "TopMetal2", x.center().x, 147.0, "x")
+
+    # run g2 to its pin and feed it from vdd through R2
+    wire(cell, "TopMetal2", [(gates["g2"].center().x, gates["g2"].center().y), (gates["g2"].center().x, 100.0),
+                             (116.0, 100.0), (116.0, 148.5)], 3.0)
+    low, high = parts.resistor(cell, "rppd", 119.5, 104.0, 1, 7.4)
+    via(cell, "Metal1", "TopMetal2", 118.5, high.bottom, 121.5, high.bottom + 3.0)
+    rect(cell, "TopMetal2", 116.0, high.bottom, 118.5, high.bottom + 3.0)
+    via(cell, "Metal1", "TopMetal1", 118.5, 101.0, 121.5, low.top)
+    rect(cell, "TopMetal1", 118.5, 101.0, 147.0, 103.0)
+
+    # run d2 past Rd2 and down the gap between C2 and Cdamp1
+    wire(cell, "TopMetal2", [(m2["drain"].right, m2["drain"].top - 0.5), (D2, m2["drain"].top - 0.5)], 3.0)
+    wire(cell, "TopMetal2", [(D2, 2.0), (D2, 141.0)], 3.0)
+    label(cell, "TopMetal2", D2, 40.0, "d2")
+    low, high = parts.resistor(cell, "rppd", 144.0, 88.0, 2, 0.91)
+    via(cell, "Metal1", "TopMetal2", 143.5, 83.0, D2 + 0.5, low.top)
+    rect(cell, "Metal1", high.left, high.bottom, high.right, 90.5)
+    via(cell, "Metal1", "TopMetal1", 143.5, 90.0, 147.0, 92.0)
+    rect(cell, "TopMetal1", 144.0, 90.0, 147.0, 103.0)
+    label(cell, "TopMetal1", 145.5, 100.0, "vdd")
+
+    # run s2 down to its pin over C2
+    wire(cell, "TopMetal2", [(95.0, 2.0), (95.0, m2["source"].bottom)], 4.0)
+    label(cell, "TopMetal2", 95.0, 40.0, "s2")
+    parts.cmim(cell, 72.6, 0.6, 73.0)
+
+    # Keep this via a statement of its own. It alone joins s2 to C2, and fault F3 deletes it.
+    via(cell, "TopMetal1", "TopMetal2", 93.0, 60.0, 97.0, 66.0)
+
+    # Put Rc2 under C2, so that one stack reaches its bottom plate and Metal1 the rail.
+    low, high = parts.resistor(cell, "rppd", 110.0, 68.0, 9, 0.5)
+    rect(cell, "Metal1", 110.0, high.bottom, 119.0, RAIL_AB[0] + 0.5)
+    via(cell, "Metal1", "Metal5", 110.0, 64.0, 119.0, low.top)
+    return cell
+
+
+def interstage(layout):
+    cell = layout.create_cell("vanlume_interstage")
+
+    # draw C3 with d2 on its top plate
+    parts.cmim(cell, 138.6, 136.5, 12.9)
+    via(cell, "TopMetal1", "TopMetal2", D2 - 1.5, 137.5, D2 + 1.3, 141.5)
+    label(cell, "TopMetal2", D2, 139.5, "d2")
+    rect(cell, "Metal5", 133.0, 144.0, 139.0, 150.0)
+    y = via(cell, "Metal5", "TopMetal2", 131.5, 144.0, 135.0, 150.0)
+    label(cell, "TopMetal2", y.center().x, y.center().y, "y")
+    return cell
+
+
+def output(layout):
+    cell = layout.create_cell("vanlume_output")
+
+    # place M3 on the vss rail, its gate brought up at the right end
+    m3 = parts.nmos(cell, OUT + 12.0, parts.above_ring(RING_D, "Metal3", 3.0), 68, source_top="Metal3",
+                    source_height=3.0)
+    gate = via(cell, "Metal2", "TopMetal2", m3["gate"].right + 2.7, m3["gate"].center().y - 1.1,
+               m3["gate"].right + 4.9, m3["gate"].center().y + 1.1)
+    rect(cell, "Metal2", m3["gate"].right, m3["gate"].bottom, gate.left, m3["gate"].top)
+    box = pya.DBox(m3["extent"].left, m3["source"].bottom, gate.right, max(gate.top, m3["extent"].top))
+    parts.ring(cell, box.enlarged(parts.RING_GAP, parts.RING_GAP))
+    via(cell, "Metal1", "Metal3", m3["extent"].left, RAIL_D[0], m3["extent"].right, m3["source"].top)
+    rail = via(cell, "Metal1", "Metal3", CHANNEL_D[0], RAIL_D[0], box.right + parts.RING_GAP + parts.RING, RAIL_D[1])
+    label(cell, "Metal3", OUT + 26.0, rail.center().y, "vss")
+
+    # run g3 to its pin and feed it from vb3 through R3
+    wire(cell, "TopMetal2", [(gate.center().x, gate.center().y), (gate.center().x, 72.0),
+                             (OUT + 80.0, 72.0), (OUT + 80.0, 148.5)], 3.0)
+    label(cell, "TopMetal2", OUT + 80.0, 100.0, "g3")
+    low, high = parts.resistor(cell, "rppd", OUT + 75.0, 79.0, 2, 1.83)
+    via(cell, "Metal1", "TopMetal2", OUT + 74.5, high.bottom, OUT + 78.5, high.bottom + 2.5)
+    rect(cell, "TopMetal2", OUT + 78.5, high.bottom, OUT + 80.0, high.bottom + 2.5)
+    vb3 = via(cell, "Metal1", "TopMetal2", OUT + 69.0, 76.0, OUT + 73.0, low.top)
+    rect(cell, "Metal1", OUT + 73.0, low.bottom, OUT + 75.5, low.top)
+    label(cell, "TopMetal2", vb3.center().x, vb3.center().y, "vb3")
+
+    # run d3 above Cdec and down over C4 to its pin
+    d3 = m3["drain"]
+    wire(cell, "TopMetal2", [(d3.right - 3.0, d3.bottom), (d3.right - 3.0, 55.5), (OUT + 72.0, 55.5),
+                             (OUT + 72.0, 3.0)], 6.0)
+    label(cell, "TopMetal2", OUT + 72.0, 40.0, "d3")
+    parts.cmim(cell, OUT + 67.6, 0.6, 32.8)
+    via(cell, "TopMetal1", "TopMetal2", OUT + 69.0, 21.0, OUT + 74.0, 27.0)
+    rect(cell, "Metal5", OUT + 95.0, 34.0, OUT + 101.0, 40.0)
+    rfout = via(cell, "Metal5", "TopMetal2", OUT + 97.0, 35.8, OUT + 101.0, 40.0)
+    label(cell, "TopMetal2", rfout.center().x, rfout.center().y, "rfout")
+
+    # damp L6 with Rd3 from d3 to vdd
+    low, high = parts.resistor(cell, "rppd", OUT + 55.0, 60.0, 2, 1.44)
+    d3_stack = via(cell, "Metal1", "TopMetal2", OUT + 54.5, high.bottom, OUT + 57.5, high.bottom + 2.0)
+    rect(cell, "TopMetal2", OUT + 54.5, 57.0, OUT + 57.5, d3_stack.top)
+    via(cell, "Metal1", "TopMetal1", OUT + 54.5, 56.4, OUT + 57.5, low.top)
+    rect(cell, "TopMetal1", OUT + 54.5, 52.0, OUT + 57.5, low.top)
+    label(cell, "TopMetal1", OUT + 56.0, 54.0, "vdd")
+    return cell
+
+
+def main():
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = DBU
+    top = layout.create_cell("vanlume_core")
+
+    print("core: placing the bias block")
+    bias, extent = bias_cell(layout)
+    fit_bias(extent)
+    shift = pya.DVector(*BIAS) - pya.DVector(extent.p1)
+    top.insert(pya.DCellInstArray(bias.cell_index(), pya.DTrans(shift)))
+    ports = bias_ports(bias)
+
+    print("core: drawing the blocks")
+    for cell in (input_match(layout), reuse(layout), interstage(layout), output(layout)):
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans()))
+    missing = {"vb1", "vb3", "vn", "vp", "vdd", "vss"} - set(ports)
+    if missing:
+        raise RuntimeError(f"core: the bias cell has no port {', '.join(sorted(missing))}")
+
+    print("core: drawing the decoupling")
+    # decouple vb1 beside R1
+    parts.cmim(top, 0.6, 0.6, 64.0)
+    rect(top, "TopMetal1", 40.0, 64.0, 44.0, 69.0)
+    via(top, "Metal4", "TopMetal1", 40.0, 66.2, 44.0, 69.0)
+    rect(top, "Metal5", 5.0, 65.0, 10.0, RAIL_AB[1] - 0.3)
+    via(top, "Metal3", "Metal5", 5.0, RAIL_AB[0] + 0.3, 10.0, RAIL_AB[1] - 0.3)
+
+    # Put Rdamp under Cdamp1 and Cdamp2, rising straight into their bottom plates.
+    parts.cmim(top, SUPPLY + 0.6, 0.6, 73.0)
+    parts.cmim(top, SUPPLY + 0.6, 74.8, 73.0)
+    rect(top, "TopMetal1", SUPPLY + 0.56, 73.6, SUPPLY + 73.64, 74.8)
+    low, high = parts.resistor(top, "rsil", SUPPLY + 31.8, 78.0, 4, 8)
+    rect(top, "Metal1", SUPPLY + 31.8, RAIL_AB[1] - 0.5, SUPPLY + 35.8, low.top)
+    via(top, "Metal1", "Metal5", SUPPLY + 31.8, high.bottom, SUPPLY + 35.8, high.bottom + 3.0)
+    via(top, "Metal1", "Metal3", 146.0, RAIL_AB[0], CHANNEL_S[1], RAIL_AB[1])
+
+    # decouple vdd beside L6's pin
+    parts.cmim(top, OUT + 8.6, 0.6, 51.6)
+    rect(top, "Metal5", CHANNEL_D[0] + 0.5, 20.0, OUT + 9.0, 30.0)
+    via(top, "Metal3", "Metal5", CHANNEL_D[0] + 0.5, 20.0, CHANNEL_D[1] - 0.5, 30.0)
+
+    # decouple vb3 beside R3
+    parts.cmim(top, OUT + 8.6, 85.4, 64.0)
+    rect(top, "Metal5", CHANNEL_D[0] + 0.5, 100.0, OUT + 9.0, 110.0)
+    via(top, "Metal3", "Metal5", CHANNEL_D[0] + 0.5, 100.0, CHANNEL_D[1] - 0.5, 110.0)
+    wire(top, "TopMetal2", [(OUT + 71.0, 77.0), (OUT + 71.0, 88.0)], 3.0)
+    via(top, "TopMetal1", "TopMetal2", OUT + 69.0, 86.0, OUT + 72.5, 90.0)
+
+    print("core: drawing vss")
+    via(top, "Metal1", "Metal3", CHANNEL_S[0], RAIL_AB[0], CHANNEL_S[1], STRIP["vss"][1])
+    via(top, "Metal1", "Metal3", CHANNEL_S[0], STRIP["vss"][0], CHANNEL_D[1], STRIP["vss"][1])
+    via(top, "Metal1", "Metal3", CHANNEL_D[0], 0.0, CHANNEL_D[1], STRIP["vss"][1])
+    vss = via(top, "Metal1", "TopMetal2", CHANNEL_D[0], 0.0, CHANNEL_D[1], 5.0)
+    # Give M1's 8 mA a vss pin of its own, so that it does not lift the bias's ground.
+    vss_m1 = via(top, "Metal1", "TopMetal2", 0.0, RAIL_AB[0], 4.0, RAIL_AB[1])
+
+    print("core: drawing vdd")
+    rect(top, "TopMetal1", 147.0, 101.0, SUPPLY + 0.8, 103.0)
+    rect(top, "TopMetal1", SUPPLY + 72.8, 100.0, CHANNEL_S[1], 110.0)
+    rect(top, "TopMetal1", CHANNEL_S[0], 100.0, CHANNEL_S[1], STRIP["vdd"][1])
+    rect(top, "TopMetal1", CHANNEL_S[0], STRIP["vdd"][0], CHANNEL_D[1], STRIP["vdd"][1])
+    rect(top, "TopMetal1", CHANNEL_D[0], 52.0, CHANNEL_D[1], STRIP["vdd"][1])
+    rect(top, "TopMetal1", CHANNEL_D[0], 48.0, OUT + 26.0, 56.0)
+
+    print("core: routing the bias ports")
+    left, right = BIAS[0], BIAS[0] + extent.width()
+    top_edge = BIAS[1] + extent.height()
+
+    # take vb1 out of the left edge, up the channel and over to R1
+    metal, span, at = edge_port(ports, "vb1", "left", extent, shift)
+    if span.top > RAIL_AB[0] - 2.0:
+        raise RuntimeError("core: bias port vb1 must leave below the vss rail")
+    rect(top, metal, CHANNEL_S[0] + 1.0, span.bottom, left + 0.1, span.top)
+    via(top, metal, "Metal4", CHANNEL_S[0] + 1.0, span.center().y - 1.0, CHANNEL_S[0] + 3.0, span.center().y + 1.0)
+    rect(top, "Metal4", CHANNEL_S[0] + 1.5, span.center().y, CHANNEL_S[0] + 2.5, VB1_LANE[1])
+    rect(top, "Metal4", 41.5, VB1_LANE[0], CHANNEL_S[0] + 2.5, VB1_LANE[1])
+    rect(top, "Metal4", 41.5, 67.0, 42.5, VB1_LANE[1])
+    rect(top, "Metal4", 41.5, VB1_LANE[0], 50.0, 97.0)
+
+    # take vb3 out of the right edge, over the strip and onto its decoupling
+    metal, span, at = edge_port(ports, "vb3", "right", extent, shift)
+    y = span.center().y
+    rect(top, metal, right - 0.1, span.bottom, right + 3.1, span.top)
+    via(top, metal, "TopMetal2", right + 0.9, y - 1.1, right + 3.1, y + 1.1)
+    wire(top, "TopMetal2", [(right + 2.0, y), (right + 2.0, 147.0), (OUT + 12.0, 147.0)], 2.2)
+    via(top, "TopMetal1", "TopMetal2", OUT + 10.0, 145.5, OUT + 14.0, 148.5)
+
+    # join the vss strap to the rail on its right
+    metal, span, at = edge_port(ports, "vss", "right", extent, shift)
+    rect(top, metal, right - 0.1, span.bottom, CHANNEL_D[0] + 1.0, span.top)
+
+    # lift vdd from the top strap to its lane
+    metal, span, at = edge_port(ports, "vdd", "top", extent, shift)
+    rect(top, metal, at.x - 1.5, top_edge - 0.1, at.x + 1.5, top_edge + 1.0)
+    via(top, metal, "TopMetal1", at.x - 1.5, top_edge + 0.8, at.x + 1.5, top_edge + 3.4)
+    rect(top, "TopMetal1", at.x - 1.5, top_edge + 0.8, at.x + 1.5, STRIP["vdd"][0] + 1.0)
+
+    print("core: drawing the inter-block wires")
+    # join R1 to M1's gate
+    wire(top, "TopMetal2", [(50.0, 148.5), (50.0, 103.5), (4.4, 103.5), (4.4, 85.0)], 3.0)
+
+    print("core: drawing the pins")
+    edge = {"top": (HEIGHT - 3.5, HEIGHT), "bottom": (0.0, 3.5)}
+    for name, x, side, width in [("n_in", 42.75, "top", 3.5), ("g1", 50.0, "top", 3.0), ("x", 107.0, "top", 6.0),
+                                 ("g2", 116.0, "top", 3.0), ("y", 133.25, "top", 3.5), ("g3", OUT + 80.0, "top", 3.0),
+                                 ("d1", 70.0, "bottom", 4.0), ("s2", 95.0, "bottom", 4.0), ("d2", D2, "bottom", 3.0),
+                                 ("d3", OUT + 72.0, "bottom", 6.0)]:
+        pin(top, "TopMetal2", x - width / 2, edge[side][0], x + width / 2, edge[side][1], name)
+    # land the vdd pins on Cdamp1 and Cdec
+    for x in (SUPPLY + 5.0, OUT + 50.0):
+        via(top, "TopMetal1", "TopMetal2", x - 3.0, 1.1, x + 3.0, 4.5)
+        pin(top, "TopMetal2", x - 3.0, 0.0, x + 3.0, 4.5, "vdd")
+    pin(top, "TopMetal2", vss.left, vss.bottom, vss.right, vss.top, "vss")
+    pin(top, "TopMetal2", vss_m1.left, vss_m1.bottom, vss_m1.right, vss_m1.top, "vss")
+    pin(top, "TopMetal1", 0.0, 125.0, 2.0, 135.0, "rfin")
+    pin(top, "TopMetal2", OUT + 97.0, 35.8, OUT + 101.0, 40.0, "rfout")
+    for name in ("vn", "vp"):
+        kind, point, polygon = ports[name]
+        piece = polygon & pya.Region(pya.DBox(point.x - 0.5, point.y - 0.5, point.x + 0.5, point.y + 0.5).to_itype(layout.dbu))
+        top.shapes(parts.layer(top, kind)).insert(piece.moved(shift.to_itype(layout.dbu)))
+        label(top, kind, point.x + shift.x, point.y + shift.y, name)
+
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    layout.write(OUTPUT)
+    box = top.dbbox()
+    print(f"core: wrote {OUTPUT}, {box.width():.1f} x {box.height():.1f} um, {box.area() / 1e6:.4f} mm2")
+
+
+main()
