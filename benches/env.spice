@@ -17,7 +17,8 @@ Lgnd ret 0 {lgnd}
 
 * The self-biased bias has a zero state and a threshold point that are DC solutions too
 * (design notes); a deck's operating point could land on either. This nodeset starts the
-* DC solution near the running state (typical values; the solver moves on from them). The
-* start-up deck shows that the supply ramp reaches the same state. Decks name the
-* environment Xenv.
-.nodeset v(xenv.xpa.vn)=0.5 v(xenv.xpa.vp)=0.65
+* DC solution near the running state (typical values; the solver moves on from them). vp is
+* set below the supply, since a fixed 0.65 V put the solution at fs, 1.08 V, -40 C on the
+* threshold point. The start-up deck shows that the supply ramp reaches the same state. Decks
+* name the environment Xenv.
+.nodeset v(xenv.xpa.vn)=0.45 v(xenv.xpa.vp)={vdd-0.55}

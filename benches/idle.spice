@@ -6,7 +6,7 @@ Vanlume idle: supply current of the drawn core, loaded by the top level's induct
 .include ../ip/core.spice
 .include ../ip/ind_q12.spice
 
-.nodeset v(xpa.vn)=0.5 v(xpa.vp)=0.65
+.nodeset v(xpa.vn)=0.45 v(xpa.vp)={vdd-0.55}
 
 Xpa p1 p2 vdd 0 vanlume
 Vdd vdd 0 {vdd}

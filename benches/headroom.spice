@@ -1,0 +1,40 @@
+Vanlume headroom: drop of the stack current when the supply falls by 50 mV
+* The stack current is read from the voltage across L2's series loss resistor, so the figure
+* needs core ports and the top level only. Each run is a short transient from the operating
+* point, first at {vdd} and then at {vdd} - 50 mV. Once M1 leaves saturation the current
+* falls steeply, so a limit on m1_stack_drop_pct stands for a least Vds - Vdsat of M1.
+.include env.spice
+.include ../ip/vanlume.spice
+.include ../ip/core.spice
+.include ../ip/ind_q12.spice
+
+Xenv p1 p2 ret vsup vanlume_env
+Vsup vsup 0 {vdd}
+R1 p1 ret 50
+R2 p2 ret 50
+
+.save v(xenv.xpa.s2L) v(xenv.xpa.xl2.m)
+.options method=gear reltol=1e-4
+.control
+* current in L2 from s2 down to M1's drain, from the voltage across its series loss
+let rser = 2*3.14159265*6e9*@l.xenv.xpa.xl2.lmain[inductance]/24
+let vhigh = @vsup[dc]
+let vlow = vhigh - 0.05
+
+* run at the nominal supply
+tran 10p 10n
+let il2 = (v(xenv.xpa.s2L) - v(xenv.xpa.xl2.m)) / rser
+meas tran stack_high_a avg il2 from=5n to=10n
+
+* run 50 mV lower
+alter vsup dc = vlow
+tran 10p 10n
+let il2 = (v(xenv.xpa.s2L) - v(xenv.xpa.xl2.m)) / rser
+meas tran stack_low_a avg il2 from=5n to=10n
+
+let m1_stack_ma = tran1.stack_high_a * 1000
+let m1_stack_low_ma = tran2.stack_low_a * 1000
+let m1_stack_drop_pct = 100 * (tran1.stack_high_a - tran2.stack_low_a) / tran1.stack_high_a
+print m1_stack_ma m1_stack_low_ma m1_stack_drop_pct
+.endc
+.end
