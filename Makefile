@@ -47,10 +47,10 @@ dr2: layout
 	  $(SIM) sp --corner typ --samples 0 --at lgnd=$$l > /dev/null; \
 	  echo "lgnd = $$l"; $(PYTHON) -m meas.sparams build/signoff/vanlume.sim.sp/spec/sp/typ*/sp.s2p; done
 
-# start up from a supply step, a 10 ns ramp and a 1 ms ramp at every corner
+# start up with vdd present at t = 0, and from 10 ns and 1 ms ramps, at every corner
 ramps: layout
 	mkdir -p $(RECORDS)
-	$(SIM) startup --corner $(call list,$(CORNERS)) --samples 0 --at ramp=1p,10n,1m | tee $(RECORDS)/ramps.txt
+	$(SIM) startup --corner $(call list,$(CORNERS)) --samples 0 --at ramp=0,10n,1m | tee $(RECORDS)/ramps.txt
 
 # run the crossing grid under 10 mismatch samples
 crossings: layout

@@ -14,16 +14,15 @@ Vanlume p1db: output 1 dB compression at 6 GHz from a stepped-amplitude transien
 Xenv p1 p2 ret vsup vanlume_env
 Vsup vsup 0 {vdd}
 * EMF amplitude in volts at each plateau (dBm available):
-*   -25 0.03557  -20 0.06325  -17 0.08934  -15 0.11247  -13 0.14159  -12 0.15887
-*   -11 0.17825  -10 0.20000   -9 0.22440   -8 0.25179   -7 0.28251   -6 0.31698
-*    -4 0.39905   -2 0.50238    0 0.63246   +2 0.79621   +5 1.12468
-Bamp amp 0 V = pwl(time/{stretch}, 0n, 0, 1n, 0, 1.1n, 0.03557, 3.5n, 0.03557, 3.6n, 0.06325,
-+ 6n, 0.06325, 6.1n, 0.08934, 8.5n, 0.08934, 8.6n, 0.11247, 11n, 0.11247, 11.1n, 0.14159,
-+ 13.5n, 0.14159, 13.6n, 0.15887, 16n, 0.15887, 16.1n, 0.17825, 18.5n, 0.17825,
-+ 18.6n, 0.20000, 21n, 0.20000, 21.1n, 0.22440, 23.5n, 0.22440, 23.6n, 0.25179, 26n, 0.25179,
-+ 26.1n, 0.28251, 28.5n, 0.28251, 28.6n, 0.31698, 31n, 0.31698, 31.1n, 0.39905,
-+ 33.5n, 0.39905, 33.6n, 0.50238, 36n, 0.50238, 36.1n, 0.63246, 38.5n, 0.63246,
-+ 38.6n, 0.79621, 41n, 0.79621, 41.1n, 1.12468, 43.5n, 1.12468)
+*   -25 0.03557  -13 0.14159  -12 0.15887  -11 0.17825  -10 0.20000   -9 0.22440
+*    -8 0.25179   -7 0.28251   -6 0.31698   -4 0.39905   -2 0.50238    0 0.63246
+*    +2 0.79621   +5 1.12468
+Bamp amp 0 V = pwl(time/{stretch}, 0n, 0, 1n, 0, 1.1n, 0.03557, 3.5n, 0.03557, 3.6n, 0.14159,
++ 6n, 0.14159, 6.1n, 0.15887, 8.5n, 0.15887, 8.6n, 0.17825, 11n, 0.17825, 11.1n, 0.20000,
++ 13.5n, 0.20000, 13.6n, 0.22440, 16n, 0.22440, 16.1n, 0.25179, 18.5n, 0.25179,
++ 18.6n, 0.28251, 21n, 0.28251, 21.1n, 0.31698, 23.5n, 0.31698, 23.6n, 0.39905, 26n, 0.39905,
++ 26.1n, 0.50238, 28.5n, 0.50238, 28.6n, 0.63246, 31n, 0.63246, 31.1n, 0.79621,
++ 33.5n, 0.79621, 33.6n, 1.12468, 36n, 1.12468)
 * the bench's signal source: EMF = amplitude x 6 GHz sine, behind 50 ohm, returning at ret
 Bsrc emf ret V = v(amp) * sin(2*3.14159265358979*6e9*time)
 Rsrc emf p1 50
@@ -32,7 +31,7 @@ Rload p2 ret 50
 .save v(emf) v(p1) v(p2) v(ret) v(xenv.xpa.d3) v(xenv.xpa.g3c) v(xenv.xpa.xl6.m) v(xenv.xpa.d3l)
 .options method=gear reltol=1e-4
 .param stretch=1
-.tran 1p {43.5n*stretch} 0 2p
+.tran 1p {36n*stretch} 0 2p
 .control
 set wr_singlescale
 set wr_vecnames

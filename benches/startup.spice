@@ -1,5 +1,6 @@
 Vanlume startup: bias start-up of the whole amplifier from a supply ramp
 * vdd rises from 0 to {vdd} in {ramp} (10 us for the row) from rest: every node at 0 V (uic).
+* With ramp=0, vdd is at {vdd} from t = 0.
 * idd_ma is the least supply current over the microsecond that ends 2 us after the ramp.
 * It is printed as 0 when that window's mean is off the operating point's current by over 3%
 * or its current ripples by over 2%. The operating point, solved first with the supply at
@@ -13,7 +14,7 @@ Vanlume startup: bias start-up of the whole amplifier from a supply ramp
 
 Xenv p1 p2 ret vsup vanlume_env
 * dc value for the operating point; the ramp for the transient
-Vsup vsup 0 dc {vdd} PWL(0 0 {ramp} {vdd})
+Vsup vsup 0 dc {vdd} PWL(0 {vdd*(1-sgn(ramp))} {max(ramp, 1n)} {vdd})
 Rsrc p1 ret 50
 Rload p2 ret 50
 
