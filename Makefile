@@ -6,6 +6,7 @@ CROSSINGS := slow_hot_lowres slow_cold_lowres fast_hot_low fast_hot_low_highres 
 comma := ,
 space := $(subst ,, )
 list = $(subst $(space),$(comma),$(strip $(1)))
+export PDK_ROOT ?= /opt/pdk
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
