@@ -1,9 +1,4 @@
-* vanlume_interstage: the series-LC interstage of Vanlume, between M2's drain and M3's gate.
-* Ports: d2 y.   d2 -C3- y -L5(top)- g3.
-* C3 with L5 resonates against Cgs3 and R3 a little below the band's top, tilting the
-* response up by about 1 dB to offset the output stage's roll-off.
+* Vanlume interstage
 .subckt vanlume_interstage d2 y
-* C3: 250 fF series capacitor (DC block between M2's drain at vdd and g3 at vb3); with
-* L5 (0.91 nH) it resonates near 6 GHz against Cgs3.
-XC3 d2 y cap_cmim w=12.9u l=12.9u
+XC3 d2 y cap_cmim w=14u l=14u    $ 294 fF DC block from M2's drain (vdd) to g3 (vb3); with L5 it steps d2 up into Cgs3 and R3, so M2 swings less at M3's compression
 .ends vanlume_interstage

@@ -4,7 +4,7 @@ Xcore rfin n_in g1c d1 s2 x g2c d2 y g3c d3 rfo vn vp vdd vss vanlume_core
 
 * leads from the core's pins to the inductors
 * Lengths in um follow the drawn floor plan: 150 um inductors on a 180 um pitch, 20 um off
-* the core's top and bottom edges, both terminals facing the core. L5's pins are 253 um
+* the core's top and bottom edges, both terminals facing the core. L5's pins are 277 um
 * apart on the core's top edge, so its y lead is the longest.
 Xa1 n_in  n_inL  vss vanlume_lead len=136
 Xb1 g1c   g1L    vss vanlume_lead len=93
@@ -14,7 +14,7 @@ Xa3 x     xL     vss vanlume_lead len=20
 Xb3 g2c   g2L    vss vanlume_lead len=61
 Xa4 vdd   vdd4L  vss vanlume_lead len=88
 Xb4 d2    d2L    vss vanlume_lead len=47
-Xa5 y     yL     vss vanlume_lead len=174
+Xa5 y     yL     vss vanlume_lead len=198
 Xb5 g3c   g3L    vss vanlume_lead len=70
 Xa6 vdd   vdd6L  vss vanlume_lead len=20
 Xb6 d3    d3L    vss vanlume_lead len=48

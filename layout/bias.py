@@ -14,29 +14,36 @@ DEVICES = [
     ('MN2c', 'nmos', 12, 5, 1, ('vp', 'vn', 'ns', 'vss')),
     ('MN2d', 'nmos', 12, 5, 1, ('vp', 'vn', 'ns', 'vss')),
     ('RS', 'rppd', 1, 10, 0, ('ns', 'vss', 'vss')),
-    ('MP1', 'pmos', 40, 1, 4, ('vp', 'vp', 'vdd', 'vdd')),
-    ('MP2', 'pmos', 40, 1, 4, ('vn', 'vp', 'vdd', 'vdd')),
+    ('MP1', 'pmos', 80, 1, 8, ('vp', 'vp', 'vdd', 'vdd')),
+    ('MP2', 'pmos', 80, 1, 8, ('vn', 'vp', 'vdd', 'vdd')),
     ('RPD', 'rppd', 0.5, 120, 0, ('vn', 'vss', 'vss')),
 
     # start-up
     ('MS1', 'pmos', 2, 1, 1, ('vn', 'su', 'vdd', 'vdd')),
-    ('MS2', 'pmos', 10, 1, 1, ('su', 'vp', 'vdd', 'vdd')),
-    ('MS3', 'nmos', 0.15, 20, 1, ('su', 'vdd', 'vss', 'vss')),
+    ('MS2', 'pmos', 20, 1, 2, ('su', 'vp', 'vdd', 'vdd')),
+    ('MS3', 'nmos', 0.15, 6, 1, ('su', 'vdd', 'vss', 'vss')),
 
-    # M1 mirror
-    ('MP3', 'pmos', 76, 1, 8, ('vb1', 'vp', 'vdd', 'vdd')),
-    ('MR1', 'nmos', 2, 0.13, 1, ('vb1', 'vb1', 'vss', 'vss')),
+    # M1 reference
+    ('MP3', 'pmos', 190, 1, 19, ('vb1', 'vp', 'vdd', 'vdd')),
+    ('MP9', 'pmos', 210, 1, 21, ('vb1', 'pc', 'vdd', 'vdd')),
+    ('MR1a', 'nmos', 2, 0.13, 1, ('vb1', 'vb1', 'vss', 'vss')),
+    ('MR1b', 'nmos', 2, 0.13, 1, ('vb1', 'vb1', 'vss', 'vss')),
+    ('MR1c', 'nmos', 2, 0.13, 1, ('vb1', 'vb1', 'vss', 'vss')),
+    ('MR1d', 'nmos', 2, 0.13, 1, ('vb1', 'vb1', 'vss', 'vss')),
 
-    # M3 mirror
-    ('MP4', 'pmos', 50, 1, 5, ('vb3', 'vp', 'vdd', 'vdd')),
-    ('MP5', 'pmos', 160, 1, 16, ('vb3', 'pc', 'vdd', 'vdd')),
-    ('MSS', 'nmos', 16, 2, 4, ('vb3', 'nd', 'vss', 'vss')),
-    ('MR3', 'nmos', 2, 0.13, 1, ('vb3', 'vb3', 'vss', 'vss')),
+    # M3 reference
+    ('MP4', 'pmos', 390, 1, 39, ('vb3', 'vp', 'vdd', 'vdd')),
+    ('MP5', 'pmos', 630, 1, 63, ('vb3', 'pc', 'vdd', 'vdd')),
+    ('MSS', 'nmos', 64, 2, 16, ('vb3', 'nd', 'vss', 'vss')),
+    ('MR3a', 'nmos', 2, 0.13, 1, ('vb3', 'vb3', 'vss', 'vss')),
+    ('MR3b', 'nmos', 2, 0.13, 1, ('vb3', 'vb3', 'vss', 'vss')),
+    ('MR3c', 'nmos', 2, 0.13, 1, ('vb3', 'vb3', 'vss', 'vss')),
+    ('MR3d', 'nmos', 2, 0.13, 1, ('vb3', 'vb3', 'vss', 'vss')),
     ('MSD', 'nmos', 4, 2, 1, ('nd', 'nd', 'vss', 'vss')),
     ('RSD', 'rppd', 0.5, 103, 0, ('vdd', 'nd', 'vss')),
 
     # CTAT share
-    ('MP6', 'pmos', 10, 1, 1, ('sb', 'vp', 'vdd', 'vdd')),
+    ('MP6', 'pmos', 20, 1, 2, ('sb', 'vp', 'vdd', 'vdd')),
     ('MV', 'nmos', 40, 1, 4, ('sb', 'a', 'vss', 'vss')),
     ('MZ', 'nmos', 0.15, 20, 1, ('sb', 'vdd', 'vss', 'vss')),
     ('XCB', 'cmim', 52, 52, 0, ('sb', 'vss')),
@@ -49,14 +56,22 @@ DEVICES = [
 # Rows from the bottom up. An entry NAME:N is a unit of N fingers of a transistor or a
 # resistor in N serial segments; dummy:NAME is one finger of NAME tied off; fill takes
 # up the width that the widest row leaves.
+# Each vp row is symmetric about its middle, where the odd finger of MP4 or MP3 sits, so
+# MP1 to MP4 share one centroid. An ntap at each third keeps every pmos within LU.a's 20 um.
 ROWS = [
-    ('n', ['ptap', 'dummy:MN1', 'MN2a', 'MN2b', 'MN1', 'MN2c', 'MN2d', 'dummy:MN1', 'ptap']),
-    ('n', ['ptap', 'RS:1', 'RC:2', 'RPD:10', 'RSD:8', 'ptap', 'fill', 'MS3', 'ptap']),
-    ('n', ['ptap', 'MR1', 'MF', 'MZ', 'ptap', 'fill',
-           'MSS:2', 'MSD', 'MSS:2', 'MV:4', 'MR3', 'ptap']),
-    ('p', ['ntap', 'dummy:MP1', 'MS2', 'MP3:4', 'MP1:2', 'MP2:2', 'ntap', 'MP4:5', 'ntap',
-           'MP2:2', 'MP1:2', 'MP3:4', 'MP6', 'dummy:MP1', 'ntap']),
-    ('p', ['ntap', 'dummy:MP5', 'MP5:8', 'MP7:3', 'ntap', 'MP8:3', 'MP5:8', 'MS1', 'dummy:MP5', 'ntap']),
+    ('n', ['ptap', 'dummy:MN1', 'MN2a', 'MN2b', 'MN1', 'MN2c', 'MN2d', 'dummy:MN1', 'ptap',
+           'fill', 'RS:1', 'MV:4', 'ptap']),
+    ('n', ['ptap', 'RC:3', 'RPD:12', 'RSD:10', 'ptap', 'fill', 'MZ', 'MS3', 'ptap']),
+    ('n', ['ptap', 'MR1a', 'MR1b', 'MR1c', 'MR1d', 'ptap', 'MF', 'fill',
+           'MSS:8', 'MSD', 'MSS:8', 'ptap', 'MR3a', 'MR3b', 'MR3c', 'MR3d', 'ptap']),
+    ('p', ['ntap', 'dummy:MP1', 'MS2:1', 'MP4:9', 'MP3:5', 'ntap', 'MP1:2', 'MP2:2', 'MP4:1',
+           'MP2:2', 'MP1:2', 'ntap', 'MP3:5', 'MP4:9', 'MS2:1', 'dummy:MP1', 'ntap']),
+    ('p', ['ntap', 'MS1', 'dummy:MP1', 'MP6:1', 'MP4:10', 'MP3:4', 'ntap', 'MP2:2', 'MP1:2',
+           'MP3:1', 'MP1:2', 'MP2:2', 'ntap', 'MP3:4', 'MP4:10', 'MP6:1', 'dummy:MP1', 'ntap']),
+    ('p', ['ntap', 'dummy:MP5', 'MP5:16', 'ntap', 'MP9:5', 'MP8:1', 'MP7:1', 'MP8:1', 'MP9:5',
+           'ntap', 'MP5:16', 'dummy:MP5', 'ntap']),
+    ('p', ['ntap', 'dummy:MP5', 'MP5:15', 'ntap', 'MP9:5', 'MP7:1', 'MP8:1', 'MP7:1',
+           'MP9:6', 'ntap', 'MP5:16', 'dummy:MP5', 'ntap']),
 ]
 
 # signal ports: the cell edge that each one leaves by
@@ -70,7 +85,8 @@ LAYERS = {
     'm2label': (10, 25), 'm3label': (30, 25),
 }
 
-GAP = 0.6           # between the boxes of neighbouring units
+GAP = 0.3           # between the boxes of neighbouring units
+RESISTOR_GAP = 0.6  # beside an rppd, for its SalBlock and EXTBlock
 MARGIN = 0.4        # between a row and its channels
 PITCH = 0.6         # track pitch in a channel
 SLOT = 0.8          # trunk pitch on Metal3
@@ -97,8 +113,9 @@ def um(text):
 class Unit:
     """One placed thing of a row: a PCell, its extra shapes and its terminals."""
 
-    def __init__(self, cell, shapes, terminals, box):
+    def __init__(self, cell, shapes, terminals, box, gap=GAP):
         self.cell = cell
+        self.gap = gap                # least space to a neighbour's box
         self.cellbox = cell_box(cell)
         self.shapes = shapes          # (layer, x1, y1, x2, y2)
         self.terminals = terminals    # (net, side, x, y, stub width)
@@ -179,7 +196,7 @@ def rppd_unit(layout, w, l, segments, nets):
     else:
         last = lower[-1]
         terminals.append((nets[1], 'bottom', snap((last[0] + last[2]) / 2), last[1], 0.2))
-    return Unit(cell, [], terminals, cell_box(cell))
+    return Unit(cell, [], terminals, cell_box(cell), RESISTOR_GAP)
 
 
 def tap_unit(layout, kind, height, net):
@@ -242,7 +259,7 @@ def make_units(layout, row):
 
 def width_of(units):
     solid = [u for u in units if u]
-    return sum(u.box[2] - u.box[0] for u in solid) + GAP * (len(solid) - 1)
+    return sum(u.box[2] - u.box[0] for u in solid) + sum(max(a.gap, b.gap) for a, b in zip(solid, solid[1:]))
 
 
 def draw(layout):
@@ -273,12 +290,16 @@ def draw(layout):
         spare = inner - width_of(units)
         fills = units.count(None)
         x = EDGE + (0 if fills else spare / 2)
+        previous = None
         for u in units:
             if u is None:
                 x += spare / fills
                 continue
+            if previous:
+                x += max(previous.gap, u.gap)
             u.x = snap(x - u.box[0])
-            x = u.x + u.box[2] + GAP
+            x = u.x + u.box[2]
+            previous = u
 
     # Collect the nets of each channel, one below and one above every row
     # Neighbouring rows never share a channel, so their Metal1 stubs cannot meet.

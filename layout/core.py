@@ -178,7 +178,7 @@ def interstage(layout):
     cell = layout.create_cell("vanlume_interstage")
 
     # draw C3 with d2 on its top plate
-    parts.cmim(cell, 138.6, 136.5, 12.9)
+    parts.cmim(cell, 137.5, 135.4, 14.0)
     via(cell, "TopMetal1", "TopMetal2", D2 - 1.5, 137.5, D2 + 1.3, 141.5)
     label(cell, "TopMetal2", D2, 139.5, "d2")
     rect(cell, "Metal5", 133.0, 144.0, 139.0, 150.0)
