@@ -1,10 +1,7 @@
-* ind_q12: the project's lumped inductor model (the kit has none).
-* Ports a b; parameter l (henry).
-* Q is 12 at 6 GHz, split evenly between two losses so that Q stays 11 to 12
-* across 4-8 GHz and the DC resistance is half the 6 GHz loss:
-*   Rpar = 24 w0 L across L   (shunt loss, Q 24 at w0, rises below w0)
-*   Rser = w0 L / 24 in series (series loss, Q 24 at w0, rises above w0)
-* with w0 = 2 pi 6 GHz; 1/Q = 1/24 + 1/24 at w0.
+* Inductor with a Q of 12
+* The kit has no inductor model. The loss at 6 GHz is split evenly between a parallel and a
+* series resistance, so Q stays 11 to 12 across 4-8 GHz and the DC resistance is half the
+* 6 GHz loss (w0 = 2 pi 6 GHz).
 .subckt ind_q12 a b l=1n
 Lmain a m {l}
 Rpar a m {24*2*3.14159265*6e9*l}

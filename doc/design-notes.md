@@ -1,8 +1,9 @@
 # Vanlume design notes
 
-Each design failure met while building the amplifier, with its cause and its fix. The runs
-named are `signoff sim signoff/vanlume.toml BENCH --corner C` unless a note says otherwise;
-"scratch" means a copy of the netlist with one value changed, run by hand and not kept.
+This page lists each design failure met while building the amplifier, with its cause and its
+fix. The runs named are `signoff sim signoff/vanlume.toml BENCH --corner C` unless a note
+says otherwise. "Scratch" means a copy of the netlist or of a run folder with one value
+changed, run by hand and not kept.
 
 ## The whole amplifier (first cut, issue 2)
 
@@ -45,7 +46,7 @@ named are `signoff sim signoff/vanlume.toml BENCH --corner C` unless a note says
    0.1 GHz needs a port loss that acts below the band only (a shunt R-L at rfout, an eighth
    inductor), not built; the row (mu above 1) is met.
 
-## The bias (vanlume_bias)
+## The bias (vanlume_bias), first cut
 
 9. **No operating point at slow_cold** with a W/L = 1 core near 30 uA: core devices and the pmos
    mirror needed more than 1.08 V at -40 C. Fix: core W/L 2.4 (12u/5u, 60 um2 each) and 40 um
@@ -79,3 +80,78 @@ named are `signoff sim signoff/vanlume.toml BENCH --corner C` unless a note says
    the single-frequency DFT are time integrals over windows cut exactly at their ends.
 19. The highest sample sits under the true crest (up to 0.1 dB at 20 samples a cycle). Fix: a
    parabola through the top three samples.
+
+## Corners closed at the crossings, and the drawn core
+
+Crossings are the project corners of signoff/vanlume.toml (ss and ff at 1.08 V and 105 C,
+ss at 1.08 V and -40 C with low-R passives, ff at 1.32 V and -40 C with high-R passives, and
+sf and fs at both ends of supply and temperature). Figures before the bias repair are from
+the schematic with estimated wire loads.
+
+### The bias repair
+
+20. **M1's current followed the constant-gm core.** It ran 2.35 mA at slow_cold and 8.2 mA
+   at fast_hot_low, and at slow_hot_lowres M1 had 9 mV of Vds - Vdsat with flatness at 2.67 dB
+   over 10 samples. Fix: M1's reference sums a copy of the core current and a copy of the
+   threshold-referenced current, as M3's does (MP3 and MP9). M1 now runs 3.4-5.1 mA at every
+   corner and crossing and keeps at least 79 mV of Vds - Vdsat over 10 samples (op, schematic).
+21. **No mix of the shares bounds the currents over the passives.** Every share goes as
+   about R^-1.4. Fix: M1's typical current is set so that slow_hot_lowres, the worst case,
+   keeps 50 mV of headroom plus the mismatch spread. M3 runs 8.7 mA at fast_cold_highres and
+   14.9 mA at slow_hot_lowres.
+22. **Four fingers in one instance barely cut the references' spread,** because the kit draws
+   the length mismatch once per instance. Fix: MR1 and MR3 are four separate one-finger
+   instances each. M3's sigma at typ went from 0.56 to 0.26 mA over 10 samples (op, 10
+   samples). M1's went from 0.30 to 0.17 mA over 30 samples.
+23. **The wider references cost 0.9 mA.** Fix: M1 at 4.2 mA at typ (from 5.1 mA), which keeps
+   the power at 20.55 mW on the schematic.
+24. **MN2 left saturation at slow_hot_lowres** (28 mV into triode), so the core current fell
+   5.6% for 50 mV less supply. Fix: the core's pmos mirrors on vp are twice as wide.
+25. **The operating point at fs_cold_low landed on the threshold point** (M1 0.58 mA, S21
+   -3.4 dB). The nodeset held vp at 0.65 V, which left the pmos too little Vsg at 1.08 V. Fix:
+   the nodeset puts vp at vdd - 0.55 V. It now names only vn and vp, which are core ports, so
+   it holds on the extraction too.
+26. **The core started late at slow_hot_lowres** (10.9 us, after the 10 us ramp), so the
+   startup deck read 2.2% ripple and printed 0. MS2's leakage at 105 C lifted su over its
+   pull-down MS3 during the ramp. Fix: MS3 at l=6u (from 20u).
+27. **A 1 ms supply ramp left the bias at the threshold point at slow_cold** (3.9 mA against
+   14 mA, `make ramps` on the first cut). vn sat at 0.27 V and su at 0.56 V: MS2, fed by a core
+   in weak inversion, lifted su half way and throttled the start-up device. The stronger
+   pull-down of note 26 keeps su low until the core carries real current, and the 1 ms ramp now
+   starts at every corner.
+28. **The headroom figure cannot have one limit.** The stack current's drop for 50 mV less
+   supply is 3-5.4% at 50 mV of headroom, because the bias itself moves 1.3-2.7% per 50 mV.
+   Fix: each group of corners has its own limit, found on a scratch copy by starving the stack
+   through a resistor in L2's path (lowering the supply also starves the bias).
+
+### The drawn core
+
+29. **The damping leg's 16 pF is over the MIM PCell's 8 pF.** Fix: two 8 pF capacitors in the
+   schematic and the layout.
+30. **Via arrays collided** (thousands of V1 and V2 errors) where overlapping stacks placed
+   their cuts at different offsets. Fix: every cut array sits on a grid of one pitch from the
+   origin.
+31. **Metal1 notches at tie-ring corners, TopMetal2 spacing at the s2 wire, LU.a in long
+   pmos rows, EXTB and Sal spacing beside rppd.** Fixes: corner fill matched to the ptap
+   PCell's inset, wire end points moved, an ntap at each third of every pmos row, 0.6 um beside
+   each rppd.
+32. **Open drains on the 0.15 um transistors MS3 and MZ.** The PCell's Metal1 ends 20 nm
+   below Activ. Fix: each stub starts at the top of its Metal1 strip.
+33. **M1's 8 mA return would have lifted the bias's ground** by 10-15 mV on the shared rail.
+   Fix: M1 has its own vss pin beside it.
+34. **The extraction cost 2.4 dB of gain at typ** (S21 minimum 16.3 to 13.9 dB with the first
+   cut's bias). The extracted wiring capacitance is 2-8 times the estimates (g1 30 fF, d1 55,
+   s2 80, g2 36, d2 73, g3 34, d3 58), most of it from the drain metal stacked over each
+   transistor's channel. g1 to g2 lost 2 dB at 6 GHz, where the Cc-L3 resonance at Cgs2 moved.
+35. **OP1dB fell to +0.16 dBm at fast_hot_low and +0.53 dBm at slow_hot on the extraction**
+   with the repaired bias. A scratch p1db with every stage's node saved showed M2's stage
+   compressing first (g2 to d2 down 0.6 dB at the 1 dB point, g3 to d3 down 0.3 dB): M1 and M2
+   now carry 4.8 mA there instead of 8.2 mA, and the interstage lost 6 dB from d2 to g3. Fix: C3
+   from 250 to 294 fF, which steps d2 up into Cgs3 (d2 to g3 -6.2 to -5.6 dB at typ), so M2
+   swings less for the same output: OP1dB +0.80 and +0.97 dBm on the same scratch runs. A
+   larger C3 (360 fF) gave +1.25 dBm but pushed S22 to -6.95 dB at slow_cold, too close to -6.
+36. **Bench traps met on the way:** ngspice's `.meas` results from a dot analysis are not
+   vectors in the control block; a vector made while the op plot was current is not visible
+   after `tran` (the start-up deck copies its window into control variables); a 1 ps supply edge
+   from rest stops with "timestep too small" (vdd present at t = 0 is a source that starts at
+   vdd instead).
