@@ -1,10 +1,6 @@
-* vanlume_env: the one bench environment of Vanlume (architecture, "Corners, mismatch and
-* the bench environment"; design review DR2). Ports: p1 (rfin pad), p2 (rfout pad), ret (the
-* chip's vss, where each 50 ohm port of a deck returns at its own pad), vsup (the supply
-* source of the deck, from bench ground).
-* 20 fF of wire at rfin (the input comes from an on-chip driver); 80 fF of pad and ESD
-* estimate at rfout; vdd from vsup through 1 nH and 0.1 ohm; the chip's vss to the bench
-* ground through a {lgnd} down-bond that carries only the supply return.
+* Vanlume bench environment
+* Each 50 ohm port of a deck returns to the chip's vss (ret) at its own pad. The rfin wire is
+* 20 fF, the rfout pad and ESD 80 fF. The down-bond {lgnd} carries only the supply return.
 .param lgnd=0.2n
 .subckt vanlume_env p1 p2 ret vsup
 Xpa p1 p2 vddc ret vanlume
@@ -15,10 +11,7 @@ Lbond vb vddc 1n
 Lgnd ret 0 {lgnd}
 .ends vanlume_env
 
-* The self-biased bias has a zero state and a threshold point that are DC solutions too
-* (design notes); a deck's operating point could land on either. This nodeset starts the
-* DC solution near the running state (typical values; the solver moves on from them). vp is
-* set below the supply, since a fixed 0.65 V put the solution at fs, 1.08 V, -40 C on the
-* threshold point. The start-up deck shows that the supply ramp reaches the same state. Decks
-* name the environment Xenv.
+* start near the running state
+* The bias has a zero state and a threshold point that are DC solutions too. vn and vp are
+* core ports, so this holds on the extraction; the startup deck shows that a ramp lands here.
 .nodeset v(xenv.xpa.vn)=0.45 v(xenv.xpa.vp)={vdd-0.55}

@@ -1,8 +1,6 @@
-Vanlume headroom: drop of the stack current when the supply falls by 50 mV
-* The stack current is read from the voltage across L2's series loss resistor, so the figure
-* needs core ports and the top level only. Each run is a short transient from the operating
-* point, first at {vdd} and then at {vdd} - 50 mV. Once M1 leaves saturation the current
-* falls steeply, so a limit on m1_stack_drop_pct stands for a least Vds - Vdsat of M1.
+Vanlume stack headroom
+* The stack current is read across L2's series loss, so only core ports are needed. It falls
+* steeply once M1 leaves saturation, so a limit on its drop stands for M1's least Vds - Vdsat.
 .include env.spice
 .include ../ip/vanlume.spice
 .include ../ip/core.spice

@@ -1,7 +1,6 @@
-Vanlume idle: supply current of the drawn core, loaded by the top level's inductors
-* The core alone has no DC path for the stack or M3: the top level (ip/vanlume.spice) adds
-* the inductors and their leads. The ports see 50 ohm; vdd is the supply itself. idd_ma is
-* the mean supply current over the last 10 ns of a 20 ns transient from the operating point.
+Vanlume core idle current
+* The core alone has no DC path for the stack or M3, so the top level's inductors and leads
+* load it. The ports see 50 ohm.
 .include ../ip/vanlume.spice
 .include ../ip/core.spice
 .include ../ip/ind_q12.spice

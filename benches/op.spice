@@ -1,9 +1,6 @@
-Vanlume op: operating point of the stacked stage and the output stage
-* Headroom of the current-reused stack (design review DR5): v(s2), v(g2) and Vds - Vdsat of
-* M1 and M2, with the branch currents. The amplifier sits in the bench environment with
-* its ports terminated in 50 ohm. The figures are from .op alone; the startup deck is the
-* check that a supply ramp reaches this operating point (a failed .op becomes a transient
-* one in ngspice without saying so).
+Vanlume operating point
+* Figures from .op alone, with device probes: run it on the schematic. The startup deck
+* shows that a supply ramp reaches this operating point.
 .include env.spice
 .include ../ip/vanlume.spice
 .include ../ip/core.spice

@@ -1,11 +1,7 @@
-Vanlume p1db: output 1 dB compression at 6 GHz from a stepped-amplitude transient
-* A 6 GHz sine from a 50 ohm source, its EMF stepped through plateaus of available power
-* (EMF = sqrt(8 * 50 ohm * P)): -25 dBm, then finer steps near compression, up to +5 dBm.
-* Each plateau lasts 2.5 ns (15 cycles) after a 0.1 ns ramp; meas.compression takes the
-* fundamental over the last half of each plateau. The supply's tank is damped (core), so a
-* plateau settles well within that time (design review DR9).
-* Also prints M3's idle current as the current in L6 over the idle first nanosecond (DR6);
-* Rd3, across L6, takes about 0.3 mA more of M3's drain current, which this leaves out.
+Vanlume output compression
+* Plateaus of 2.5 ns (15 cycles) after 0.1 ns ramps, scaled by {stretch}; meas.compression
+* takes the fundamental over the last half of each. M3's idle current is the current in L6
+* over the first nanosecond, which leaves out the 0.3 mA that Rd3 takes across L6.
 .include env.spice
 .include ../ip/vanlume.spice
 .include ../ip/core.spice

@@ -1,9 +1,7 @@
-Vanlume pulse: a Gaussian-modulated 6 GHz pulse through the whole amplifier into 50 ohm
-* The main function. EMF = A exp(-(t-t0)^2 / (2 sigma^2)) cos(2 pi 6 GHz (t-t0)) behind 50 ohm,
-* sigma 0.2 ns, t0 3 ns, A = 63.25 mV (peak available power -20 dBm = A^2 / (8 * 50 ohm)).
-* Idle before the pulse (from the operating point) and 5 ns after it: meas.pulse takes the
-* supply power from the idle window before, and refuses a record whose idle windows ring
-* or oscillate (design review DR7).
+Vanlume pulse gain
+* EMF = A exp(-(t-t0)^2 / (2 sigma^2)) cos(2 pi 6 GHz (t-t0)) behind 50 ohm, sigma 0.2 ns,
+* t0 3 ns, A = 63.25 mV for -20 dBm of peak available power. meas.pulse takes the idle
+* power before the pulse and refuses a record that rings after it.
 .include env.spice
 .include ../ip/vanlume.spice
 .include ../ip/core.spice

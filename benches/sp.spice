@@ -1,7 +1,5 @@
-Vanlume sp: S-parameters of the whole amplifier from 0.1 to 20 GHz in 10 MHz steps
-* One .sp analysis on a linear 10 MHz grid (design review DR7: a coarse grid can step over a
-* narrow resonance), written as Touchstone for meas.sparams; then one small .ac at 4, 6 and
-* 8 GHz for the node-to-node voltage ratios of the budget (design review DR3).
+Vanlume S-parameters
+* A linear 10 MHz grid, since a coarse one can step over a narrow resonance.
 .include env.spice
 .include ../ip/vanlume.spice
 .include ../ip/core.spice

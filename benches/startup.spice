@@ -1,10 +1,8 @@
-Vanlume startup: bias start-up of the whole amplifier from a supply ramp
-* vdd rises from 0 to {vdd} in {ramp} (10 us for the row) from rest: every node at 0 V (uic).
-* With ramp=0, vdd is at {vdd} from t = 0.
-* idd_ma is the least supply current over the microsecond that ends 2 us after the ramp.
-* It is printed as 0 when that window's mean is off the operating point's current by over 3%
-* or its current ripples by over 2%. The operating point, solved first with the supply at
-* {vdd}, is the one that every RF bench starts from.
+Vanlume start-up
+* vdd rises from 0 to {vdd} in {ramp} (10 us for the row) from rest, every node at 0 V (uic),
+* and with ramp=0 it is at {vdd} from t = 0. idd_ma is the least supply current over the
+* microsecond that ends 2 us after the ramp, or 0 where that window's mean is off the
+* operating point's current by over 3% or ripples by over 2%.
 .include env.spice
 .include ../ip/vanlume.spice
 .include ../ip/core.spice
