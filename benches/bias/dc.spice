@@ -1,9 +1,7 @@
-* vanlume_bias: operating point with the M1 and M3 loads
-* The block is fed from {vdd}. M1 (w=108u ng=54, as in ip/reuse.spice) has its drain held at 0.45 V, where the
-* stack holds it; M3 (w=136u ng=68, as in ip/output.spice) has its drain at vdd; each gate is fed through an rppd
-* resistor that carries no DC current, as in the amplifier. Currents are averaged over the
-* end of a 5 us transient that starts from the operating point, so a failed .op cannot
-* pass unseen. Prints i_m1_ma, i_m3_ma, i_bias_ma (the block's own supply current), vb1, vb3.
+* Vanlume bias operating point
+* M1's drain is held at 0.45 V, where the stack holds it; M3's drain is at vdd. Currents are
+* averaged at the end of a 5 us transient, so a failed .op cannot pass unseen.
+.include ../../ip/bias.spice
 
 .param vdd=1.2
 

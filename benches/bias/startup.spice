@@ -1,8 +1,6 @@
-* vanlume_bias: start-up from rest on a 10 us supply ramp
-* vdd rises from 0 to {vdd} in 10 us from the zero state (uic: every node at 0 V); the M1
-* and M3 loads are as in dc.spice, their drains ramped with the supply. Printed: the least
-* M3, M1 and bias supply currents over the last microsecond (11-12 us), and the M3 ripple
-* over it (max - min).
+* Vanlume bias start-up
+* vdd ramps from 0 in 10 us from the zero state (uic); the drains of M1 and M3 ramp with it.
+.include ../../ip/bias.spice
 
 .param vdd=1.2
 

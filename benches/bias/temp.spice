@@ -1,9 +1,7 @@
-* vanlume_bias: M1 and M3 currents from -40 to 105 C
-* The loads of dc.spice, at the corner's process and {vdd}, swept in temperature by a .dc
-* temp sweep in 5 C steps. A DC sweep cannot run the start-up, and the held zero state is
-* a DC solution by design, so .nodeset puts the first point on the running state; each
-* step then starts from the one before. Prints the least and greatest M1 and M3 currents
-* over the range, the bias supply current's greatest, and M3 at both ends.
+* Vanlume bias over temperature
+* A DC sweep cannot run the start-up, and the zero state is a DC solution by design, so the
+* nodeset puts the first point on the running state.
+.include ../../ip/bias.spice
 
 .param vdd=1.2
 

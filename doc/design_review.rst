@@ -1,0 +1,190 @@
+Vanlume design review
+=====================
+
+This table keeps the findings of the reviews of the plan and of the first cut. Each row gives
+the failing case, its severity, the fix or the reason for none, the run or test that covers
+it, and its status. Runs named R1 and C1 are the whole sign-off of this design on its
+extracted core (``signoff run signoff/vanlume.toml`` and ``signoff run
+signoff/vanlume_core.toml``, 2026-12-23). Every other run is named by its command. No limit of
+the specification was eased for any finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - run or test
+     - status
+   * - DR1
+     - The drawn core was checked nowhere, so a core missing a via still got RF figures, and F3
+       could not fail LVS in a models configuration.
+     - serious
+     - signoff/vanlume.toml lists vanlume_core with its layout and parasitics "c";
+       signoff/vanlume_core.toml (kind analog) holds drc, lvs, pex, the core's idle row and F3.
+       The leads from each core pin to its inductor take their lengths from the floor plan.
+     - R1 (no "simulated from the SPICE netlist" note); C1: drc, lvs, F3 caught by lvs.
+     - fixed
+   * - DR2
+     - One shared 0.2 nH ground lead carried both ports' returns; the supply bond rang against
+       lossless decoupling.
+     - serious
+     - Each port returns at its own pad; the down-bond carries the supply return only; the
+       decoupling has a damped rsil leg.
+     - ``make dr2`` on the extraction (down-bond 0.2 nH against 1 fH). The sweep of a common
+       port-ground lead of 0, 0.1 and 0.2 nH is not run.
+     - answered; the lead sweep open
+   * - DR3
+     - The gain budget did not add up and mixed units.
+     - serious
+     - One unit: node-to-node contributions to S21, printed by the sp deck at 4, 6 and 8 GHz.
+     - R1, sp at typ; the README's stage table.
+     - answered
+   * - DR4
+     - Corner and mismatch allowances were round numbers.
+     - minor
+     - Load-damping resistors are rppd; the bias pair has 60 um2 a device; allowances measured.
+     - R1 (S21 nominal and under 10 samples at each corner); ``make op`` (gm of M1 to M3 at
+       every corner and crossing). The README gives the measured allowances.
+     - answered
+   * - DR5
+     - The stack could not be biased as planned (g2 above the supply).
+     - serious
+     - g2 fed from vdd through R2; s2 settles at vdd - Vgs2.
+     - ``make op`` (schematic): M1's Vds - Vdsat 0.139 V and M2's 0.544 V at slow_cold;
+       tests/test_ind_q12.py.
+     - answered
+   * - DR6
+     - OP1dB was budgeted on voltage alone, at typ only.
+     - serious
+     - M3's current is temperature-compensated and held by rows; the interstage steps d2 up so
+       that M2's stage compresses later.
+     - R1: op1db at least +0.92 dBm on every sample at every corner (the budget's +1 dBm is
+       missed by 0.08 dB at slow_hot, sample 8); m3_current at least 10.5 mA; g3 swings
+       0.19 V at OP1dB at typ.
+     - row met; the +1 dBm aim missed at one sample
+   * - DR7
+     - Nothing could see an oscillation.
+     - serious
+     - 10 MHz grid from 0.1 to 20 GHz; meas.pulse refuses a ringing record; typed-in two-ports
+       of known mu in the tests.
+     - tests/test_sparams.py, tests/test_pulse.py. The kick of d2 and g3 at fast_cold is not
+       built.
+     - answered; the kick open
+   * - DR8
+     - Start-up was one ramp read at one instant.
+     - serious
+     - The startup deck prints the least current of a window, and 0 off the operating point;
+       the bias holds its zero state by design.
+     - R1: startup at least 15.3 mA on all 40 runs; F1 fails startup on all 40 runs (0 mA);
+       ``make ramps`` (vdd at t = 0, 10 ns and 1 ms ramps at the four corners, on the
+       extraction).
+     - fixed
+   * - DR9
+     - Sign-off run time had no budget.
+     - minor
+     - Per-bench budget; damped supply; p1db coarse far from compression.
+     - The README's bench-time table, timed on the extraction; .ci/run prints its wall time.
+     - answered
+   * - R2.1
+     - Compression and pulse measurements had no known-answer test.
+     - serious
+     - Synthetic records of known OP1dB, pulse gain and idle power.
+     - tests/test_compression.py, tests/test_pulse.py
+     - fixed
+   * - R2.2
+     - A typical current of 12 mA could not hold 9.5 mA in M3 at cold with a plain
+       constant-gm bias.
+     - serious
+     - M3's reference sums constant-gm, threshold-referenced and supply shares.
+     - R1: m3_current at least 10.5 mA over every corner and sample; 11.17 mA at typ.
+     - fixed
+   * - R3.1
+     - M1's current followed the constant-gm core: 9 mV of Vds - Vdsat and flatness 2.67 dB
+       at ss, 1.08 V, 105 C with low-R passives; OP1dB +0.84 dBm at ff, 1.08 V, 105 C.
+     - serious
+     - M1's reference sums constant-gm and threshold-referenced shares; crossings are project
+       corners with rows (s21, flatness, op1db, M1's headroom).
+     - R1: M1 3.4-5.1 mA, headroom rows met at all 13 corners, flatness at most 1.71 dB at the
+       locked corners under mismatch and 1.27 dB at the crossings; ``make crossings``.
+     - fixed
+   * - R3.2
+     - MR1 and MR3 were one finger each.
+     - minor
+     - Four separate one-finger instances each, beside their RF device's side of the bias.
+     - ``signoff sim signoff/vanlume.toml op --schematic --corner typ --samples 10``: M3's
+       sigma 0.56 to 0.26 mA; M1's 0.30 to 0.17 mA over 30 samples.
+     - fixed
+   * - R3.3
+     - Faults patched only in ip/*.spice never reach the extraction.
+     - serious
+     - F1 patches ip/bias.spice and layout/bias.py, with ``build = "make layout"``. F2 is
+       planted outside the core with the model.
+     - R1: F1 caught by startup on all 40 runs. F2 is pending.
+     - F1 fixed; F2 open
+   * - R3.4
+     - The nodeset named inner bias nets, which the extraction flattens.
+     - serious
+     - vn and vp are core ports, drawn as labelled pins; the nodeset names them. The model's
+       own idle check comes with the model.
+     - R1 (every bench on the extraction at every corner); C1 (idle row).
+     - fixed; the model's check open
+   * - R3.5
+     - A row on device probes voids every run on the extraction.
+     - serious
+     - M1's headroom is read from the stack current at {vdd} and 50 mV below, with limits
+       per group of corners; Vds - Vdsat per device stays in ``make op`` on the schematic.
+     - R1: m1_headroom rows at every corner and crossing.
+     - fixed
+   * - R3.6
+     - vanlume_core.toml needed a locked limits file of its own name.
+     - serious
+     - signoff/vanlume_core.limits.toml, an exact copy of the locked file.
+     - C1: lock item passes.
+     - fixed
+   * - R3.7
+     - The crossings under mismatch would push CI past 30 minutes.
+     - serious
+     - Crossings run without mismatch in CI, except OP1dB at ff, 1.08 V, 105 C and M1's
+       headroom at the two low-R crossings; p1db's plateaus far from compression dropped.
+     - ``make crossings`` (the whole grid under 10 samples); the README's bench times; CI's
+       printed wall time.
+     - fixed
+   * - R3.8
+     - ip/core.spice alone could not be the LVS schematic.
+     - minor
+     - ip/core_lvs.spice includes the five block files and the core, with no ideal element.
+     - C1: lvs.
+     - fixed
+   * - R3.9
+     - A deck of the core alone has no DC path for the stack.
+     - minor
+     - The idle deck loads the core with the top level's inductors and leads.
+     - C1: core_idle row.
+     - fixed
+   * - R3.10
+     - mu's row is decided at 0.1 GHz, so the in-band margin was invisible.
+     - minor
+     - A project row on mu from 1 to 20 GHz, at least 1.2.
+     - R1: mu_high at least 1.283 (fast_cold, sample 3).
+     - fixed
+   * - R3.11
+     - make setup stopped with "externally-managed-environment" on the system's python3.
+     - serious
+     - make setup builds .venv in the project; every Python call and post command uses it.
+     - .ci/run on a clean clone under ``env -i`` with an empty HOME.
+     - fixed
+   * - R3.12
+     - p1db's plateaus may be read before the bias settles.
+     - minor
+     - None needed if OP1dB moves by under 0.2 dB with plateaus four times longer.
+     - ``make p1db_long`` at slow_hot on the extraction.
+     - answered
+   * - R3.13
+     - The review table had the wrong name and place; files opened with summaries.
+     - minor
+     - doc/ and this table; a style pass over the files touched.
+     - Reading.
+     - fixed
