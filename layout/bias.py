@@ -2,6 +2,8 @@
 
 import pya
 
+from parts import snap
+
 CELL = 'vanlume_bias'
 
 # devices of ip/bias.spice without XC1 and XC3, which the core draws
@@ -100,10 +102,6 @@ TAP_WIDTH = 1.0     # NBL.a for ntap1
 BAR_BOTTOM, BAR_TOP = -0.48, -0.18
 BAR_M1 = (-0.46, -0.20)
 BAR_CONT = (-0.41, -0.25)
-
-
-def snap(x):
-    return round(x / 0.005) * 0.005
 
 
 def um(text):

@@ -176,7 +176,22 @@ gate tied to its source (fault F1), R1's startup row reads 0 mA on all 40 runs.
 
 ### Bench times (design review DR9)
 
-BENCH_TIMES
+Each run's time in R1 on the extraction (eight runs at a time on 8 cores, one ngspice thread
+each), from its run folder, times its number of runs:
+
+| bench | one run (median) | runs | core-minutes | architecture budget |
+|---|---|---|---|---|
+| sp | 3.4 s | 53 | 3.0 | 15 |
+| p1db | 114 s | 73 | 140.8 | 80 |
+| pulse | 23 s | 41 | 15.8 | 20 |
+| startup | 5.5 s | 40, and 40 more for F1 | 7.4 | 30 with F1 |
+| headroom | 9.7 s | 31 | 5.0 | |
+| total | | | 172 | 190 with drc, lvs, pex |
+
+p1db runs 114 s on the extraction against 15 s on the schematic, because Magic extracts
+each finger of M1, M2 and M3 as a device of its own. It takes twice its budget, and the whole
+run stays within the total. R1 took 22 min 17 s on 8 cores (172 core-minutes of user time)
+and C1 about 1 minute. `.ci/run` prints its own wall time.
 
 ## Set-up and use
 
