@@ -26,12 +26,13 @@ second circuit fault that tests them, are not built yet (see `signoff/pending`).
  rfin -C1-L1-g1  M1  d1 -L2- s2 ==C2+Rc2   g2 -------+
       inmatch    |    \--Cc-Rcc--L3-------/  M2  d2 -C3-L5- g3  M3  d3 -C4-L7- rfout
    R1 from vb1  vss     (series LC)   (source s2)  interstage  R3 from vb3
- bias (vanlume_bias): constant-gm core + start-up -> vb1 (M1's mirror),
-                      constant-gm + threshold-referenced - supply shares -> vb3 (M3's mirror)
+ bias (vanlume_bias): constant-gm core + start-up;
+   constant-gm + threshold-referenced shares -> vb1 (M1's mirror),
+   constant-gm + threshold-referenced - supply shares -> vb3 (M3's mirror)
 ```
 
-M1 and M2 stack on one current: vdd - L4 - M2 - s2 - L2 - M1 - vss. M1 sets it (a mirror of
-vb1 through R1); M2's gate is fed from vdd through R2, so s2 settles at vdd - Vgs2.
+M1 and M2 stack on one current, from vdd through L4, M2, s2, L2 and M1 to vss. M1 sets it (a
+mirror of vb1 through R1). M2's gate is fed from vdd through R2, so s2 settles at vdd - Vgs2.
 
 ## Blocks, budget lines, benches
 

@@ -147,7 +147,7 @@ the schematic with estimated wire loads.
    with the repaired bias. A scratch p1db with every stage's node saved showed M2's stage
    compressing first (g2 to d2 down 0.6 dB at the 1 dB point, g3 to d3 down 0.3 dB): M1 and M2
    now carry 4.8 mA there instead of 8.2 mA, and the interstage lost 6 dB from d2 to g3. Fix: C3
-   from 250 to 294 fF, which steps d2 up into Cgs3 (d2 to g3 -6.2 to -5.6 dB at typ), so M2
+   from 250 to 294 fF, which steps d2 up into Cgs3 (d2 to g3 -6.2 to -5.1 dB at typ), so M2
    swings less for the same output: OP1dB +0.80 and +0.97 dBm on the same scratch runs. A
    larger C3 (360 fF) gave +1.25 dBm but pushed S22 to -6.95 dB at slow_cold, too close to -6.
 36. **Bench traps met on the way:** ngspice's `.meas` results from a dot analysis are not
