@@ -113,7 +113,9 @@ the specification was eased for any finding.
    * - R3.2
      - MR1 and MR3 were one finger each.
      - minor
-     - Four separate one-finger instances each, beside their RF device's side of the bias.
+     - Four separate one-finger instances each, at the bias block's edge toward their RF
+       device. MR3 sits about 17 um from M3; MR1 is about 200 um from M1, since the
+       bias block sits between the two stages.
      - ``signoff sim signoff/vanlume.toml op --schematic --corner typ --samples 10``: M3's
        sigma 0.56 to 0.26 mA; M1's 0.30 to 0.17 mA over 30 samples.
      - fixed
@@ -180,7 +182,8 @@ the specification was eased for any finding.
      - p1db's plateaus may be read before the bias settles.
      - minor
      - None needed if OP1dB moves by under 0.2 dB with plateaus four times longer.
-     - ``make p1db_long`` at slow_hot on the extraction.
+     - ``make p1db_long`` at slow_hot on the extraction: +0.9698 dBm with the plateaus as
+       they are, +0.9694 dBm with them four times as long.
      - answered
    * - R3.13
      - The review table had the wrong name and place; files opened with summaries.
