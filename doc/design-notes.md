@@ -155,3 +155,16 @@ the schematic with estimated wire loads.
    after `tran` (the start-up deck copies its window into control variables); a 1 ps supply edge
    from rest stops with "timestep too small" (vdd present at t = 0 is a source that starts at
    vdd instead).
+
+### Left open
+
+- With the start-up device's gate tied to its source (fault F1), the bias still starts from
+  leakage at fast_hot_low, fast_hot_low_highres and fs_hot_high (schematic, one run each). The
+  zero state holds at the four locked corners, where F1 is judged.
+- The layout's wire widths assume 1 mA/um for Metal1 to Metal5, 2 mA/um for TopMetal1 and
+  3 mA/um for TopMetal2, not the kit's electromigration figures. d3 is 6 um wide, d1 and s2
+  4 um, d2 3 um.
+- M1, M2 and M3 have their gates strapped on one side only. MR1 sits about 200 um from M1,
+  because the bias block sits between the two stages.
+- The bias block draws 1.41 mA against the budget's 0.6 mA, and the core is 0.0647 mm2
+  against the plan's 0.05 mm2.
