@@ -122,7 +122,11 @@ OP1dB at ff, 1.08 V, 105 C and M1's headroom at the two low-R crossings, which h
 
 Figures are R1's nominal runs on the extraction, except the M1 and M3 currents (`make op`, on
 the schematic) and the two headroom figures marked worst of 10. Under 10 samples in R1, OP1dB
-is at least +0.58 dBm at fast_hot_low_highres (sample 8). CROSSING_GRID
+is at least +0.58 dBm at fast_hot_low_highres (sample 8).
+`make crossings` (benches/grid.toml, all nine crossings under 10 samples, on the extraction)
+met every crossing row on all 90 runs: S21 at least 10.06 dB, flatness at most 1.34 dB and
+OP1dB at least +0.58 dBm, each worst at fast_hot_low_highres (S21 and OP1dB, sample 8) or
+fast_cold_highres (flatness, sample 3).
 
 M1's headroom is read from core ports: the drop of the stack current (the current in L2) when
 the supply falls by 50 mV. The bias itself moves 1.3-2.7% per 50 mV, so each group of corners

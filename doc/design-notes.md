@@ -156,6 +156,15 @@ the schematic with estimated wire loads.
    from rest stops with "timestep too small" (vdd present at t = 0 is a source that starts at
    vdd instead).
 
+### Results at the crossings
+
+On the extraction every crossing row is met. R1 (`signoff run signoff/vanlume.toml`) gives,
+nominal at the nine crossings, S21 at least 10.35 dB, flatness at most 1.27 dB and OP1dB at
+least +0.66 dBm, all at fast_hot_low_highres but flatness (fast_cold_highres). `make
+crossings` ran the grid under 10 samples: S21 at least 10.06 dB, flatness at most 1.34 dB,
+OP1dB at least +0.58 dBm over 90 runs. M1's headroom drop reads at most 5.53% against 5.6% at
+slow_hot_lowres (10 samples), its thinnest margin.
+
 ### Left open
 
 - With the start-up device's gate tied to its source (fault F1), the bias still starts from
