@@ -120,7 +120,7 @@ the specification was eased for any finding.
        sigma 0.56 to 0.26 mA; M1's 0.30 to 0.17 mA over 30 samples.
      - fixed
    * - R3.3
-     - Faults patched only in ip/*.spice never reach the extraction.
+     - Faults patched only in ``ip/*.spice`` never reach the extraction.
      - serious
      - F1 patches ip/bias.spice and layout/bias.py, with ``build = "make layout"``. F2 is
        planted outside the core with the model.
