@@ -12,8 +12,12 @@ PYTHON := $(VENV)/bin/python
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SIM := signoff sim signoff/vanlume.toml
 RECORDS := build/records
+MODEL_RUN := build/signoff/vanlume.sim.model/spec/model/typ
+IVERILOG := iverilog -g2012
+PRFS := 1e6 10e6 50e6 200e6
 
-.PHONY: setup sim layout op dr2 ramps crossings p1db_long plots picture test pytest signoff pending clean
+.PHONY: setup sim layout op dr2 ramps crossings p1db_long plots picture model_typ model_reference spectra linearity \
+        test pytest signoff pending clean
 
 # install the Python packages in a virtual environment
 # The system's python3 may be externally managed, so every Python call here and every post
@@ -74,6 +78,31 @@ plots: layout
 # draw the layout picture
 picture: layout
 	$(KLAYOUT) -r doc/plot_layout.py -rd gds=build/gds/vanlume_core.gds -rd png=doc/layout.png
+
+# fit the model to the extracted core at typ
+model_typ: layout
+	mkdir -p build/model
+	$(SIM) model --corner typ
+	cp $(MODEL_RUN)/fit.svh build/model/fit.svh
+
+# write the model bench's reference table from the transistors at typ
+model_reference: model_typ
+	$(PYTHON) -m model.reference $(MODEL_RUN) tests/cases/model_reference.csv
+
+# play pulse trains through the model and draw their spectra against the emission mask
+spectra: model_typ
+	mkdir -p $(RECORDS)
+	$(IVERILOG) -I build/model -o build/model/train.vvp model/vanlume.sv model/train_tb.sv
+	for prf in $(PRFS); do \
+	  vvp -n build/model/train.vvp +prf=$$prf +span=2e-6 +out=build/model/train_$$prf.txt || exit 1; done
+	$(PYTHON) -m model.spectrum doc/spectrum.png $(foreach p,$(PRFS),$(p)=build/model/train_$(p).txt) \
+	  | tee $(RECORDS)/spectra.txt
+
+# sweep gain and phase against input power at 4, 6 and 8 GHz on the model
+linearity: model_typ
+	mkdir -p $(RECORDS)
+	$(IVERILOG) -I build/model -o build/model/sweep.vvp model/vanlume.sv model/sweep_tb.sv
+	vvp -n build/model/sweep.vvp | tee $(RECORDS)/linearity.txt
 
 test: layout pytest signoff pending
 

@@ -27,7 +27,7 @@ Rload p2 ret 50
 .save v(emf) v(p1) v(p2) v(ret) v(xenv.xpa.d3) v(xenv.xpa.g3c) v(xenv.xpa.xl6.m) v(xenv.xpa.d3l)
 .options method=gear reltol=1e-4
 .param stretch=1
-.tran 1p {36n*stretch} 0 2p
+.tran 1p {36n*stretch} 0 4p
 .control
 set wr_singlescale
 set wr_vecnames
