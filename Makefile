@@ -63,13 +63,23 @@ p1db_long: layout
 	mkdir -p $(RECORDS)
 	$(SIM) p1db --corner slow_hot --samples 0 --at stretch=1,4 | tee $(RECORDS)/p1db_long.txt
 
-# draw the datasheet's S-parameter page
-plots: layout
+# draw the datasheet's plots from sims on the extraction, no mismatch
+# The worst-case lines come from the last signoff run's values.csv, when there is one.
+VALUES := $(wildcard build/signoff/vanlume/spec/values.csv)
+plots: layout picture
 	mkdir -p build/plots
 	for c in $(CORNERS); do \
-	  $(SIM) sp --corner $$c --samples 0 > /dev/null; \
-	  cp build/signoff/vanlume.sim.sp/spec/sp/$$c/sp.s2p build/plots/$$c.s2p; done
-	PYTHONPATH=. $(PYTHON) doc/plot_sparams.py doc/sparams.png $(foreach c,$(CORNERS),$(c)=build/plots/$(c).s2p)
+	  $(SIM) sp --corner $$c --samples 0 && \
+	  cp build/signoff/vanlume.sim.sp/spec/sp/$$c/sp.s2p build/plots/sp_$$c.s2p || exit 1; done
+	for c in $(CORNERS); do \
+	  $(SIM) p1db --corner $$c --samples 0 && \
+	  cp build/signoff/vanlume.sim.p1db/spec/p1db/$$c/p1db.txt build/plots/p1db_$$c.txt || exit 1; done
+	$(SIM) pulse --corner typ --samples 0
+	cp build/signoff/vanlume.sim.pulse/spec/pulse/typ/pulse.txt build/plots/pulse_typ.txt
+	PYTHONPATH=. $(PYTHON) doc/plot_datasheet.py --out doc $(if $(VALUES),--values $(VALUES)) \
+	  --sp $(foreach c,$(CORNERS),$(c)=build/plots/sp_$(c).s2p) \
+	  --p1db $(foreach c,$(CORNERS),$(c)=build/plots/p1db_$(c).txt) \
+	  --pulse build/plots/pulse_typ.txt
 
 # draw the layout picture
 picture: layout

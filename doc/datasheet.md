@@ -1,0 +1,343 @@
+# Vanlume datasheet
+
+Vanlume is a 4.0 to 8.0 GHz power amplifier for the impulse-radio transmitter of a
+body-area-network chip, built in IHP SG13G2 with its sg13_lv MOS devices, MIM capacitors and
+rppd and rsil resistors. You drive it with a Gaussian-modulated 6 GHz pulse from an on-chip
+driver, and it delivers the same pulse at least 9 dB stronger into 50 ohm, from 1.08 to
+1.32 V and -40 to 105 C. It draws 17 mA from 1.2 V, is always on and has no enable.
+
+The amplifier is a current-reused two-stage design. Two common-source devices, M1 and M2,
+stack on one current of about 4.2 mA. M2's source is bypassed, and a series LC carries M1's
+drain signal to M2's gate, so the stack gives the gain of two stages for the current of one.
+A series-LC interstage feeds a common-source output stage, M3, which runs on about 11.2 mA
+and is matched to 50 ohm by a shunt inductor and a series capacitor and inductor. A
+constant-gm bias with a start-up circuit sets both currents and holds them over process and
+temperature.
+
+The IP is the subcircuit `vanlume rfin rfout vdd vss` in ip/vanlume.spice. It holds the
+drawn core, `vanlume_core`, and seven inductors. The core holds every transistor, capacitor
+and resistor, and passes the kit's DRC and LVS. The inductors are the project's lumped model
+with a Q of 12 at 6 GHz and are not drawn, so the area given below is an estimate.
+
+## Pins
+
+| pin | direction | connects to |
+|---|---|---|
+| rfin | input | the pulse driver, a 50 ohm source, through at most about 20 fF of wire. It is DC-blocked inside by a 2.2 pF MIM capacitor. |
+| rfout | output | the 50 ohm load at the output pad, with about 80 fF of pad and ESD capacitance. A 1.6 pF MIM capacitor blocks DC inside, with L7 in series. |
+| vdd | supply | 1.08 to 1.32 V through the package. The core holds 4 pF of decoupling and a 16 pF leg damped by 16 ohm. |
+| vss | ground | the chip's ground. Both RF ports and the supply return here, and it is the only ground. |
+
+## Integrating the amplifier
+
+Place the drawn core (build/gds/vanlume_core.gds, written by `make layout`) with rfin on the
+left and rfout on the right. The terminals of L1 to L6 are pins on the core's top or bottom
+edge, facing their inductors, and L7 sits beside rfout. The top level models each
+connection as a 10 um wide TopMetal2 lead of the length that this floor plan gives (0.5 pH
+and 0.12 fF per um). If your floor plan changes a lead's length, change it in
+ip/vanlume.spice too and run the benches again.
+
+You must supply the seven inductors with at least the model's Q of 12 at 6 GHz. The kit has
+inductor cells but no SPICE model for them, so no drawn inductor has been simulated.
+
+| inductor | value | between core pins | sets |
+|---|---|---|---|
+| L1 | 0.95 nH | n_in and g1 | the input's series resonance with the 2.2 pF DC block and M1's gate |
+| L2 | 3.7 nH | d1 and s2 | M1's load and the stack's DC path, which set the band's low edge |
+| L3 | 2.15 nH | x and g2 | with Cc, the series LC from M1's drain to M2's gate |
+| L4 | 1.56 nH | vdd and d2 | M2's load, peaking near the top of the band |
+| L5 | 0.91 nH | y and g3 | with C3, the series-LC interstage |
+| L6 | 3.9 nH | vdd and d3 | M3's load and the shunt arm of the output match |
+| L7 | 0.68 nH | rfout (core) and the output pad | the series arm to the pad, which absorbs the pad's capacitance |
+
+The core also brings out the bias nodes vn and vp. Leave them unconnected on the chip. They
+are pins only so that a simulation can hold the bias near its running state.
+
+The bias has two other DC solutions besides the running one: a zero state and a point where
+only the threshold-referenced share conducts. On silicon the start-up circuit leaves them
+during the supply ramp, and the startup rows show this at every corner (below). In your own
+simulations, note that ngspice's operating point can land on either of them. Start a
+transient from a supply ramp, or set the nodeset that benches/env.spice uses
+(vn at 0.45 V and vp at vdd - 0.55 V), and take the idle current from a transient.
+
+To simulate the IP on its own, run one of the project's benches, for example
+`signoff sim signoff/vanlume.toml sp --corner typ`, which uses the extracted core. The
+benches are plain ngspice decks in benches/, and each includes the bench environment below.
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| supply vdd | 1.08 to 1.32 V |
+| temperature | -40 to 105 C |
+| process | tt, ss, ff, sf and fs, with the resistors and capacitors at typical, low or high |
+| source and load | 50 ohm |
+| input | a Gaussian-modulated 6 GHz pulse. Its peak available power is -20 dBm in the pulse bench, and at typ the output compresses by 1 dB at -10.4 dBm available at 6 GHz. |
+
+Every figure here was simulated in one bench environment, benches/env.spice, and your
+integration must provide the same or better.
+
+| item | value in the benches |
+|---|---|
+| rfin wiring | 20 fF to vss |
+| rfout pad and ESD | 80 fF to vss (an estimate, since the kit's pad model has no capacitance) |
+| supply feed | 1 nH in series with 0.1 ohm from the supply |
+| ground | a 0.2 nH down-bond from vss that carries only the supply return |
+| RF returns | each 50 ohm port returns to the chip's vss at its own pad |
+
+The down-bond matters little. With it at nearly zero instead of 0.2 nH, the lowest S21 at typ
+moved by less than 0.01 dB (`make dr2`, extracted core).
+
+## Results
+
+Three runs give the figures of this page, all from the same design.
+
+- R1: `signoff run signoff/vanlume.toml`, every row with the extracted core (capacitance
+  only) and the lumped inductors, each binding row at the four corners with 10 fixed-seed
+  mismatch samples, and the project's crossing corners.
+- C1: `signoff run signoff/vanlume_core.toml`, the core's DRC, LVS, extraction, area and
+  idle current.
+- S1: `signoff sim signoff/vanlume.toml sp p1db pulse startup headroom --schematic`, the same
+  rows on the schematic of the core, with no wire load.
+
+The four corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 105 C, high-R and high-C
+passives), slow_cold (ss, 1.08 V, -40 C, high-R and high-C) and fast_cold (ff, 1.32 V, -40 C,
+low-R and low-C). The typ columns are the runs at typ without mismatch. The worst column is
+the worst over the row's corners and samples, which is 40 runs (four corners, 10 samples
+each) for most rows, and the margin is its distance from the specification's limit. None of
+the figures comes from the model, which is not built yet.
+
+| row | specification's limit | typ, schematic (S1) | typ, extracted (R1) | worst, extracted (R1) | where | margin |
+|---|---|---|---|---|---|---|
+| lowest S21, 4.0 to 8.0 GHz | at least 9 dB | 16.73 dB | 13.31 dB | 10.72 dB | slow_hot, sample 8 | 1.72 dB |
+| gain flatness, peak to peak, 4.0 to 8.0 GHz | at most 3 dB | 1.48 dB | 1.02 dB | 1.71 dB | slow_cold, sample 6 | 1.29 dB |
+| highest S11, 4.0 to 8.0 GHz | at most -5 dB | -10.89 dB | -13.32 dB | -12.79 dB | fast_cold, sample 6 | 7.79 dB |
+| highest S22, 4.0 to 8.0 GHz | at most -6 dB | -7.98 dB | -9.16 dB | -7.61 dB | slow_hot, sample 8 | 1.61 dB |
+| output 1 dB compression at 6 GHz | at least 0 dBm | +3.66 dBm | +2.85 dBm | +0.92 dBm | slow_hot, sample 8 | 0.92 dB |
+| lowest stability factor mu, 0.1 to 20 GHz | above 1 | 1.0008 | 1.0008 | 1.0006 | fast_cold, sample 1 | 0.0006 |
+| pulse gain at typ (peak output over peak available input) | at least 9 dB | 16.83 dB | 14.00 dB | | typ only | 5.00 dB |
+| pulse gain at every corner | at least 9 dB | 16.83 dB | 14.00 dB | 11.69 dB | slow_hot, sample 8 | 2.69 dB |
+| idle power at 1.2 V, 27 C, typical process | at most 35 mW | 20.55 mW | 20.44 mW | 21.11 mW | typ, sample 3 | 13.89 mW |
+| start-up: least current after a 10 us supply ramp | at least 4 mA | 16.35 to 17.52 mA over 10 samples | 16.51 to 17.59 mA over 10 samples | 15.30 mA | slow_cold, sample 8 | 11.30 mA |
+| stretch: highest S12, 4.0 to 8.0 GHz | at most -40 dB | -47.57 dB | -44.83 dB | -42.92 dB | fast_hot_low_highres | 2.92 dB |
+| stretch: output 1 dB compression at 6 GHz | at least +3 dBm | +3.66 dBm | +2.85 dBm | +0.66 dBm | fast_hot_low_highres | missed by 2.34 dB |
+| model's pulse peak against the transistors' | within 1 dB | pending | pending | pending | pending | pending |
+| model bench outputs more than 0.5 dB from its table | 0 | pending | pending | pending | pending | pending |
+
+Every binding row is met on the extraction at every corner and sample. The stretch row for
+compression is missed at 10 of its 13 corners, typ among them. Its lowest figure is +0.66 dBm
+at ff, 1.08 V, 105 C with high-R passives, where M3 runs on 8.7 mA. The two stretch rows run
+without mismatch at the four corners and the nine crossings below, so their worst is at a
+crossing. The start-up row runs only under mismatch, so its typ columns give the range of the 10
+samples. The locked mu row is decided at 0.1 GHz, where both ports see nearly lossless
+reactances and mu tends to 1/|S22|. From 1 GHz up, mu is at least 1.283 (fast_cold,
+sample 3, R1).
+
+The core's idle current, loaded by the top level's inductors, is 17.04 mA at typ and 15.78
+to 17.46 mA over the four corners (C1, without mismatch), within the project's 12 to 20 mA.
+
+### The whole supply and temperature range
+
+The four corners do not cover every combination that the ranges allow, so the project runs
+nine more corners, the crossings. They are ss at 1.08 V with low-R passives, hot and cold,
+ff at 1.08 V and 105 C with low- and high-R passives, ff at 1.32 V and -40 C with high-R
+passives, and sf and fs at 1.08 V and -40 C and at 1.32 V and 105 C. In R1 they run without
+mismatch, except OP1dB at ff, 1.08 V and 105 C. The recorded `make crossings` runs the sp
+and p1db decks at all 13 corners with 10 samples each.
+
+| figure | specification's limit | worst at the crossings, extracted (R1) | worst of 13 corners and 10 samples, extracted (`make crossings`) | where |
+|---|---|---|---|---|
+| lowest S21, 4.0 to 8.0 GHz | at least 9 dB | 10.35 dB | 10.06 dB | ff, 1.08 V, 105 C, high-R |
+| gain flatness | at most 3 dB | 1.27 dB | 1.71 dB | slow_cold |
+| highest S11 | at most -5 dB | -12.29 dB | -12.17 dB | ss, 1.08 V, 105 C, low-R |
+| highest S22 | at most -6 dB | -7.45 dB | -7.18 dB | ff, 1.32 V, -40 C, high-R |
+| highest S12 (stretch) | at most -40 dB | -42.92 dB | -42.64 dB | ff, 1.08 V, 105 C, high-R |
+| lowest mu, 0.1 to 20 GHz | above 1 | 1.0006 | 1.0006 | several |
+| lowest mu, 1 to 20 GHz | | 1.277 | 1.274 | ss, 1.08 V, -40 C, low-R |
+| output 1 dB compression | at least 0 dBm | +0.58 dBm | +0.58 dBm | ff, 1.08 V, 105 C, high-R, sample 8 |
+
+Every figure stays within the specification's limits across the whole range. The pulse,
+power and start-up rows were not run at the crossings.
+
+## Budget against results
+
+The gain budget was set at typ on the schematic, before sizing. The sp deck prints the
+voltage ratio from node to node at 4, 6 and 8 GHz, with the source's available voltage (half
+its EMF) as the first node and the 50 ohm load at rfout as the last, so the six steps add up
+to the S21 of an ac run. The .sp analysis' S21 at the same frequency is given below it.
+Figures are in dB, from the runs without mismatch.
+
+At 6 GHz, against the budget:
+
+| step | budget | typ, schematic (S1) | typ (R1) | slow_hot (R1) | slow_cold (R1) | fast_cold (R1) |
+|---|---|---|---|---|---|---|
+| source to g1 | +2.5 | +1.27 | +1.34 | +1.64 | +1.64 | +1.04 |
+| g1 to g2 | +4 | +9.20 | +6.28 | +5.02 | +5.49 | +7.17 |
+| g2 to d2 | +6.5 | +3.50 | +4.04 | +3.44 | +4.29 | +4.50 |
+| d2 to g3 | -1 | -4.33 | -5.06 | -4.20 | -4.50 | -5.97 |
+| g3 to d3 | +6.5 | +7.85 | +8.06 | +6.68 | +8.39 | +8.81 |
+| d3 to rfout | -3.5 | -0.30 | -0.37 | -0.38 | -0.38 | -0.37 |
+| sum, S21 of the ac run | +15 | +17.19 | +14.28 | +12.21 | +14.91 | +15.19 |
+| S21 of the .sp run | | | +14.32 | +12.25 | +14.94 | +15.22 |
+
+At 4 GHz:
+
+| step | typ, schematic (S1) | typ (R1) | slow_hot (R1) | slow_cold (R1) | fast_cold (R1) |
+|---|---|---|---|---|---|
+| source to g1 | +0.98 | +0.76 | +1.24 | +1.03 | +0.21 |
+| g1 to g2 | +17.22 | +13.72 | +12.16 | +12.96 | +14.91 |
+| g2 to d2 | -2.12 | -1.52 | -2.46 | -1.58 | -0.67 |
+| d2 to g3 | -5.80 | -6.71 | -5.80 | -6.22 | -7.66 |
+| g3 to d3 | +8.08 | +8.24 | +6.71 | +8.41 | +9.20 |
+| d3 to rfout | -0.50 | -0.57 | -0.48 | -0.47 | -0.69 |
+| sum, S21 of the ac run | +17.86 | +13.93 | +11.36 | +14.14 | +15.30 |
+| S21 of the .sp run | | +14.06 | +11.52 | +14.24 | +15.42 |
+
+At 8 GHz:
+
+| step | typ, schematic (S1) | typ (R1) | slow_hot (R1) | slow_cold (R1) | fast_cold (R1) |
+|---|---|---|---|---|---|
+| source to g1 | +1.51 | +1.14 | +1.47 | +1.36 | +0.84 |
+| g1 to g2 | +6.65 | +6.30 | +5.02 | +5.97 | +7.10 |
+| g2 to d2 | +2.98 | +0.39 | -0.58 | -0.66 | +1.49 |
+| d2 to g3 | -2.04 | -2.33 | -1.44 | -1.51 | -3.37 |
+| g3 to d3 | +8.24 | +8.51 | +7.19 | +8.89 | +9.19 |
+| d3 to rfout | -0.63 | -0.70 | -0.74 | -0.74 | -0.66 |
+| sum, S21 of the ac run | +16.71 | +13.30 | +10.91 | +13.31 | +14.59 |
+| S21 of the .sp run | | +13.31 | +10.92 | +13.32 | +14.60 |
+
+S1's Touchstone files were not kept, so its .sp row is empty. The ac sum and the .sp
+analysis agree within 0.17 dB. Across the band the budget asked for a minimum of at least
+13.5 dB with at most 2 dB peak to peak at typ. The schematic gives 16.73 dB and 1.48 dB, and
+the extraction 13.31 dB and 1.02 dB, 0.19 dB under the budget's minimum.
+
+The tuned design splits the gain differently from the budget. The Cc-L3 series resonance
+steps M2's gate voltage up, so g1 to g2 gives far more than planned, most of all at 4 GHz.
+The interstage loses 2 to 7 dB at typ into M3's gate capacitance and R3. The output match is
+a shunt inductor and a series capacitor and inductor, so d3 to rfout is near 0 dB instead of
+the planned 100 to 50 ohm step. Extraction costs most in g1 to g2 (3 dB at 6 GHz), because
+the wiring capacitance at d1, s2 and g2 moves the Cc-L3 resonance. At the 1 dB compression
+point, g3 swings 0.19 V at typ, under the 0.25 V that the budget allows for M3's gate.
+
+The budget's allowances were estimates. Measured on the band's lowest S21:
+
+| allowance | budget | measured | from |
+|---|---|---|---|
+| extraction and leads, typ | -1 dB | -3.4 dB | S1 16.73 dB against R1 13.31 dB |
+| corners, without mismatch | -1 dB | -2.4 dB at slow_hot, +1.3 dB at fast_cold | R1 10.92 and 14.60 dB against 13.31 dB |
+| worst of 10 samples | -0.7 dB | -0.2 dB at slow_hot, -0.23 dB at typ | R1 10.72 against 10.92 dB, 13.08 against 13.31 dB |
+| left at the worst corner | 10.8 dB | 10.72 dB | R1 |
+
+The current budget changed while sizing. M3 needs at least 9.5 mA at its lowest-current
+corner for OP1dB, so its typical current was raised from the budget's 9 mA to 11.2 mA, within
+the 12 mA cap that the budget allowed. The bias draws 1.41 mA instead of 0.6 mA, because M1's
+and M3's mirror references are four separate devices each for matching. M1's current was
+lowered from 5.1 to 4.2 mA to pay for it. The whole amplifier draws 20.44 mW at typ, over the
+budget's planned 17.5 mW and within its 21 mW cap.
+
+| share | budget | typ, schematic (`make op`) | typ, extracted |
+|---|---|---|---|
+| M1 and M2 stack | 5 mA | 4.18 mA | 4.15 mA (R1, current in L2) |
+| M3 | 9 mA, at most 12 mA | 11.54 mA drain, 11.22 mA in L6 (S1) | 11.17 mA in L6 (R1) |
+| bias, and Rd3 across L6 | 0.6 mA | 1.41 mA | 1.72 mA (the rest of C1's 17.04 mA) |
+| whole amplifier | 14.6 mA, 17.5 mW (at most 21 mW) | 17.12 mA, 20.55 mW (S1) | 17.04 mA (C1), 20.44 mW (R1) |
+
+Over the four corners, without mismatch, the currents on the extraction are:
+
+| corner | M1 and M2 stack (R1) | M3, in L6 (R1) | whole amplifier (C1) | supply power |
+|---|---|---|---|---|
+| typ, 1.2 V | 4.15 mA | 11.17 mA | 17.04 mA | 20.4 mW |
+| slow_hot, 1.08 V | 3.80 mA | 11.04 mA | 16.49 mA | 17.8 mW |
+| slow_cold, 1.08 V | 3.38 mA | 10.85 mA | 15.78 mA | 17.0 mW |
+| fast_cold, 1.32 V | 4.58 mA | 11.08 mA | 17.46 mA | 23.0 mW |
+
+The supply power at the corners is C1's current times the supply voltage.
+
+## Area
+
+The drawn core measures 431.5 by 150 um, 64,719 um2 (vanlume_core.area_um2, C1). That is
+0.0647 mm2, 29% over the 0.05 mm2 that the plan aimed at. Its MIM capacitors alone take
+0.033 mm2.
+
+The inductors are not drawn, so the amplifier's area is an estimate. The floor plan that sets
+the lead lengths in ip/vanlume.spice places 150 um inductors on a 180 um pitch, 20 um off the
+core's top and bottom edges. L1, L3 and L5 sit above the core, L2, L4 and L6 below it, and L7
+beside rfout on the right.
+
+| part | size | area | basis |
+|---|---|---|---|
+| drawn core | 431.5 x 150 um | 0.0647 mm2 | C1 |
+| seven inductors | 150 x 150 um each | 0.158 mm2 | estimate |
+| core and inductors | | 0.222 mm2 | sum of the footprints |
+| floor-plan rectangle | about 600 x 490 um | 0.29 mm2 | estimate, with rows of three inductors 510 um long and the core with L7 about 600 um wide |
+
+The estimate leaves out the pads and any keep-out that a drawn inductor may need.
+
+## Plots
+
+The S-parameters at the four corners, from the sp deck on the extracted core without mismatch
+(`make plots`), are shown below. The black lines are the specification's limits in the band,
+and the dashed grey lines are R1's worst over the four corners and 10 samples. The dashed
+line of the mu plot is the project's 1.2 from 1 GHz up.
+
+![S-parameters at the four corners](sparams.png)
+
+The Gaussian pulse at typ, from the pulse deck on the extracted core (`make plots`), is shown
+below against the available input voltage (half the source's EMF). Its peak gain is 14.00 dB.
+
+![Gaussian pulse in and out at typ](pulse.png)
+
+The compression curves at 6 GHz come from the p1db deck on the extracted core at the four
+corners, without mismatch (`make plots`). Each point is one settled plateau of the stepped
+tone, the dotted lines extend the small-signal gain, and the squares mark the 1 dB
+compression points. The dashed grey line is R1's worst OP1dB over the four corners and 10
+samples, +0.92 dBm.
+
+![Output power against available input power at 6 GHz](compression.png)
+
+The drawn core, as KLayout shows the GDS with the kit's layer colours, is shown below.
+
+![Drawn core](layout.png)
+
+`make plots` draws every plot. It runs the sp and p1db decks at the four corners and the
+pulse deck at typ on the extraction, copies their records to build/plots/, and draws
+doc/sparams.png, doc/pulse.png and doc/compression.png with doc/plot_datasheet.py, which
+reads R1's spec/values.csv for the worst-case lines. It also redraws doc/layout.png
+(`make picture`).
+
+## Comparison with a published design
+
+The reference design is "A 3.8-8.4 GHz 0.13 um CMOS Power Amplifier for Ultra-Wideband
+Applications" (International Journal of Advances in Engineering & Technology, December 2023).
+It also pairs a current-reused first stage with a common-source output stage. Its figures were
+simulated before and after layout, and Vanlume's are simulated on the extracted core with
+lumped inductors, so neither column is measured silicon.
+
+| figure | Vanlume, typ (R1) | Vanlume, worst (R1) | reference design |
+|---|---|---|---|
+| process | IHP SG13G2, MOS devices only | | 130 nm CMOS |
+| band | 4.0 to 8.0 GHz | | 3.8 to 8.4 GHz |
+| gain | 13.8 +/- 0.5 dB | at least 10.72 dB, 1.71 dB peak to peak | 12.7 +/- 0.5 dB |
+| S11 | at most -13.3 dB | at most -12.8 dB | under -5 dB |
+| S22 | at most -9.2 dB | at most -7.6 dB | under -6.6 dB |
+| S12 | at most -44.8 dB | at most -42.9 dB | under -67 dB |
+| supply power | 20.4 mW at 1.2 V | 21.1 mW at 1.2 V | 24.8 mW at 1.2 V |
+| output 1 dB compression at 6 GHz | +2.85 dBm | +0.92 dBm | not compared |
+| power-added efficiency at 6 GHz | not measured | | 20.6% |
+| area | 0.065 mm2 drawn core, about 0.22 to 0.29 mm2 with inductors (estimate) | | 0.40 mm2 |
+
+## Real-number model
+
+The model's figures are added to this datasheet with the model.
+
+## Not built or not met
+
+- The real-number model, its agreement row and its own bench are not built, so their rows are
+  pending. Pulse-train spectra will come from the model.
+- The seven inductors are not drawn, and no inductor layout has been simulated. The area with
+  inductors is an estimate.
+- The stretch row for output compression (+3 dBm) is missed, at +0.66 dBm in the worst case.
+- Power-added efficiency is not measured. The p1db deck records no supply current.
+- No noise figure is claimed.
+- The bias draws 1.41 mA against the budget's 0.6 mA, and the core is 0.0647 mm2 against the
+  plan's 0.05 mm2.
