@@ -112,7 +112,8 @@ spectra: model_typ
 linearity: model_typ
 	mkdir -p $(RECORDS)
 	$(IVERILOG) -I build/model -o build/model/sweep.vvp model/vanlume.sv model/sweep_tb.sv
-	vvp -n build/model/sweep.vvp | tee $(RECORDS)/linearity.txt
+	vvp -n build/model/sweep.vvp | tee $(RECORDS)/linearity_sweep.txt > build/model/sweep.txt
+	$(PYTHON) -m model.linearity build/model/sweep.txt | tee $(RECORDS)/linearity.txt
 
 test: layout pytest signoff pending
 

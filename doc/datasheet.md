@@ -90,7 +90,7 @@ moved by less than 0.01 dB (`make dr2`, extracted core).
 
 ## Results
 
-Three runs give the figures of this page, all from the same design.
+Four runs give the figures of this page, all from the same circuit.
 
 - R1: `signoff run signoff/vanlume.toml`, every row with the extracted core (capacitance
   only) and the lumped inductors, each binding row at the four corners with 10 fixed-seed
@@ -99,13 +99,17 @@ Three runs give the figures of this page, all from the same design.
   idle current.
 - S1: `signoff sim signoff/vanlume.toml sp p1db pulse startup headroom --schematic`, the same
   rows on the schematic of the core, with no wire load.
+- R2: `signoff run signoff/vanlume.toml` again, after the model was added and p1db's largest
+  time step went from 2 to 4 ps. It gives the model rows, and repeats R1's other figures
+  (see the README for what moved).
 
 The four corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 105 C, high-R and high-C
 passives), slow_cold (ss, 1.08 V, -40 C, high-R and high-C) and fast_cold (ff, 1.32 V, -40 C,
 low-R and low-C). The typ columns are the runs at typ without mismatch. The worst column is
 the worst over the row's corners and samples, which is 40 runs (four corners, 10 samples
-each) for most rows, and the margin is its distance from the specification's limit. None of
-the figures comes from the model, which is not built yet.
+each) for most rows, and the margin is its distance from the specification's limit. Every
+figure comes from the transistors, except the two model rows, which compare the model with
+them.
 
 | row | specification's limit | typ, schematic (S1) | typ, extracted (R1) | worst, extracted (R1) | where | margin |
 |---|---|---|---|---|---|---|
@@ -121,8 +125,8 @@ the figures comes from the model, which is not built yet.
 | start-up: least current after a 10 us supply ramp | at least 4 mA | 16.35 to 17.52 mA over 10 samples | 16.51 to 17.59 mA over 10 samples | 15.30 mA | slow_cold, sample 8 | 11.30 mA |
 | stretch: highest S12, 4.0 to 8.0 GHz | at most -40 dB | -47.57 dB | -44.83 dB | -42.92 dB | fast_hot_low_highres | 2.92 dB |
 | stretch: output 1 dB compression at 6 GHz | at least +3 dBm | +3.66 dBm | +2.85 dBm | +0.66 dBm | fast_hot_low_highres | missed by 2.34 dB |
-| model's pulse peak against the transistors' | within 1 dB | pending | pending | pending | pending | pending |
-| model bench outputs more than 0.5 dB from its table | 0 | pending | pending | pending | pending | pending |
+| model's pulse peak against the transistors' | within 1 dB | | 0.131 dB (R2) | 0.155 dB (R2) | fast_cold | 0.845 dB |
+| model bench outputs more than 0.5 dB from its table | 0 | | 0 (R2) | | typ only | |
 
 Every binding row is met on the extraction at every corner and sample. The stretch row for
 compression is missed at 10 of its 13 corners, typ among them. Its lowest figure is +0.66 dBm
@@ -323,21 +327,111 @@ lumped inductors, so neither column is measured silicon.
 | S12 | at most -44.8 dB | at most -42.9 dB | under -67 dB |
 | supply power | 20.4 mW at 1.2 V | 21.1 mW at 1.2 V | 24.8 mW at 1.2 V |
 | output 1 dB compression at 6 GHz | +2.85 dBm | +0.92 dBm | not compared |
-| power-added efficiency at 6 GHz | not measured | | 20.6% |
+| power-added efficiency at 6 GHz | 13.1% at most, at +5.6 dBm output (the stepped tone of `modelbench`, transistors, R2) | | 20.6% |
 | area | 0.065 mm2 drawn core, about 0.22 to 0.29 mm2 with inductors (estimate) | | 0.40 mm2 |
 
 ## Real-number model
 
-The model's figures are added to this datasheet with the model.
+model/vanlume.sv is a SystemVerilog real-number model of the amplifier for your chip-level
+simulations. It runs at a fixed step of 1 ps and holds the band-pass gain, the compression and
+the supply current. It runs in Icarus Verilog (`iverilog -g2012`).
+
+| port | type | what it carries |
+|---|---|---|
+| vin | input real | the available voltage of a 50 ohm source (half its EMF), V |
+| vout | output real | the voltage on a 50 ohm load, V |
+| idd | output real | the supply current, A |
+
+Each time step, the model filters vin by a gain G and five biquads, H_k = (B2 u^2 + B1 u +
+B0) / (u^2 + u / Q + 1) with u = s / (2 pi F), each turned into a digital section by the
+bilinear transform prewarped at its own F. It then compresses each sample by Rapp's formula,
+y = x / (1 + |x / VSAT|^(2P))^(1 / 2P), and sets idd to IDLE plus K_POUT times the output
+power averaged over 0.5 ns. The model has no AM-PM, so its phase does not move with drive.
+
+The default parameters are the fit at typ. For another corner, run `signoff sim
+signoff/vanlume.toml model --corner C` and take fit.svh from its run folder
+(build/signoff/vanlume.sim.model/spec/model/C/). The file is a parameter list, so you
+instantiate the model as `vanlume #(`include "fit.svh") pa (.vin(vin), .vout(vout),
+.idd(idd));`.
+
+The command bench `model` fits the parameters at each corner to the extracted core at that
+corner. It runs the sp deck (S21 from 1 to 14 GHz gives G and the biquads), a stepped tone at
+6 GHz with eight plateaus from -25 to +3 dBm available (VSAT, P and K_POUT), the pulse deck
+(the idle current IDLE and the transistors' pulse peak) and a 10 us supply ramp. It refuses to
+fit when the idle current is more than 3% off the ramp run's, since the bias has other DC
+solutions. It then runs the model on the same Gaussian pulse and prints peak_err_db, the
+difference of the two pulse peaks.
+
+| corner | pulse peak, model against transistors (R2) | S21 fit, 3 to 9 GHz | VSAT, P | IDLE, K_POUT |
+|---|---|---|---|---|
+| typ | +0.131 dB | within 0.011 dB | 0.526 V, 1.77 | 17.03 mA, 1.15 A/W |
+| slow_hot | +0.098 dB | within 0.035 dB | 0.463 V, 1.50 | 16.48 mA, 0.88 A/W |
+| slow_cold | +0.123 dB | within 0.010 dB | 0.530 V, 1.51 | 15.77 mA, 0.97 A/W |
+| fast_cold | +0.155 dB | within 0.003 dB | 0.550 V, 1.88 | 17.45 mA, 1.37 A/W |
+
+The specification's limit is 1 dB at each corner, so the worst margin is 0.85 dB.
+
+The model's own bench, model/vanlume_tb.sv, measures eight outputs and compares each with
+tests/cases/model_reference.csv, a table of the transistors' figures at typ on the extracted
+core that model/reference.py writes (`make model_reference`). The command bench
+`modelbench` fits the model at typ and runs that bench, which counts the outputs more than
+0.5 dB from the table.
+
+| output | table (transistors, typ) | model (R2) | difference |
+|---|---|---|---|
+| gain at 4 GHz | 14.062 dB | 14.057 dB | -0.006 dB |
+| gain at 6 GHz | 14.321 dB | 14.308 dB | -0.013 dB |
+| gain at 8 GHz | 13.310 dB | 13.293 dB | -0.017 dB |
+| Gaussian pulse peak | 0.1584 V | 0.1609 V | +0.131 dB |
+| output at 0 dBm drive, 6 GHz | +6.123 dBm | +6.173 dBm | +0.050 dB |
+| output at +3 dBm drive, 6 GHz | +6.251 dBm | +6.345 dBm | +0.095 dB |
+| supply current, idle | 17.03 mA | 17.03 mA | 0.000 dB |
+| supply current at +3 dBm drive | 22.40 mA | 22.54 mA | +0.056 dB |
+
+No output is more than 0.5 dB off (failures = 0, R2). With fault F2, L3 entered ten times too
+small, six of the eight outputs miss, and the pulse record of the same copy is still read
+(pulse gain 13.17 dB at typ, mu 1.0008).
+
+### Records on the model
+
+The pulse-train spectra run on the model only (`make spectra`). The train repeats the pulse
+bench's pulse, -20 dBm peak available, for 2 us at each rate. The plot shows the highest
+1 MHz of output power in each 250 MHz against the FCC indoor UWB limit (47 CFR Part 15,
+section 15.517), which is an EIRP limit, so the comparison assumes a 0 dBi antenna.
+
+| pulse rate | highest output in 1 MHz | at | mean output power | margin to the limit |
+|---|---|---|---|---|
+| 1 MHz | -71.7 dBm | 6.0 GHz | -40.3 dBm | 30.4 dB under |
+| 10 MHz | -51.7 dBm | 6.0 GHz | -30.3 dBm | 10.4 dB under |
+| 50 MHz | -37.7 dBm | 6.0 GHz | -23.3 dBm | 3.6 dB over |
+| 200 MHz | -25.7 dBm | 6.0 GHz | -17.3 dBm | 15.6 dB over |
+
+Each spectral line's power grows as the square of the rate, so at this drive you stay under
+the limit up to a rate of about 33 MHz. For a faster rate, lower the drive by the margin shown.
+
+![Pulse-train spectra on the model at typ](spectrum.png)
+
+`make linearity` sweeps the model's gain and phase against input power from -30 to +6 dBm
+at 4, 6 and 8 GHz (build/records/linearity_sweep.txt).
+
+| frequency | small-signal gain | OP1dB | IP1dB | output at +6 dBm drive | phase change |
+|---|---|---|---|---|---|
+| 4 GHz | 14.06 dB | +2.92 dBm | -10.14 dBm | +6.42 dBm | 0 degrees |
+| 6 GHz | 14.31 dB | +2.90 dBm | -10.41 dBm | +6.43 dBm | 0 degrees |
+| 8 GHz | 13.30 dB | +2.90 dBm | -9.39 dBm | +6.41 dBm | 0 degrees |
+
+At 6 GHz the model's OP1dB is within 0.1 dB of the p1db deck's +2.85 dBm (R1). The model
+compresses its output alone, so its OP1dB is nearly the same at every frequency. The
+transistors' compression was measured at 6 GHz only.
 
 ## Not built or not met
 
-- The real-number model, its agreement row and its own bench are not built, so their rows are
-  pending. Pulse-train spectra will come from the model.
 - The seven inductors are not drawn, and no inductor layout has been simulated. The area with
   inductors is an estimate.
 - The stretch row for output compression (+3 dBm) is missed, at +0.66 dBm in the worst case.
-- Power-added efficiency is not measured. The p1db deck records no supply current.
+- Power-added efficiency comes from the model command's stepped tone at typ only, not from a
+  row. The tone's plateaus are 3 dB apart, so its peak may lie between them.
+- The model has no AM-PM term, and its compression was fitted at 6 GHz only.
 - No noise figure is claimed.
 - The bias draws 1.41 mA against the budget's 0.6 mA, and the core is 0.0647 mm2 against the
   plan's 0.05 mm2.

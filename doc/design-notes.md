@@ -177,3 +177,38 @@ slow_hot_lowres (10 samples), its thinnest margin.
   because the bias block sits between the two stages.
 - The bias block draws 1.41 mA against the budget's 0.6 mA, and the core is 0.0647 mm2
   against the plan's 0.05 mm2.
+
+## The real-number model
+
+The model's runs are `signoff sim signoff/vanlume.toml model --corner C` and `modelbench
+--corner typ`, on the extracted core. model/fit.py fits the parameters and model/bench.py
+runs the transistors and the model.
+
+37. **The model printed NaN for a known three-biquad filter.** Vector fitting with five pole
+   pairs left two spurious pairs at 21 THz and 10^18 Hz. The model's bilinear transform
+   prewarps with tan(pi f T), which wraps above half the 1 THz sample rate. Fix: the fit takes
+   the fewest pole pairs, from two to five, that hold S21 within 0.05 dB from 1 to 14 GHz, and
+   refuses a pole above 100 GHz. The amplifier needs all five at every corner.
+38. **Zeros were left over after every pole pair had its factor.** A real pole from the vector
+   fit was given a conjugate as if it were complex, so the numerator's degree was one too
+   high. Fix: only complex poles are mirrored.
+39. **Icarus 13 has no string getc().** The bench reads the reference table by indexing its
+   line as an array of bytes.
+40. **The model's runs would have pushed CI past 30 minutes.** Each `model` run takes about
+   2 minutes on the extraction (sp 9 s, pulse 32 s, supply ramp 6 s, stepped tone 59 s, fit
+   and Icarus 9 s), six runs with modelbench and F2. Fix: p1db's largest time step from 2 to
+   4 ps. At typ OP1dB moved from +2.846 to +2.835 dBm and the small-signal gain from 14.281 to
+   14.248 dB, and a run took 108 s instead of 144 s (two runs side by side on a loaded
+   machine). Over p1db's 73 runs that saves about 35 core-minutes.
+41. **The model has no AM-PM.** It compresses each sample of the band-pass output by Rapp's
+   formula, so the phase of its fundamental does not move with drive (`make linearity`: 0.000
+   degrees over -30 to +6 dBm at 4, 6 and 8 GHz). Its Rapp parameters are fitted to the
+   fundamental of that sample-by-sample compression, not to an envelope, so its output at
+   0 and +3 dBm drive matches the transistors' within 0.1 dB at typ.
+42. **At -20 dBm peak drive a fast pulse train is over the FCC indoor UWB limit.** `make
+   spectra` gives the output's peak power in any 1 MHz at 6 GHz as -71.7, -51.7, -37.7 and
+   -25.7 dBm/MHz for pulse rates of 1, 10, 50 and 200 MHz, against the limit of -41.3 dBm/MHz
+   EIRP from 3.1 to 10.6 GHz (47 CFR Part 15, section 15.517). With a 0 dBi antenna that is
+   30.4 and 10.4 dB under the limit at 1 and 10 MHz, and 3.6 and 15.6 dB over it at 50 and
+   200 MHz. The specification asks for the record, not for a rate or a drive, so nothing was
+   changed. The integrating chip sets the drive and the rate.
