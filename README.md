@@ -13,8 +13,11 @@ drawn core holds every device but the seven inductors, which are the project's l
 with a Q of 12 at 6 GHz, outside the core.
 
 The core is drawn by a KLayout script from the kit's PCells, passes the kit's DRC and LVS,
-and every row below runs on its extraction. The real-number model and its bench, and the
-second circuit fault that tests them, are not built yet (see `signoff/pending`).
+and every row below runs on its extraction. A real-number SystemVerilog model
+(model/vanlume.sv) carries the band-pass gain, the compression and the supply current for
+your chip's simulations. It is fitted at each corner to the extracted core, and its pulse peak
+agrees with the transistors' within 0.16 dB at the four corners. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), is the user guide for integrating the amplifier.
 
 ## Block diagram
 
@@ -48,6 +51,7 @@ Figures are at typ on the extracted core (run R1 below) unless the column says o
 | core | ip/core.spice, ip/core_lvs.spice (LVS schematic), layout/ | under 0.05 mm2 | signoff/vanlume_core.toml: drc, lvs, idle | 431.5 x 150 um, 0.0647 mm2 (C1); 17.04 mA idle |
 | top, inductor | ip/vanlume.spice, ip/ind_q12.spice | | tests/test_ind_q12.py | Q 12.0 at 6 GHz |
 | bench environment | benches/env.spice | | every deck | |
+| real-number model | model/vanlume.sv; model/fit.py, model/bench.py | | model, modelbench (command benches) | pulse peak within 0.16 dB of the transistors' (R2) |
 
 The bias block draws 1.41 mA against the budget's 0.6 mA, because M1's and M3's references
 are four separate instances each (design review R3.2). M1's current was lowered from 5.1 to
@@ -83,12 +87,12 @@ the model, which is not built yet.
 | pulse_gain_typ | >= 9 dB | 15 dB | 16.83 dB | 14.00 dB | | typ only |
 | pulse_gain | >= 9 dB | | 16.83 dB | 14.00 dB | 11.69 dB | slow_hot, sample 8 |
 | power, idle, typ | <= 35 mW | <= 21 mW | 20.55 mW | 20.44 mW | 21.11 mW | typ, sample 3 |
-| startup, least current after the ramp | >= 4 mA | | 17.12 mA | 17.03 mA | 15.30 mA | slow_cold, sample 8 |
+| startup, least current after the ramp | >= 4 mA | | 16.35-17.52 mA (10 samples) | 16.51-17.59 mA (10 samples) | 15.30 mA | slow_cold, sample 8 |
 | m3_current (project) | >= 9.5 mA | | 11.22 mA | 11.17 mA | 10.51 mA | slow_cold, sample 8 |
 | m3_current_typ (project) | <= 12 mA | | 11.22 mA | 11.17 mA | | typ only |
 | s12 (stretch) | <= -40 dB | | -47.57 dB | -44.83 dB | -42.92 dB | fast_hot_low_highres |
 | op1db_stretch (stretch) | >= +3 dBm | | +3.66 dBm | +2.85 dBm | +0.66 dBm, missed | fast_hot_low_highres |
-| core_idle (project, C1) | 12-20 mA | | | 17.04 mA | 15.78 mA | slow_cold |
+| core_idle (project, C1) | 12-20 mA | | | 17.04 mA | 15.78-17.46 mA | slow_cold, fast_cold |
 | model_agreement | <= 1 dB | | not built | | | pending |
 | model_table | 0 failures | | not built | | | pending |
 
@@ -148,10 +152,10 @@ frequencies.
 | d2 to g3 | -1 | -6.71 | -5.06 | -2.33 |
 | g3 to d3 | +6.5 | +8.24 | +8.06 | +8.51 |
 | d3 to rfout | -3.5 | -0.57 | -0.37 | -0.71 |
-| sum | 15 | 13.92 | 14.29 | 13.30 |
+| sum | 15 | 13.93 | 14.28 | 13.30 |
 | S21 from .sp | | 14.06 | 14.32 | 13.31 |
 
-The sum agrees with the .sp analysis within 0.14 dB. The tuned design departs from the
+The sum, as the deck prints it, agrees with the .sp analysis within 0.13 dB. The tuned design departs from the
 budget's split. The Cc-L3 series resonance steps M2's gate voltage up (g1 to g2), the
 interstage loses 2-7 dB into Cgs3 and R3, and the output is a shunt-L, series-C high-pass to
 50 ohm, so d3 to rfout is near 0 dB. g3 swings 0.19 V at OP1dB at typ (the budget asks under
@@ -203,7 +207,9 @@ and C1 about 1 minute. `.ci/run` prints its own wall time.
 Tools the project needs and does not install: ngspice 45, the IHP SG13G2 kit under
 `$PDK_ROOT` (default /opt/pdk), KLayout, Magic and netgen, and `signoff`, the project's
 sign-off command. Only the last line of a `signoff run`, SIGNOFF PASS, is signed off. While
-rows stand in `signoff/pending`, the run ends SIGNOFF OPEN.
+rows stand in `signoff/pending`, the run ends SIGNOFF OPEN. The model runs in Icarus Verilog
+(`iverilog -g2012`, version 13 here), which .ci/run installs from the distribution where it is
+missing.
 
 On a fresh machine, from the project's root:
 
@@ -224,7 +230,12 @@ Recorded runs, each writing its output to build/records/:
 | `make crossings` | sp, p1db and headroom at every crossing under 10 samples (benches/grid.toml) |
 | `make p1db_long` | p1db at slow_hot with plateaus one and four times as long |
 | `make dr2` | sp at typ with the down-bond at 0.2 nH and near zero |
-| `make plots`, `make picture` | doc/sparams.png and doc/layout.png |
+| `make model_typ` | the model command bench at typ: build/model/fit.svh |
+| `make model_reference` | tests/cases/model_reference.csv from the transistors at typ |
+| `make spectra` | pulse trains at 1, 10, 50 and 200 MHz on the model: doc/spectrum.png |
+| `make linearity` | the model's gain and phase against input power at 4, 6 and 8 GHz |
+| `make plots` | sp and p1db at the four corners and pulse at typ: doc/sparams.png, doc/pulse.png, doc/compression.png, and doc/layout.png through `make picture` |
+| `make picture` | doc/layout.png |
 
 While designing, run one bench at one corner: `signoff sim signoff/vanlume.toml BENCH --corner
 typ`, and `signoff extract signoff/vanlume_core.toml vanlume_core` after a layout change.
@@ -236,9 +247,16 @@ typ`, and `signoff extract signoff/vanlume_core.toml vanlume_core` after a layou
   block from a device table), parts.py (PCell placement, via stacks, wires, pins).
 - `benches/`: env.spice and one deck a bench (sp, p1db, pulse, startup, headroom, op, idle);
   `benches/bias/` the bias block's own decks; benches/grid.toml, the crossing grid's rows.
-- `meas/`: the measurement code; `tests/`: its tests and the inductor model's test;
-  `tests/cases/` inputs written here; `tests/faults/` the planted faults F1 and F3.
+- `model/`: the real-number model (vanlume.sv), its self-checking bench (vanlume_tb.sv),
+  the pulse-train and linearity benches (train_tb.sv, sweep_tb.sv), the stepped-tone deck
+  (tone.spice), the fit (fit.py), the command benches `model` and `modelbench` (bench.py),
+  the reference table's generator (reference.py) and the records' summaries (spectrum.py,
+  linearity.py).
+- `meas/`: the measurement code; `tests/`: its tests, the model's and the inductor model's;
+  `tests/cases/` inputs written here and the model's reference table; `tests/faults/` the
+  planted faults F1, F2 and F3.
 - `signoff/`: the two locked limits files (copies), vanlume.toml, vanlume_core.toml, pending.
-- `doc/design-notes.md` (each design failure, its cause and fix), `doc/design_review.rst` (the
-  review findings and the runs that cover them), doc/sparams.png and doc/layout.png (generated
-  by doc/plot_sparams.py and doc/plot_layout.py).
+- `doc/datasheet.md` (the user guide and every figure), `doc/design-notes.md` (each design
+  failure, its cause and fix), `doc/design_review.rst` (the review findings and the runs that
+  cover them), and the plots: sparams.png, pulse.png and compression.png (generated by
+  doc/plot_datasheet.py), layout.png (doc/plot_layout.py) and spectrum.png (model/spectrum.py).
