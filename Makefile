@@ -12,8 +12,13 @@ PYTHON := $(VENV)/bin/python
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SIM := signoff sim signoff/vanlume.toml
 RECORDS := build/records
+SPEC_LIMITS := --limit "s21_min_db>=9" --limit "flatness_db<=3" --limit "s11_max_db<=-5" \
+               --limit "s22_max_db<=-6" --limit "mu_min>1"
+LEADS := 0 0.01n 0.02n 0.03n 0.04n 0.05n 0.06n 0.07n 0.08n 0.09n 0.1n 0.15n 0.2n
+PAIRS := k13 k35 k24 k46 k57 k67
 
-.PHONY: setup sim layout op dr2 ramps crossings p1db_long plots picture test pytest signoff pending clean
+.PHONY: setup sim layout op dr2 ground_lead kick coupling ramps crossings p1db_long plots picture test pytest \
+        signoff pending clean
 
 # install the Python packages in a virtual environment
 # The system's python3 may be externally managed, so every Python call here and every post
@@ -47,6 +52,39 @@ dr2: layout
 	for l in 0.2e-9 1e-15; do \
 	  $(SIM) sp --corner typ --samples 0 --at lgnd=$$l > /dev/null; \
 	  echo "lgnd = $$l"; $(PYTHON) -m meas.sparams build/signoff/vanlume.sim.sp/spec/sp/typ*/sp.s2p; done
+
+# sweep a lead shared by both ports' returns and the supply's, at typical
+# Steps of 10 pH up to 0.1 nH find the largest lead that keeps every figure within its limit.
+ground_lead: layout
+	mkdir -p $(RECORDS)
+	{ echo "== ports at their own pads, down-bond 0.2 nH (sp bench)"; \
+	  $(SIM) sp --corner typ --samples 0; \
+	  echo "== both ports through one common lead"; \
+	  $(SIM) ground_lead --corner typ --samples 0 --at lgnd=$(call list,$(LEADS)); \
+	} 2>&1 | $(PYTHON) -m meas.sweep $(SPEC_LIMITS) --largest lgnd | tee $(RECORDS)/ground_lead.txt
+
+# kick d2, then g3, at fast_cold with the amplifier idle, at two kick sizes
+# The two sizes must give the same modes, which shows that the kick keeps the amplifier linear.
+kick: layout
+	mkdir -p $(RECORDS)
+	{ echo "== kicks of 0.25 and 0.5 mA peak, 20 ps, into d2 at 1 ns and g3 at 11 ns, fast_cold"; \
+	  $(SIM) kick --corner fast_cold --samples 0 --at kick=0.25m,0.5m; \
+	  for run in build/signoff/vanlume.sim.kick/spec/kick/*/; do \
+	    echo "== $$run"; cat $$run/post.log; done; \
+	} 2>&1 | tee $(RECORDS)/kick.txt
+
+# couple neighbouring inductors at typical, with every choice of signs
+# Each pair alone at k = 0.3 first, to show that every K line couples.
+coupling: layout
+	mkdir -p $(RECORDS)
+	{ echo "== uncoupled"; \
+	  $(SIM) coupling --corner typ --samples 0; \
+	  echo "== check: each pair alone at k = 0.3"; \
+	  for pair in $(PAIRS); do $(SIM) coupling --corner typ --samples 0 --at $$pair=0.3; done; \
+	  for k in 0.02 0.05; do \
+	    echo "== k = $$k on every neighbouring pair, every choice of signs"; \
+	    $(SIM) coupling --corner typ --samples 0 $(foreach pair,$(PAIRS),--at $(pair)=$$k$(comma)-$$k); done; \
+	} 2>&1 | $(PYTHON) -m meas.sweep $(SPEC_LIMITS) | tee $(RECORDS)/coupling.txt
 
 # start up with vdd present at t = 0, and from 10 ns and 1 ms ramps, at every corner
 ramps: layout

@@ -1,0 +1,138 @@
+"""Worst figures of a swept signoff sim."""
+
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+
+CASE = re.compile(r"^(?P<bench>\S+) (?P<corner>\S+)(?P<params>(?: [^\s:=]+=[^\s:=,]+)*): (?P<rest>.*)$")
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_.]*)=([-+0-9.eEinfa]+)$")
+LIMIT = re.compile(r"^([A-Za-z_][A-Za-z0-9_.]*)(>=|<=|>|<)([-+0-9.eE]+)$")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def number(text):
+    """A SPICE number with its scale suffix, as --at writes it."""
+    m = re.match(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$", text.lower())
+    if not m:
+        raise ValueError(f"not a number: {text}")
+    return float(m.group(1)) * SCALE.get(m.group(2), 1.0)
+
+
+def parse_case(line):
+    """(label, parameters, figures) of one printed run, figures None for a run that failed."""
+    m = CASE.match(line.strip())
+    if not m:
+        return None
+    params = dict(p.split("=", 1) for p in m.group("params").split())
+    label = " ".join([m.group("bench"), m.group("corner"), *(f"{k}={v}" for k, v in params.items())])
+    figures = {}
+    rest = re.sub(r" and \d+ more$", "", m.group("rest"))
+    for item in rest.split(", "):
+        f = FIGURE.match(item.strip())
+        if not f:
+            return label, params, None
+        figures[f.group(1)] = float(f.group(2))
+    return label, params, figures
+
+
+class Limit:
+    def __init__(self, text):
+        m = LIMIT.match(text.replace(" ", ""))
+        if not m:
+            raise argparse.ArgumentTypeError(f"limit {text!r}: write NAME>=VALUE, NAME<=VALUE, NAME>VALUE or NAME<VALUE")
+        self.name, self.op, self.value = m.group(1), m.group(2), float(m.group(3))
+        self.low = self.op.startswith(">")
+
+    def met(self, x):
+        return {">=": x >= self.value, "<=": x <= self.value, ">": x > self.value, "<": x < self.value}[self.op]
+
+    def worse(self, a, b):
+        return a < b if self.low else a > b
+
+    def __str__(self):
+        return f"{self.op} {self.value:g}"
+
+
+def failures(figures, limits):
+    if figures is None:
+        return ["the run failed"]
+    out = []
+    for lim in limits:
+        if lim.name not in figures:
+            out.append(f"{lim.name} missing")
+        elif not lim.met(figures[lim.name]):
+            out.append(f"{lim.name} {figures[lim.name]:.4g} (limit {lim})")
+    return out
+
+
+def summarise(title, cases, limits, reference, largest, say):
+    if not cases:
+        return
+    say(f"-- {title or 'cases'}: {len(cases)} run{'s' if len(cases) != 1 else ''}")
+    failed = [(label, failures(fig, limits)) for label, _, fig in cases]
+    failed = [(label, why) for label, why in failed if why]
+    for lim in limits:
+        have = [(label, fig[lim.name]) for label, _, fig in cases if fig and lim.name in fig]
+        if not have:
+            continue
+        label, worst = have[0]
+        for other, x in have[1:]:
+            if lim.worse(x, worst):
+                label, worst = other, x
+        change = ""
+        if reference and lim.name in reference[1] and label != reference[0]:
+            change = f", {worst - reference[1][lim.name]:+.4g} from {reference[0]}"
+        state = "met" if lim.met(worst) else "FAILED"
+        say(f"   {lim.name:14s} worst {worst:10.5g} at {label}{change}; limit {lim}: {state}")
+    if failed:
+        say(f"   {len(failed)} of {len(cases)} runs miss a limit:")
+        for label, why in failed:
+            say(f"     {label}: {', '.join(why)}")
+    else:
+        say("   every run meets every limit")
+    swept = sorted((number(p[largest]), p[largest], fig) for _, p, fig in cases if largest in p) if largest else []
+    if swept:
+        best = None
+        for _, text, fig in swept:
+            why = failures(fig, limits)
+            if why:
+                first = f"at {largest} = {text}: {', '.join(why)}"
+                break
+            best = text
+        else:
+            first = "no swept value misses"
+        say(f"   largest {largest} with every figure within its limit: {best if best is not None else 'none'}; "
+            f"{first}")
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="meas.sweep", description=__doc__)
+    ap.add_argument("--limit", type=Limit, action="append", default=[], metavar="NAME>=VALUE",
+                    help="a figure's limit; repeat for each")
+    ap.add_argument("--largest", metavar="PARAM", help="print the largest value of PARAM that meets every limit")
+    a = ap.parse_args(argv)
+
+    say = lambda s: print(s, flush=True)
+    title, cases, reference = None, [], None
+    for line in sys.stdin:
+        line = line.rstrip("\n")
+        if line.startswith("== "):
+            summarise(title, cases, a.limit, reference, a.largest, say)
+            title, cases = line[3:], []
+        say(line)
+        if line.startswith("== "):
+            continue
+        case = parse_case(line)
+        if case is None:
+            continue
+        cases.append(case)
+        if reference is None and case[2] is not None:
+            reference = (case[0], case[2])
+    summarise(title, cases, a.limit, reference, a.largest, say)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
