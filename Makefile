@@ -62,8 +62,9 @@ ground_lead: layout
 	mkdir -p $(RECORDS)
 	{ echo "== ports at their own pads, down-bond 0.2 nH (sp bench)"; \
 	  $(SIM) sp --corner typ --samples 0; \
-	  echo "== both ports through one common lead"; \
-	  $(SIM) ground_lead --corner typ --samples 0 --at lgnd=$(call list,$(LEADS)); \
+	  for c in $(CORNERS); do \
+	    echo "== corner $$c: both ports through one common lead"; \
+	    $(SIM) ground_lead --corner $$c --samples 0 --at lgnd=$(call list,$(LEADS)); done; \
 	} 2>&1 | $(PYTHON) -m meas.sweep $(SPEC_LIMITS) --largest lgnd | tee $(RECORDS)/ground_lead.txt
 
 # kick d2, then g3, at fast_cold with the amplifier idle, at two kick sizes
