@@ -88,6 +88,32 @@ integration must provide the same or better.
 The down-bond matters little. With it at nearly zero instead of 0.2 nH, the lowest S21 at typ
 moved by less than 0.01 dB (`make dr2`, extracted core).
 
+The RF returns matter a great deal. Keep the inductance that the input's and the output's
+returns share to at most 0.05 nH. `make ground_lead` returns both ports through one common
+lead on the extracted core at the four corners. Every row of the specification holds up to
+0.06 nH at every corner (0.08 nH at typ), and mu from 1 GHz stays over 1.2 up to 0.05 nH.
+At 0.07 nH mu falls to 0.85 near 9 GHz at fast_cold, and at 0.2 nH the amplifier is unstable
+at every corner.
+
+At fast_cold, the corner with the least margin:
+
+| common lead | lowest S21 | highest S11 | highest S22 | lowest mu | lowest mu from 1 GHz |
+|---|---|---|---|---|---|
+| 0 | 14.60 dB | -12.84 dB | -10.51 dB | 1.0006 | 1.29 |
+| 0.05 nH | 14.37 dB | -11.09 dB | -8.00 dB | 1.0006 | 1.28 |
+| 0.06 nH | 14.24 dB | -10.29 dB | -7.49 dB | 1.0006 | 1.05 |
+| 0.07 nH | 14.11 dB | -9.52 dB | -6.95 dB | 0.85 | 0.85 |
+| 0.1 nH | 13.75 dB | -7.43 dB | -5.22 dB | 0.45 | 0.45 |
+| 0.2 nH | 12.78 dB | -2.01 dB | -0.36 dB | -0.10 | -0.10 |
+
+Neighbouring inductors may couple. With k of 0.05 on each neighbouring pair, in every one of
+the 64 choices of sign, every row still holds at typ (`make coupling`): the lowest S21 falls
+by at most 1.05 dB to 12.26 dB, flatness rises to at most 2.38 dB and S22 to at most
+-7.38 dB, and mu does not move. Keep the coupling of neighbouring inductors under 0.05.
+
+A kick of 0.5 mA for 20 ps into d2 or g3 at fast_cold rings down at every node
+(`make kick`). The slowest ring is at 0.79 GHz and falls by 20 dB each nanosecond.
+
 ## Results
 
 Four runs give the figures of this page, all from the same circuit.

@@ -212,3 +212,38 @@ runs the transistors and the model.
    30.4 and 10.4 dB under the limit at 1 and 10 MHz, and 3.6 and 15.6 dB over it at 50 and
    200 MHz. The specification asks for the record, not for a rate or a drive, so nothing was
    changed. The integrating chip sets the drive and the rate.
+
+## Records on the extracted core
+
+43. **A common port-ground lead makes the amplifier unstable above 0.06 nH.** `make
+   ground_lead` returns both 50 ohm ports through one lead from the chip's vss to the bench's
+   ground, from 0 to 0.2 nH, at the four corners. Every figure holds up to 0.08 nH at typ,
+   0.1 nH at slow_hot, 0.07 nH at slow_cold and 0.06 nH at fast_cold. Beyond that, mu falls
+   under 1 near 9 GHz (fast_cold 0.85 at 0.07 nH) or S22 rises over -6 dB (slow_cold -5.70 dB
+   at 0.08 nH). At 0.1 nH only slow_hot still passes, and at 0.2 nH no corner does. Cause: the lead
+   is common to the input's and the output's return, so it feeds the output back to the input.
+   No fix in the circuit. The on-wafer environment returns each port at its own pad, and the
+   datasheet gives the integrating chip the limit: at most 0.05 nH common to both returns,
+   the largest step of the sweep at which mu from 1 GHz stays over 1.2 at every corner (1.28
+   at fast_cold, against 1.05 at 0.06 nH).
+44. **The first kick never ended.** A PULSE source with zero width held its peak to the end
+   of the run and put 1 mA of DC into g3. Fix: the kicks are PWL sources.
+45. **The ring analysis picked false modes.** Choosing the number of damped modes from the
+   singular values let a coarsely sampled record produce dozens of modes, and a fit to a
+   -60 dB residual merged real ones. Fix: meas.ring takes the fewest modes that fit the record
+   to -120 dB. The same modes then appear on d2, g3 and rfout and at both kick sizes. A signal
+   under 1 uV is printed as no response instead of a mode that does not decay.
+46. **numpy's threaded BLAS made the ring analysis 50 times slower** (14 s a record instead of
+   0.3 s). Fix: meas.ring pins BLAS to one thread before it imports numpy.
+
+`make kick` at fast_cold kicks d2 and then g3 with 20 ps current pulses of 0.25 and 0.5 mA.
+The two sizes give the same modes, the excursion stays under 1.4% of vdd, and every ring
+decays. The least damped ring is at 0.79 GHz with a time constant of 0.435 ns (-20 dB/ns,
+Q 1.08), seen on d2, g3 and rfout alike. Its source was not traced. The highest Q is 3.04 at
+11.5 GHz (-103 dB/ns).
+
+`make coupling` couples the neighbouring inductors (L1-L3, L3-L5, L2-L4, L4-L6, L5-L7 and
+L6-L7) at typ with k of 0.02 and 0.05, with all 64 choices of sign at each k, since the
+winding sense is not drawn. All 128 runs meet every limit. At k = 0.05 the worst cases are
+S21 12.26 dB (-1.05 dB), flatness 2.38 dB, S11 -11.71 dB and S22 -7.38 dB, with mu unchanged
+at 1.0008 and mu from 1 GHz at least 1.342.
