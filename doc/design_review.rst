@@ -33,9 +33,11 @@ the specification was eased for any finding.
      - serious
      - Each port returns at its own pad; the down-bond carries the supply return only; the
        decoupling has a damped rsil leg.
-     - ``make dr2`` on the extraction (down-bond 0.2 nH against 1 fH). The sweep of a common
-       port-ground lead of 0, 0.1 and 0.2 nH is not run.
-     - answered; the lead sweep open
+     - ``make dr2`` on the extraction (down-bond 0.2 nH against 1 fH). ``make ground_lead``
+       sweeps a common port-ground lead from 0 to 0.2 nH at the four corners: every row holds
+       up to 0.06 nH (fast_cold), mu falls to 0.85 at 0.07 nH and every corner fails at
+       0.2 nH. The datasheet limits the integrating chip to 0.05 nH.
+     - answered; the common lead fails above 0.06 nH, recorded
    * - DR3
      - The gain budget did not add up and mixed units.
      - serious
@@ -70,9 +72,10 @@ the specification was eased for any finding.
      - serious
      - 10 MHz grid from 0.1 to 20 GHz; meas.pulse refuses a ringing record; typed-in two-ports
        of known mu in the tests.
-     - tests/test_sparams.py, tests/test_pulse.py. The kick of d2 and g3 at fast_cold is not
-       built.
-     - answered; the kick open
+     - tests/test_sparams.py, tests/test_pulse.py, tests/test_ring.py. ``make kick`` at
+       fast_cold: every ring after a kick of d2 or g3 decays, the slowest at 0.79 GHz with
+       -20 dB/ns.
+     - answered
    * - DR8
      - Start-up was one ramp read at one instant.
      - serious
@@ -122,17 +125,22 @@ the specification was eased for any finding.
    * - R3.3
      - Faults patched only in ``ip/*.spice`` never reach the extraction.
      - serious
-     - F1 patches ip/bias.spice and layout/bias.py, with ``build = "make layout"``. F2 is
-       planted outside the core with the model.
-     - R1: F1 caught by startup on all 40 runs. F2 is pending.
-     - F1 fixed; F2 open
+     - F1 patches ip/bias.spice and layout/bias.py, with ``build = "make layout"``. F2 enters
+       L3 in ip/vanlume.spice ten times too small, outside the drawn core.
+     - R1: F1 caught by startup on all 40 runs. F2: model_table fails with 6 of 8 outputs off
+       at typ (``signoff run signoff/vanlume.toml --only faults``), while mu stays 1.0008 and
+       the pulse record is read (pulse gain 13.17 dB, ``signoff sim ... modelbench pulse``
+       on a patched copy).
+     - fixed
    * - R3.4
      - The nodeset named inner bias nets, which the extraction flattens.
      - serious
-     - vn and vp are core ports, drawn as labelled pins; the nodeset names them. The model's
-       own idle check comes with the model.
-     - R1 (every bench on the extraction at every corner); C1 (idle row).
-     - fixed; the model's check open
+     - vn and vp are core ports, drawn as labelled pins; the nodeset names them. The command
+       benches model and modelbench exit non-zero when their idle current is more than 3% off
+       a supply-ramp run's.
+     - R1 (every bench on the extraction at every corner); C1 (idle row); model at the four
+       corners: the idle current equals the ramp run's to 0.001 mA.
+     - fixed
    * - R3.5
      - A row on device probes voids every run on the extraction.
      - serious
@@ -191,3 +199,12 @@ the specification was eased for any finding.
      - doc/ and this table; a style pass over the files touched.
      - Reading.
      - fixed
+   * - coupling
+     - Coupling between neighbouring inductors was left to the designers, with a recorded
+       sensitivity run of k from 0.02 to 0.05.
+     - minor
+     - None needed: every row holds at typ with k of 0.05 on every neighbouring pair, in every
+       choice of sign.
+     - ``make coupling``: 128 runs, S21 at least 12.26 dB, flatness at most 2.38 dB, S22 at
+       most -7.38 dB, mu unchanged at 1.0008.
+     - answered
