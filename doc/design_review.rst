@@ -190,8 +190,8 @@ the specification was eased for any finding.
      - p1db's plateaus may be read before the bias settles.
      - minor
      - None needed if OP1dB moves by under 0.2 dB with plateaus four times longer.
-     - ``make p1db_long`` at slow_hot on the extraction: +0.9698 dBm with the plateaus as
-       they are, +0.9694 dBm with them four times as long.
+     - ``make p1db_long`` at slow_hot on the extraction, at p1db's earlier 2 ps step: +0.9698
+       dBm with the plateaus as they are, +0.9694 dBm with them four times as long.
      - answered
    * - R3.13
      - The review table had the wrong name and place; files opened with summaries.

@@ -93,8 +93,8 @@ the model, which is not built yet.
 | s12 (stretch) | <= -40 dB | | -47.57 dB | -44.83 dB | -42.92 dB | fast_hot_low_highres |
 | op1db_stretch (stretch) | >= +3 dBm | | +3.66 dBm | +2.85 dBm | +0.66 dBm, missed | fast_hot_low_highres |
 | core_idle (project, C1) | 12-20 mA | | | 17.04 mA | 15.78-17.46 mA | slow_cold, fast_cold |
-| model_agreement | <= 1 dB | | not built | | | pending |
-| model_table | 0 failures | | not built | | | pending |
+| model_agreement | <= 1 dB | | | 0.131 dB (R2) | 0.155 dB (R2) | fast_cold |
+| model_table | 0 failures | | | 0 (R2) | | typ only |
 
 Every binding row is met on the extraction at every corner and sample. Against the budget's
 aims at typ, the extraction misses the S21 aim (13.31 against 13.5 dB), and at the worst
