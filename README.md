@@ -62,7 +62,7 @@ decouplers of the gate feeds.
 
 ## Results
 
-Three runs give the figures:
+Four runs give the figures:
 
 - R1: `signoff run signoff/vanlume.toml` of this design (2026-12-23), every row on the
   extracted core, each binding row at the four corners with 10 fixed-seed mismatch samples.
@@ -71,9 +71,12 @@ Three runs give the figures:
 - S1: `signoff sim signoff/vanlume.toml sp p1db pulse startup headroom --schematic`, the same
   rows on the schematic of the core with no wire load at all (the wire estimates went with
   the layout).
+- R2: `signoff run signoff/vanlume.toml` in `.ci/run` on a clean clone, after the model came
+  in and p1db's largest time step went from 2 to 4 ps. It gives the two model rows and
+  repeats R1's other rows on the same circuit.
 
-The typ columns are the nominal runs at typ (no mismatch). None of the figures comes from
-the model, which is not built yet.
+The typ columns are the nominal runs at typ (no mismatch). Every figure comes from the
+transistors, except the two model rows, which compare the model with them.
 
 | row | limit | budget aim at typ | typ, schematic (S1) | typ, extracted (R1) | worst, extracted (R1) | where (R1) |
 |---|---|---|---|---|---|---|
@@ -104,6 +107,18 @@ where both ports are nearly lossless reactances and mu tends to 1/|S22|, so the 
 mu_high shows the margin from 1 GHz up. The S-parameter plot is doc/sparams.png (`make plots`,
 the sp deck on the extraction at each corner, no mismatch), and the drawn core is
 doc/layout.png (`make picture`).
+
+### The real-number model
+
+The command bench `model` runs sp, a stepped tone, the pulse and a supply ramp on the
+extracted core at each corner, fits the model's parameters to them and runs the model on the
+same pulse in Icarus. Its pulse peak is 0.131, 0.098, 0.123 and 0.155 dB above the
+transistors' at typ, slow_hot, slow_cold and fast_cold (R2), against the specification's
+1 dB. The command bench `modelbench` fits the model at typ and runs its own bench against
+tests/cases/model_reference.csv: no output is more than 0.5 dB off, the largest being the
+pulse peak at +0.131 dB (R2). Fault F2 (L3 entered ten times too small) makes 6 of its 8
+outputs miss. The datasheet's model section gives every parameter, the spectra and the
+linearity record.
 
 ### Crossings
 
