@@ -101,43 +101,45 @@ module vanlume_tb;
   task automatic compare(input string path);
     integer fd, i, k, comma1, comma2, failures, found;
     string line, name, unit, text;
+    reg [8 * 256 - 1:0] buffer;
     real ref_value, off;
     begin
       fd = $fopen(path, "r");
       if (fd == 0) $fatal(1, "FATAL: can't open the reference table %s", path);
       failures = 0;
       found = 0;
-      while (!$feof(fd)) begin
-        if ($fgets(line, fd) == 0) break;
-        if (line.len() < 2 || line[0] == "#") continue;
-        if (line.substr(0, 4) == "name,") continue;
-        comma1 = -1;
-        comma2 = -1;
-        for (i = 0; i < line.len(); i = i + 1)
-          if (line[i] == ",") begin
-            if (comma1 < 0) comma1 = i;
-            else if (comma2 < 0) comma2 = i;
-          end
-        if (comma1 < 1 || comma2 < comma1 + 2) $fatal(1, "FATAL: garbled reference line: %s", line);
-        name = line.substr(0, comma1 - 1);
-        text = line.substr(comma1 + 1, comma2 - 1);
-        unit = line.substr(comma2 + 1, line.len() - 1);
-        while (unit.len() > 0 && (unit[unit.len() - 1] == "\n" || unit[unit.len() - 1] == "\r" || unit[unit.len() - 1] == " "))
-          unit = unit.substr(0, unit.len() - 2);
-        ref_value = text.atoreal();
-        k = -1;
-        for (i = 0; i < count; i = i + 1) if (names[i] == name) k = i;
-        if (k < 0) $fatal(1, "FATAL: the reference table names %s, which this bench does not measure", name);
-        if (units[k] != unit) $fatal(1, "FATAL: %s is in %s here and in %s in the table", name, units[k], unit);
-        if (unit == "dB" || unit == "dBm") off = values[k] - ref_value;
-        else if (ref_value > 0.0 && values[k] > 0.0) off = db20(values[k] / ref_value);
-        else $fatal(1, "FATAL: %s must be positive to compare in dB", name);
-        found = found + 1;
-        if (off > LIMIT_DB || off < -LIMIT_DB) begin
-          failures = failures + 1;
-          $display("miss %s: %.4f %s against %.4f, %+.3f dB", name, values[k], unit, ref_value, off);
-        end else
-          $display("pass %s: %.4f %s against %.4f, %+.3f dB", name, values[k], unit, ref_value, off);
+      // Read into a vector, since Icarus 12's $fgets takes no string.
+      while ($fgets(buffer, fd) != 0) begin
+        line = string'(buffer);
+        if (line.len() >= 2 && line[0] != "#" && line.substr(0, 4) != "name,") begin
+          comma1 = -1;
+          comma2 = -1;
+          for (i = 0; i < line.len(); i = i + 1)
+            if (line[i] == ",") begin
+              if (comma1 < 0) comma1 = i;
+              else if (comma2 < 0) comma2 = i;
+            end
+          if (comma1 < 1 || comma2 < comma1 + 2) $fatal(1, "FATAL: garbled reference line: %s", line);
+          name = line.substr(0, comma1 - 1);
+          text = line.substr(comma1 + 1, comma2 - 1);
+          unit = line.substr(comma2 + 1, line.len() - 1);
+          while (unit.len() > 0 && (unit[unit.len() - 1] == "\n" || unit[unit.len() - 1] == "\r" || unit[unit.len() - 1] == " "))
+            unit = unit.substr(0, unit.len() - 2);
+          ref_value = text.atoreal();
+          k = -1;
+          for (i = 0; i < count; i = i + 1) if (names[i] == name) k = i;
+          if (k < 0) $fatal(1, "FATAL: the reference table names %s, which this bench does not measure", name);
+          if (units[k] != unit) $fatal(1, "FATAL: %s is in %s here and in %s in the table", name, units[k], unit);
+          if (unit == "dB" || unit == "dBm") off = values[k] - ref_value;
+          else if (ref_value > 0.0 && values[k] > 0.0) off = db20(values[k] / ref_value);
+          else $fatal(1, "FATAL: %s must be positive to compare in dB", name);
+          found = found + 1;
+          if (off > LIMIT_DB || off < -LIMIT_DB) begin
+            failures = failures + 1;
+            $display("miss %s: %.4f %s against %.4f, %+.3f dB", name, values[k], unit, ref_value, off);
+          end else
+            $display("pass %s: %.4f %s against %.4f, %+.3f dB", name, values[k], unit, ref_value, off);
+        end
       end
       $fclose(fd);
       if (found != count) $fatal(1, "FATAL: the table holds %0d of the bench's %0d outputs", found, count);

@@ -223,8 +223,8 @@ Tools the project needs and does not install: ngspice 45, the IHP SG13G2 kit und
 `$PDK_ROOT` (default /opt/pdk), KLayout, Magic and netgen, and `signoff`, the project's
 sign-off command. Only the last line of a `signoff run`, SIGNOFF PASS, is signed off. While
 rows stand in `signoff/pending`, the run ends SIGNOFF OPEN. The model runs in Icarus Verilog
-(`iverilog -g2012`, version 13 here), which .ci/run installs from the distribution where it is
-missing.
+(`iverilog -g2012`, versions 12 and 13 both here), which .ci/run installs from the
+distribution where it is missing.
 
 On a fresh machine, from the project's root:
 

@@ -192,8 +192,11 @@ runs the transistors and the model.
 38. **Zeros were left over after every pole pair had its factor.** A real pole from the vector
    fit was given a conjugate as if it were complex, so the numerator's degree was one too
    high. Fix: only complex poles are mirrored.
-39. **Icarus 13 has no string getc().** The bench reads the reference table by indexing its
-   line as an array of bytes.
+39. **The model bench did not build in CI.** Icarus 13 (/usr/local/bin) has no string getc(),
+   and Icarus 12, the distribution's, which comes first on CI's plain PATH, takes no break or
+   continue and no string in $fgets. Fix: the bench reads each line of the reference table
+   into a vector, turns it into a string and indexes its bytes, with no break or continue.
+   The three model benches build and print the same figures in both versions.
 40. **The model's runs would have pushed CI past 30 minutes.** Each `model` run takes about
    2 minutes on the extraction (sp 9 s, pulse 32 s, supply ramp 6 s, stepped tone 59 s, fit
    and Icarus 9 s), six runs with modelbench and F2. Fix: p1db's largest time step from 2 to
