@@ -86,7 +86,7 @@ transistors, except the two model rows, which compare the model with them.
 | s22: highest, 4-8 GHz | <= -6 dB | <= -9 dB | -7.98 dB | -9.16 dB | -7.61 dB | slow_hot, sample 8 |
 | mu: lowest, 0.1-20 GHz | > 1 | | 1.0008 | 1.0008 | 1.0006 | fast_cold, sample 1 |
 | mu_high (project): lowest, 1-20 GHz | >= 1.2 | >= 1.2 | 1.361 | 1.357 | 1.283 | fast_cold, sample 3 |
-| op1db at 6 GHz | >= 0 dBm | >= +1 dBm | +3.66 dBm | +2.85 dBm | +0.92 dBm | slow_hot, sample 8 |
+| op1db at 6 GHz | >= 0 dBm | >= +1 dBm | +3.66 dBm | +2.83 dBm (R2) | +0.90 dBm (R2) | slow_hot, sample 8 |
 | pulse_gain_typ | >= 9 dB | 15 dB | 16.83 dB | 14.00 dB | | typ only |
 | pulse_gain | >= 9 dB | | 16.83 dB | 14.00 dB | 11.69 dB | slow_hot, sample 8 |
 | power, idle, typ | <= 35 mW | <= 21 mW | 20.55 mW | 20.44 mW | 21.11 mW | typ, sample 3 |
@@ -94,14 +94,14 @@ transistors, except the two model rows, which compare the model with them.
 | m3_current (project) | >= 9.5 mA | | 11.22 mA | 11.17 mA | 10.51 mA | slow_cold, sample 8 |
 | m3_current_typ (project) | <= 12 mA | | 11.22 mA | 11.17 mA | | typ only |
 | s12 (stretch) | <= -40 dB | | -47.57 dB | -44.83 dB | -42.92 dB | fast_hot_low_highres |
-| op1db_stretch (stretch) | >= +3 dBm | | +3.66 dBm | +2.85 dBm | +0.66 dBm, missed | fast_hot_low_highres |
+| op1db_stretch (stretch) | >= +3 dBm | | +3.66 dBm | +2.83 dBm (R2) | +0.64 dBm (R2), missed | fast_hot_low_highres |
 | core_idle (project, C1) | 12-20 mA | | | 17.04 mA | 15.78-17.46 mA | slow_cold, fast_cold |
 | model_agreement | <= 1 dB | | | 0.131 dB (R2) | 0.155 dB (R2) | fast_cold |
 | model_table | 0 failures | | | 0 (R2) | | typ only |
 
 Every binding row is met on the extraction at every corner and sample. Against the budget's
 aims at typ, the extraction misses the S21 aim (13.31 against 13.5 dB), and at the worst
-sample OP1dB misses the +1 dBm aim by 0.08 dB (the row is 0 dBm). The power over the 10 typ
+sample OP1dB misses the +1 dBm aim by 0.10 dB (R2; the row is 0 dBm). The power over the 10 typ
 samples spans 19.81-21.11 mW around 20.44 mW nominal. mu's locked row is decided at 0.1 GHz,
 where both ports are nearly lossless reactances and mu tends to 1/|S22|, so the project row
 mu_high shows the margin from 1 GHz up. The S-parameter plot is doc/sparams.png (`make plots`,
@@ -129,20 +129,22 @@ OP1dB at ff, 1.08 V, 105 C and M1's headroom at the two low-R crossings, which h
 
 | crossing | process, vdd, temp, passives | M1, M3 (mA, op, schematic) | S21 min (dB) | flatness (dB) | S22 (dB) | OP1dB (dBm) | headroom drop (%, limit) |
 |---|---|---|---|---|---|---|---|
-| slow_hot_lowres | ss, 1.08 V, 105 C, bcs | 4.97, 14.94 | 11.27 | 0.85 | -10.86 | +0.94 | 5.53 worst of 10 (5.6) |
-| slow_cold_lowres | ss, 1.08 V, -40 C, bcs | 4.30, 14.16 | 13.74 | 0.95 | -11.10 | +2.12 | 4.75 worst of 10 (5.2) |
-| fast_hot_low | ff, 1.08 V, 105 C, bcs | 4.79, 12.44 | 11.54 | 0.68 | -11.01 | +0.80 | 4.18 (4.6) |
-| fast_hot_low_highres | ff, 1.08 V, 105 C, wcs | 3.62, 8.95 | 10.35 | 1.11 | -7.81 | +0.66 | 3.99 (4.6) |
-| fast_cold_highres | ff, 1.32 V, -40 C, wcs | 3.64, 8.74 | 13.54 | 1.27 | -7.45 | +3.20 | 2.84 (3.6) |
-| sf_cold_low | sf, 1.08 V, -40 C | 3.77, 12.06 | 13.51 | 1.23 | -9.46 | +2.27 | 4.24 (4.9) |
-| sf_hot_high | sf, 1.32 V, 105 C | 5.13, 13.34 | 13.21 | 0.93 | -9.00 | +3.19 | 2.98 (3.6) |
-| fs_cold_low | fs, 1.08 V, -40 C | 3.52, 10.38 | 12.75 | 1.09 | -9.26 | +2.08 | 4.00 (4.6) |
-| fs_hot_high | fs, 1.32 V, 105 C | 4.86, 11.48 | 12.75 | 0.83 | -8.91 | +2.57 | 2.98 (3.6) |
+| slow_hot_lowres | ss, 1.08 V, 105 C, bcs | 4.97, 14.94 | 11.27 | 0.85 | -10.86 | +0.91 | 5.53 worst of 10 (5.6) |
+| slow_cold_lowres | ss, 1.08 V, -40 C, bcs | 4.30, 14.16 | 13.74 | 0.95 | -11.10 | +2.09 | 4.75 worst of 10 (5.2) |
+| fast_hot_low | ff, 1.08 V, 105 C, bcs | 4.79, 12.44 | 11.54 | 0.68 | -11.01 | +0.79 | 4.18 (4.6) |
+| fast_hot_low_highres | ff, 1.08 V, 105 C, wcs | 3.62, 8.95 | 10.35 | 1.11 | -7.81 | +0.64 | 3.99 (4.6) |
+| fast_cold_highres | ff, 1.32 V, -40 C, wcs | 3.64, 8.74 | 13.54 | 1.27 | -7.45 | +3.16 | 2.84 (3.6) |
+| sf_cold_low | sf, 1.08 V, -40 C | 3.77, 12.06 | 13.51 | 1.23 | -9.46 | +2.25 | 4.24 (4.9) |
+| sf_hot_high | sf, 1.32 V, 105 C | 5.13, 13.34 | 13.21 | 0.93 | -9.00 | +3.18 | 2.98 (3.6) |
+| fs_cold_low | fs, 1.08 V, -40 C | 3.52, 10.38 | 12.75 | 1.09 | -9.26 | +2.07 | 4.00 (4.6) |
+| fs_hot_high | fs, 1.32 V, 105 C | 4.86, 11.48 | 12.75 | 0.83 | -8.91 | +2.54 | 2.98 (3.6) |
 
-Figures are R1's nominal runs on the extraction, except the M1 and M3 currents (`make op`, on
-the schematic) and the two headroom figures marked worst of 10. Under 10 samples in R1, OP1dB
-is at least +0.58 dBm at fast_hot_low_highres (sample 8).
-`make crossings` (benches/grid.toml, all nine crossings under 10 samples, on the extraction)
+Figures are R1's nominal runs on the extraction, except OP1dB (R2), the M1 and M3 currents
+(`make op`, on the schematic) and the two headroom figures marked worst of 10. R1 and R2 give
+the same figures to the last digit but OP1dB. Under 10 samples in R2, OP1dB is at least
++0.55 dBm at fast_hot_low_highres (sample 8; +0.58 dBm in R1).
+`make crossings` (benches/grid.toml, all nine crossings under 10 samples, on the extraction,
+run at p1db's earlier 2 ps step)
 met every crossing row on all 90 runs: S21 at least 10.06 dB, flatness at most 1.34 dB and
 OP1dB at least +0.58 dBm, each worst at fast_hot_low_highres (S21 and OP1dB, sample 8) or
 fast_cold_highres (flatness, sample 3).
@@ -200,22 +202,26 @@ gate tied to its source (fault F1), R1's startup row reads 0 mA on all 40 runs.
 
 ### Bench times (design review DR9)
 
-Each run's time in R1 on the extraction (eight runs at a time on 8 cores, one ngspice thread
+Each run's time in R2 on the extraction (eight runs at a time on 8 cores, one ngspice thread
 each), from its run folder, times its number of runs:
 
 | bench | one run (median) | runs | core-minutes | architecture budget |
 |---|---|---|---|---|
-| sp | 3.4 s | 53 | 3.0 | 15 |
-| p1db | 114 s | 73 | 140.8 | 80 |
-| pulse | 23 s | 41 | 15.8 | 20 |
-| startup | 5.5 s | 40, and 40 more for F1 | 7.4 | 30 with F1 |
-| headroom | 9.7 s | 31 | 5.0 | |
-| total | | | 172 | 190 with drc, lvs, pex |
+| sp | 3.6 s | 53 | 3.3 | 15 |
+| p1db | 92 s | 73 | 111.0 | 80 |
+| pulse | 22 s | 41 | 15.5 | 20 |
+| startup | 5.9 s | 40, and 40 more for F1 | 8.2 | 30 with F1 |
+| headroom | 10.9 s | 31 | 5.6 | |
+| model | 86 s | 4 | 5.8 | |
+| modelbench | 86 s | 1, and 1 more for F2 | 2.9 | |
+| total | | | 152 | 190 with drc, lvs, pex |
 
-p1db runs 114 s on the extraction against 15 s on the schematic, because Magic extracts
-each finger of M1, M2 and M3 as a device of its own. It takes twice its budget, and the whole
-run stays within the total. R1 took 22 min 17 s on 8 cores (172 core-minutes of user time)
-and C1 about 1 minute. `.ci/run` prints its own wall time.
+p1db runs 92 s on the extraction against 15 s on the schematic, because Magic extracts each
+finger of M1, M2 and M3 as a device of its own. Its largest time step went from 2 to 4 ps with
+the model (114 s a run in R1), which moved OP1dB by at most 0.04 dB over all 73 runs (R1
+against R2). It still takes 1.4 times its budget, and the whole run stays within the total.
+In R2 the spec check took 1138 s and the faults 93 s; `.ci/run` took 1322 s in all, on a
+clean clone with an empty HOME (22 min 2 s on 8 cores).
 
 ## Set-up and use
 

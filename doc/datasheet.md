@@ -143,19 +143,19 @@ them.
 | gain flatness, peak to peak, 4.0 to 8.0 GHz | at most 3 dB | 1.48 dB | 1.02 dB | 1.71 dB | slow_cold, sample 6 | 1.29 dB |
 | highest S11, 4.0 to 8.0 GHz | at most -5 dB | -10.89 dB | -13.32 dB | -12.79 dB | fast_cold, sample 6 | 7.79 dB |
 | highest S22, 4.0 to 8.0 GHz | at most -6 dB | -7.98 dB | -9.16 dB | -7.61 dB | slow_hot, sample 8 | 1.61 dB |
-| output 1 dB compression at 6 GHz | at least 0 dBm | +3.66 dBm | +2.85 dBm | +0.92 dBm | slow_hot, sample 8 | 0.92 dB |
+| output 1 dB compression at 6 GHz | at least 0 dBm | +3.66 dBm | +2.83 dBm (R2) | +0.90 dBm (R2) | slow_hot, sample 8 | 0.90 dB |
 | lowest stability factor mu, 0.1 to 20 GHz | above 1 | 1.0008 | 1.0008 | 1.0006 | fast_cold, sample 1 | 0.0006 |
 | pulse gain at typ (peak output over peak available input) | at least 9 dB | 16.83 dB | 14.00 dB | | typ only | 5.00 dB |
 | pulse gain at every corner | at least 9 dB | 16.83 dB | 14.00 dB | 11.69 dB | slow_hot, sample 8 | 2.69 dB |
 | idle power at 1.2 V, 27 C, typical process | at most 35 mW | 20.55 mW | 20.44 mW | 21.11 mW | typ, sample 3 | 13.89 mW |
 | start-up: least current after a 10 us supply ramp | at least 4 mA | 16.35 to 17.52 mA over 10 samples | 16.51 to 17.59 mA over 10 samples | 15.30 mA | slow_cold, sample 8 | 11.30 mA |
 | stretch: highest S12, 4.0 to 8.0 GHz | at most -40 dB | -47.57 dB | -44.83 dB | -42.92 dB | fast_hot_low_highres | 2.92 dB |
-| stretch: output 1 dB compression at 6 GHz | at least +3 dBm | +3.66 dBm | +2.85 dBm | +0.66 dBm | fast_hot_low_highres | missed by 2.34 dB |
+| stretch: output 1 dB compression at 6 GHz | at least +3 dBm | +3.66 dBm | +2.83 dBm (R2) | +0.64 dBm (R2) | fast_hot_low_highres | missed by 2.36 dB |
 | model's pulse peak against the transistors' | within 1 dB | | 0.131 dB (R2) | 0.155 dB (R2) | fast_cold | 0.845 dB |
 | model bench outputs more than 0.5 dB from its table | 0 | | 0 (R2) | | typ only | |
 
 Every binding row is met on the extraction at every corner and sample. The stretch row for
-compression is missed at 10 of its 13 corners, typ among them. Its lowest figure is +0.66 dBm
+compression is missed at 10 of its 13 corners, typ among them. Its lowest figure is +0.64 dBm
 at ff, 1.08 V, 105 C with high-R passives, where M3 runs on 8.7 mA. The two stretch rows run
 without mismatch at the four corners and the nine crossings below, so their worst is at a
 crossing. The start-up row runs only under mismatch, so its typ columns give the range of the 10
@@ -184,7 +184,7 @@ and p1db decks at all 13 corners with 10 samples each.
 | highest S12 (stretch) | at most -40 dB | -42.92 dB | -42.64 dB | ff, 1.08 V, 105 C, high-R |
 | lowest mu, 0.1 to 20 GHz | above 1 | 1.0006 | 1.0006 | several |
 | lowest mu, 1 to 20 GHz | | 1.277 | 1.274 | ss, 1.08 V, -40 C, low-R |
-| output 1 dB compression | at least 0 dBm | +0.58 dBm | +0.58 dBm | ff, 1.08 V, 105 C, high-R, sample 8 |
+| output 1 dB compression | at least 0 dBm | +0.55 dBm (R2) | +0.58 dBm (2 ps step) | ff, 1.08 V, 105 C, high-R, sample 8 |
 
 Every figure stays within the specification's limits across the whole range. The pulse,
 power and start-up rows were not run at the crossings.
@@ -307,7 +307,7 @@ The estimate leaves out the pads and any keep-out that a drawn inductor may need
 
 The S-parameters at the four corners, from the sp deck on the extracted core without mismatch
 (`make plots`), are shown below. The black lines are the specification's limits in the band,
-and the dashed grey lines are R1's worst over the four corners and 10 samples. The dashed
+and the dashed grey lines are R2's worst over the four corners and 10 samples (equal to R1's). The dashed
 line of the mu plot is the project's 1.2 from 1 GHz up.
 
 ![S-parameters at the four corners](sparams.png)
@@ -320,8 +320,8 @@ below against the available input voltage (half the source's EMF). Its peak gain
 The compression curves at 6 GHz come from the p1db deck on the extracted core at the four
 corners, without mismatch (`make plots`). Each point is one settled plateau of the stepped
 tone, the dotted lines extend the small-signal gain, and the squares mark the 1 dB
-compression points. The dashed grey line is R1's worst OP1dB over the four corners and 10
-samples, +0.92 dBm.
+compression points. The dashed grey line is R2's worst OP1dB over the four corners and 10
+samples, +0.90 dBm.
 
 ![Output power against available input power at 6 GHz](compression.png)
 
@@ -332,7 +332,7 @@ The drawn core, as KLayout shows the GDS with the kit's layer colours, is shown 
 `make plots` draws every plot. It runs the sp and p1db decks at the four corners and the
 pulse deck at typ on the extraction, copies their records to build/plots/, and draws
 doc/sparams.png, doc/pulse.png and doc/compression.png with doc/plot_datasheet.py, which
-reads R1's spec/values.csv for the worst-case lines. It also redraws doc/layout.png
+reads R2's spec/values.csv for the worst-case lines. It also redraws doc/layout.png
 (`make picture`).
 
 ## Comparison with a published design
@@ -352,7 +352,7 @@ lumped inductors, so neither column is measured silicon.
 | S22 | at most -9.2 dB | at most -7.6 dB | under -6.6 dB |
 | S12 | at most -44.8 dB | at most -42.9 dB | under -67 dB |
 | supply power | 20.4 mW at 1.2 V | 21.1 mW at 1.2 V | 24.8 mW at 1.2 V |
-| output 1 dB compression at 6 GHz | +2.85 dBm | +0.92 dBm | not compared |
+| output 1 dB compression at 6 GHz | +2.83 dBm (R2) | +0.90 dBm (R2) | not compared |
 | power-added efficiency at 6 GHz | 13.1% at most, at +5.6 dBm output (the stepped tone of `modelbench`, transistors, R2) | | 20.6% |
 | area | 0.065 mm2 drawn core, about 0.22 to 0.29 mm2 with inductors (estimate) | | 0.40 mm2 |
 
@@ -446,7 +446,7 @@ at 4, 6 and 8 GHz (build/records/linearity_sweep.txt).
 | 6 GHz | 14.31 dB | +2.90 dBm | -10.41 dBm | +6.43 dBm | 0 degrees |
 | 8 GHz | 13.30 dB | +2.90 dBm | -9.39 dBm | +6.41 dBm | 0 degrees |
 
-At 6 GHz the model's OP1dB is within 0.1 dB of the p1db deck's +2.85 dBm (R1). The model
+At 6 GHz the model's OP1dB is within 0.1 dB of the p1db deck's +2.83 dBm (R2). The model
 compresses its output alone, so its OP1dB is nearly the same at every frequency. The
 transistors' compression was measured at 6 GHz only.
 
@@ -454,7 +454,7 @@ transistors' compression was measured at 6 GHz only.
 
 - The seven inductors are not drawn, and no inductor layout has been simulated. The area with
   inductors is an estimate.
-- The stretch row for output compression (+3 dBm) is missed, at +0.66 dBm in the worst case.
+- The stretch row for output compression (+3 dBm) is missed, at +0.64 dBm in the worst case (R2).
 - Power-added efficiency comes from the model command's stepped tone at typ only, not from a
   row. The tone's plateaus are 3 dB apart, so its peak may lie between them.
 - The model has no AM-PM term, and its compression was fitted at 6 GHz only.

@@ -202,7 +202,8 @@ runs the transistors and the model.
    and Icarus 9 s), six runs with modelbench and F2. Fix: p1db's largest time step from 2 to
    4 ps. At typ OP1dB moved from +2.846 to +2.835 dBm and the small-signal gain from 14.281 to
    14.248 dB, and a run took 108 s instead of 144 s (two runs side by side on a loaded
-   machine). Over p1db's 73 runs that saves about 35 core-minutes.
+   machine). In R2 p1db's median run took 92 s against R1's 114 s, OP1dB moved by at most
+   0.04 dB over its 73 runs, and the model's runs took 86 s each. `.ci/run` took 1322 s.
 41. **The model has no AM-PM.** It compresses each sample of the band-pass output by Rapp's
    formula, so the phase of its fundamental does not move with drive (`make linearity`: 0.000
    degrees over -30 to +6 dBm at 4, 6 and 8 GHz). Its Rapp parameters are fitted to the
