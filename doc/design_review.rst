@@ -5,7 +5,8 @@ This table keeps the findings of the reviews of the plan and of the first cut. E
 the failing case, its severity, the fix or the reason for none, the run or test that covers
 it, and its status. Runs named R1 and C1 are the whole sign-off of this design on its
 extracted core (``signoff run signoff/vanlume.toml`` and ``signoff run
-signoff/vanlume_core.toml``, 2026-12-23). Every other run is named by its command. No limit of
+signoff/vanlume_core.toml``, 2026-12-23). R2 is ``signoff run signoff/vanlume.toml`` in
+``.ci/run`` on a clean clone, with the model. Every other run is named by its command. No limit of
 the specification was eased for any finding.
 
 .. list-table::
@@ -127,8 +128,8 @@ the specification was eased for any finding.
      - serious
      - F1 patches ip/bias.spice and layout/bias.py, with ``build = "make layout"``. F2 enters
        L3 in ip/vanlume.spice ten times too small, outside the drawn core.
-     - R1: F1 caught by startup on all 40 runs. F2: model_table fails with 6 of 8 outputs off
-       at typ (``signoff run signoff/vanlume.toml --only faults``), while mu stays 1.0008 and
+     - R1 and R2: F1 caught by startup on all 40 runs. R2: F2 fails model_table with 6 of 8
+       outputs off at typ, while mu stays 1.0008 and
        the pulse record is read (pulse gain 13.17 dB, ``signoff sim ... modelbench pulse``
        on a patched copy).
      - fixed
