@@ -401,7 +401,8 @@ The model's own bench, model/vanlume_tb.sv, measures eight outputs and compares 
 tests/cases/model_reference.csv, a table of the transistors' figures at typ on the extracted
 core that model/reference.py writes (`make model_reference`). The command bench
 `modelbench` fits the model at typ and runs that bench, which counts the outputs more than
-0.5 dB from the table.
+0.5 dB from the table. Gains and output powers are compared in dB, and the pulse peak and the
+currents as 20 log10 of their ratio to the table's, so 0.5 dB of current is 5.9%.
 
 | output | table (transistors, typ) | model (R2) | difference |
 |---|---|---|---|
