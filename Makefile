@@ -13,7 +13,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SIM := signoff sim signoff/vanlume.toml
 RECORDS := build/records
 MODEL_RUN := build/signoff/vanlume.sim.model/spec/model/typ
-IVERILOG := iverilog -g2012
+IVERILOG := iverilog -g2012 -I model
 PRFS := 1e6 10e6 50e6 200e6
 SPEC_LIMITS := --limit "s21_min_db>=9" --limit "flatness_db<=3" --limit "s11_max_db<=-5" \
                --limit "s22_max_db<=-6" --limit "mu_min>1"

@@ -77,17 +77,9 @@ def find_plateaus(amp: np.ndarray, min_cycles: int, step_tol: float) -> list[Pla
     return runs
 
 
-def measure(path, f=FREQ, min_cycles=MIN_CYCLES, step_tol=STEP_TOL, drift_db=DRIFT_DB) -> dict[str, float]:
-    c = read_columns(path, ("time", "emf", "rfout"))
-    t = c.pop("time")
-    emf, out = c.pop("emf"), c.pop("rfout")
-    extra = c                                   # every other column, in the file's order
-    for name in extra:
-        if not re.fullmatch(r"[a-z_][a-z0-9_]*", name):
-            raise RecordError(path, f"extra column {name!r} can't name a figure: write it as a plain vector name")
+def settled_plateaus(path, t, emf, f=FREQ, min_cycles=MIN_CYCLES, step_tol=STEP_TOL) -> list[Plateau]:
+    """The EMF's plateaus, two or more, each with its settled window (ta, tb)."""
     period = 1.0 / f
-    if t[-1] - t[0] < 2 * min_cycles * period:
-        raise RecordError(path, f"record of {t[-1] - t[0]:.4g} s holds under two plateaus of {min_cycles} cycles")
     amp, t0 = cycle_amplitudes(t, emf, f)
     if amp.max() <= 0:
         raise RecordError(path, "emf is zero throughout")
@@ -101,6 +93,21 @@ def measure(path, f=FREQ, min_cycles=MIN_CYCLES, step_tol=STEP_TOL, drift_db=DRI
         if waves.max_step(t, p.ta, p.tb) > period / MIN_PER_CYCLE:
             raise RecordError(path, f"time steps over {period / MIN_PER_CYCLE:.3g} s near {p.ta:.4g} s: "
                                     "set the transient's maximum step")
+    return plats
+
+
+def measure(path, f=FREQ, min_cycles=MIN_CYCLES, step_tol=STEP_TOL, drift_db=DRIFT_DB) -> dict[str, float]:
+    c = read_columns(path, ("time", "emf", "rfout"))
+    t = c.pop("time")
+    emf, out = c.pop("emf"), c.pop("rfout")
+    extra = c                                   # every other column, in the file's order
+    for name in extra:
+        if not re.fullmatch(r"[a-z_][a-z0-9_]*", name):
+            raise RecordError(path, f"extra column {name!r} can't name a figure: write it as a plain vector name")
+    period = 1.0 / f
+    if t[-1] - t[0] < 2 * min_cycles * period:
+        raise RecordError(path, f"record of {t[-1] - t[0]:.4g} s holds under two plateaus of {min_cycles} cycles")
+    plats = settled_plateaus(path, t, emf, f, min_cycles, step_tol)
 
     e = np.array([abs(waves.phasor(t, emf, f, p.ta, p.tb)) for p in plats])
     v = np.array([abs(waves.phasor(t, out, f, p.ta, p.tb)) for p in plats])

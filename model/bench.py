@@ -85,16 +85,9 @@ def tone_plateaus(path: Path):
     c = read_columns(path, ("time", "emf", "rfout", "isup"))
     t, emf, out, isup = c["time"], c["emf"], c["rfout"], c["isup"]
     f = compression.FREQ
-    amp, t0 = compression.cycle_amplitudes(t, emf, f)
-    plats = compression.find_plateaus(amp, compression.MIN_CYCLES, compression.STEP_TOL)
-    period = 1 / f
-    rows = []
-    for p in plats:
-        n = p.last - p.first + 1
-        ta = t0 + (p.last + 1 - n // 2) * period
-        tb = t0 + (p.last + 1) * period
-        rows.append((abs(waves.phasor(t, emf, f, ta, tb)) / 2, abs(waves.phasor(t, out, f, ta, tb)),
-                     waves.mean(t, isup, ta, tb)))
+    rows = [(abs(waves.phasor(t, emf, f, p.ta, p.tb)) / 2, abs(waves.phasor(t, out, f, p.ta, p.tb)),
+             waves.mean(t, isup, p.ta, p.tb))
+            for p in compression.settled_plateaus(path, t, emf, f)]
     if len(rows) != 8:
         raise RecordError(path, f"{len(rows)} plateaus found; the tone deck has 8")
     return np.array(rows).T
@@ -153,7 +146,8 @@ def icarus(folder: Path, model: fit.Model, reference: Path | None = None) -> str
     (folder / "fit.svh").write_text(fit.svh(model))
     binary = folder / "vanlume_tb.vvp"
     say("building the model bench in Icarus")
-    build = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(binary), *map(str, SV_FILES)],
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-I", str(ROOT / "model"), "-o", str(binary),
+                            *map(str, SV_FILES)],
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchError(f"iverilog failed:\n{build.stdout}{build.stderr}")

@@ -9,7 +9,6 @@ import numpy as np
 import skrf
 from skrf.vectorFitting import VectorFitting
 
-from meas.records import RecordError
 
 SECTIONS = 5                 # biquads in the model's cascade
 FIT_BAND = (1e9, 14e9)       # S21 is fitted here; the pulse's spectrum lies well inside it
@@ -168,7 +167,7 @@ def fit_gain(freq, s21, sections=SECTIONS) -> Cascade:
             cascade = _vector_fit(f, h, pairs)
         except (ValueError, np.linalg.LinAlgError):
             continue
-        if len(cascade.sections) > sections or max(s.f for s in cascade.sections) > F_MAX:
+        if max(s.f for s in cascade.sections) > F_MAX:
             continue
         err = fit_error_db(cascade, f, h, FIT_BAND)
         if best is None or err < best[0]:

@@ -3,19 +3,13 @@
 
 module train_tb;
 
-  localparam real STEP = 1e-12;
-  localparam real PI = 3.14159265358979;
+`include "bench.svh"
+
   localparam integer DECIMATE = 10;
-
-  real vin, vout, idd;
-
-  vanlume #(
-`include "fit.svh"
-  ) dut (.vin(vin), .vout(vout), .idd(idd));
 
   // write the output every DECIMATE steps while a train of the pulse bench's pulses plays
   initial begin : run
-    real prf, span, t, phase_t, env;
+    real prf, span, t, phase_t;
     integer fd, i, steps;
     string path;
     if (!$value$plusargs("prf=%f", prf)) $fatal(1, "FATAL: give +prf=HZ");
@@ -30,8 +24,7 @@ module train_tb;
     for (i = 0; i < steps; i = i + 1) begin
       t = i * STEP;
       phase_t = t - $floor(t * prf) / prf - 3e-9;
-      env = 0.5 * 0.06325 * $exp(-0.5 * (phase_t / 0.2e-9) * (phase_t / 0.2e-9));
-      vin = env * $cos(2.0 * PI * 6e9 * phase_t);
+      vin = gaussian_pulse(phase_t);
       #(STEP * 1e15);
       if (i % DECIMATE == 0) $fdisplay(fd, "%.6e %.9e", t, vout);
     end

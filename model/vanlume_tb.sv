@@ -3,28 +3,16 @@
 
 module vanlume_tb;
 
-  localparam real STEP = 1e-12;
-  localparam real PI = 3.14159265358979;
-  localparam real R0 = 50.0;
+`include "bench.svh"
+
   localparam real SMALL_DBM = -25.0;
   localparam real LIMIT_DB = 0.5;
-
-  real vin, vout, idd;
-  real now;
-
-  vanlume #(
-`include "fit.svh"
-  ) dut (.vin(vin), .vout(vout), .idd(idd));
 
   // results, by name
   string names [0:7];
   real values [0:7];
   string units [0:7];
   integer count;
-
-  function automatic real amplitude_dbm(input real dbm);
-    amplitude_dbm = $sqrt(2.0 * R0 * 1e-3 * $pow(10.0, dbm / 10.0));
-  endfunction
 
   function automatic real db20(input real x);
     db20 = 20.0 * $log10(x);
@@ -45,7 +33,6 @@ module vanlume_tb;
     begin
       vin = v;
       #(STEP * 1e15);
-      now = now + STEP;
     end
   endtask
 
@@ -56,41 +43,14 @@ module vanlume_tb;
     end
   endtask
 
-  // settle a tone, then take its fundamental and the mean supply current over 5 ns of whole cycles
-  task automatic tone(input real f, input real a, output real out_amp, output real out_current);
-    integer i, settle, span;
-    real re, im, cur, phase;
-    begin
-      settle = $rtoi(3e-9 / STEP);
-      span = $rtoi(5e-9 / STEP + 0.5);
-      re = 0.0;
-      im = 0.0;
-      cur = 0.0;
-      for (i = 0; i < settle + span; i = i + 1) begin
-        phase = 2.0 * PI * f * i * STEP;
-        step(a * $sin(phase));
-        if (i >= settle) begin
-          re = re + vout * $sin(phase);
-          im = im + vout * $cos(phase);
-          cur = cur + idd;
-        end
-      end
-      out_amp = 2.0 * $sqrt(re * re + im * im) / span;
-      out_current = cur / span;
-      quiet(3e-9);
-    end
-  endtask
-
-  // the pulse bench's Gaussian pulse, as available voltage
+  // play the pulse bench's pulse, centred at 3 ns, and keep the output's peak
   task automatic gaussian(output real peak);
     integer i;
-    real t, env, mag;
+    real mag;
     begin
       peak = 0.0;
       for (i = 0; i < $rtoi(10e-9 / STEP); i = i + 1) begin
-        t = i * STEP - 3e-9;
-        env = 0.5 * 0.06325 * $exp(-0.5 * (t / 0.2e-9) * (t / 0.2e-9));
-        step(env * $cos(2.0 * PI * 6e9 * t));
+        step(gaussian_pulse(i * STEP - 3e-9));
         mag = vout < 0.0 ? -vout : vout;
         if (mag > peak) peak = mag;
       end
@@ -149,9 +109,8 @@ module vanlume_tb;
 
   initial begin : run
     string reference;
-    real out, current, a_small, peak;
+    real out, phase_deg, current, a_small, peak;
     count = 0;
-    now = 0.0;
     vin = 0.0;
     #(STEP * 0.5e15);
 
@@ -161,11 +120,11 @@ module vanlume_tb;
 
     $display("model bench: small-signal gain at 4, 6 and 8 GHz");
     a_small = amplitude_dbm(SMALL_DBM);
-    tone(4e9, a_small, out, current);
+    tone(4e9, a_small, out, phase_deg, current);
     keep("gain_4ghz_db", db20(out / a_small), "dB");
-    tone(6e9, a_small, out, current);
+    tone(6e9, a_small, out, phase_deg, current);
     keep("gain_6ghz_db", db20(out / a_small), "dB");
-    tone(8e9, a_small, out, current);
+    tone(8e9, a_small, out, phase_deg, current);
     keep("gain_8ghz_db", db20(out / a_small), "dB");
 
     $display("model bench: Gaussian pulse");
@@ -174,9 +133,9 @@ module vanlume_tb;
     quiet(3e-9);
 
     $display("model bench: 0 and +3 dBm drive at 6 GHz");
-    tone(6e9, amplitude_dbm(0.0), out, current);
+    tone(6e9, amplitude_dbm(0.0), out, phase_deg, current);
     keep("out_0dbm_dbm", 10.0 * $log10(out * out / (2.0 * R0) / 1e-3), "dBm");
-    tone(6e9, amplitude_dbm(3.0), out, current);
+    tone(6e9, amplitude_dbm(3.0), out, phase_deg, current);
     keep("out_3dbm_dbm", 10.0 * $log10(out * out / (2.0 * R0) / 1e-3), "dBm");
     keep("idd_3dbm_ma", current * 1e3, "mA");
 

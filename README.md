@@ -269,7 +269,8 @@ typ`, and `signoff extract signoff/vanlume_core.toml vanlume_core` after a layou
 - `benches/`: env.spice and one deck a bench (sp, p1db, pulse, startup, headroom, op, idle);
   `benches/bias/` the bias block's own decks; benches/grid.toml, the crossing grid's rows.
 - `model/`: the real-number model (vanlume.sv), its self-checking bench (vanlume_tb.sv),
-  the pulse-train and linearity benches (train_tb.sv, sweep_tb.sv), the stepped-tone deck
+  the pulse-train and linearity benches (train_tb.sv, sweep_tb.sv) and the parts they share
+  (bench.svh: the instance, the pulse and the tone measurement), the stepped-tone deck
   (tone.spice), the fit (fit.py), the command benches `model` and `modelbench` (bench.py),
   the reference table's generator (reference.py) and the records' summaries (spectrum.py,
   linearity.py).
