@@ -7,7 +7,9 @@ Vanlume core idle current
 
 .nodeset v(xpa.vn)=0.45 v(xpa.vp)={vdd-0.55}
 
-Xpa p1 p2 vdd 0 vanlume
+Xpa p1 p2 vdd 0 en pd vanlume
+Ren en vdd 1k
+Rpd pd 0 1k
 Vdd vdd 0 {vdd}
 R1 p1 0 50
 R2 p2 0 50

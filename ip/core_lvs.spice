@@ -4,4 +4,5 @@
 .include interstage.spice
 .include output.spice
 .include bias.spice
+.include enable.spice
 .include core.spice

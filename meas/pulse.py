@@ -1,23 +1,4 @@
-"""Gain, idle power and the oscillation refusal from the Gaussian pulse (the pulse bench).
-
-    python3 -m meas.pulse FILE [--freq 6e9] [--limit 0.01] [--min-idle 1e-9]
-
-FILE: ngspice `wrdata` with `set wr_singlescale` and `set wr_vecnames`; columns
-    time emf rfout isup vsup      (v(emf) and emf name one column; other columns ignored)
-emf: source EMF behind 50 ohm; rfout: voltage on the 50 ohm load; isup: supply current
-drawn (positive); vsup: the supply source's voltage.
-
-The pulse is where |emf| exceeds 1e-3 of its peak.  Idle windows:
-    before = [start + 0.5 ns, pulse start]     after = [pulse end + 2 ns, end]
-each at least --min-idle long.  Printed:
-    gain_db     = 20 log10(peak |rfout| / (peak |emf| / 2))   (output over available input voltage)
-    power_mw    = time mean of vsup * isup over the window before, mW
-    peak_out_v  = peak |rfout|, V
-Peaks are refined by a parabola through the top sample and its neighbours.
-The record is refused (DR7: an oscillating circuit must not pass) if in either window
-the RMS of rfout exceeds --limit of the peak output, or the RMS of isup about its
-window mean exceeds --limit of that mean.
-"""
+"""Gain, idle power and the oscillation check of the pulse bench."""
 
 from __future__ import annotations
 
@@ -30,7 +11,7 @@ from meas import waves
 from meas.records import RecordError, read_columns, resolve, run
 
 FREQ = 6e9
-LIMIT = 0.01           # DR7: 1 %
+LIMIT = 0.01           # idle RMS, of the peak output or the mean current
 EDGE = 1e-3            # pulse = where |emf| > EDGE * peak
 LEAD = 0.5e-9          # idle before starts this long after the record's start
 TRAIL = 2e-9           # idle after starts this long after the pulse's end
@@ -88,8 +69,28 @@ def measure(path, f=FREQ, limit=LIMIT, min_idle=MIN_IDLE) -> dict[str, float]:
     }
 
 
+EPILOG = """\
+The record is an ngspice wrdata file (wr_singlescale, wr_vecnames). emf is the source
+EMF behind 50 ohm, rfout the voltage on the 50 ohm load, isup the supply current drawn
+(positive) and vsup the supply source's voltage. Other columns are ignored.
+
+The pulse is where |emf| exceeds 1e-3 of its peak. The idle window before it starts
+0.5 ns after the record's start, and the one after it starts 2 ns after the pulse's end.
+Each must be at least --min-idle long. Peaks are refined by a parabola through the top
+sample and its neighbours.
+
+  gain_db     20 log10(peak |rfout| / (peak |emf| / 2)), output over available input voltage
+  power_mw    time mean of vsup * isup over the idle window before the pulse, mW
+  peak_out_v  peak |rfout|, V
+
+An oscillating circuit must not pass. The record is refused when, in either idle window,
+the RMS of rfout exceeds --limit of the peak output, or the RMS of isup about its window
+mean exceeds --limit of that mean."""
+
+
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="meas.pulse", description=__doc__.split("\n\n")[0])
+    ap = argparse.ArgumentParser(prog="meas.pulse", description=__doc__, epilog=EPILOG,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("file", help="wrdata record: time emf rfout isup vsup (relative: in $SIGNOFF_DIR when set)")
     ap.add_argument("--freq", type=float, default=FREQ, help="carrier, Hz, for the time-step check (default 6e9)")
     ap.add_argument("--limit", type=float, default=LIMIT, help="idle RMS limit, share of peak or mean (default 0.01)")

@@ -1,14 +1,4 @@
-"""Reading the files a bench deck writes, and printing figures, one way for every module.
-
-A module's command-line entry runs its measurement inside `run()`: any RecordError
-(or any other exception) becomes one message on stderr naming the file, and a
-non-zero exit.  Figures are printed only after all of them are computed and found
-finite, so a failing run never prints a figure.
-
-A relative FILE is looked up in $SIGNOFF_DIR when that is set (the sign-off tool
-runs `post` from the project root, with the deck's outputs in its run folder),
-else in the current folder.
-"""
+"""Reading bench records and printing figures."""
 
 from __future__ import annotations
 
@@ -33,7 +23,11 @@ class RecordError(Exception):
 
 
 def resolve(name: os.PathLike | str) -> Path:
-    """The path of FILE: relative names are taken in $SIGNOFF_DIR when it is set."""
+    """The path of FILE, a relative name taken in $SIGNOFF_DIR when that is set.
+
+    The sign-off tool runs `post` from the project root with the deck's outputs in its
+    run folder, named by $SIGNOFF_DIR.
+    """
     p = Path(name)
     run_dir = os.environ.get("SIGNOFF_DIR")
     if not p.is_absolute() and run_dir:
@@ -131,14 +125,18 @@ def format_figures(figures: Mapping[str, float]) -> str:
 
 
 def run(prog: str, path: os.PathLike | str, measure: Callable[[], Mapping[str, float]]) -> int:
-    """Run one measurement; print its figures, or one error line naming the file."""
+    """Run one measurement; print its figures, or one error line naming the file.
+
+    Figures are printed only after all of them are computed and found finite, so a
+    failing run prints none and returns EXIT_REFUSED.
+    """
     try:
         figures = measure()
         text = format_figures(figures)
     except RecordError as e:
         print(f"{prog}: error: {e.path}: {e.message}", file=sys.stderr)
         return EXIT_REFUSED
-    except Exception as e:  # a bug or an unforeseen garble: still no figure
+    except Exception as e:  # a bug or an unforeseen garble prints no figure either
         print(f"{prog}: error: {path}: {type(e).__name__}: {e}", file=sys.stderr)
         return EXIT_REFUSED
     sys.stdout.write(text)

@@ -6,7 +6,7 @@ import argparse
 import os
 import sys
 
-# Keep BLAS on one thread: its thread pool makes these small SVDs ten times slower, and
+# Keep BLAS on one thread. Its thread pool makes these small SVDs ten times slower, and
 # sign-off runs share the cores.
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")

@@ -1,23 +1,4 @@
-"""S-parameter figures from the sp bench's Touchstone file.
-
-    python3 -m meas.sparams FILE.s2p [--band 4e9 8e9] [--min-points 100] [--span 0.1e9 20e9]
-
-The deck writes FILE with ngspice `wrs2p` (2-port, `# Hz S RI R 50`, one frequency a
-line: f S11 S21 S12 S22).  Printed, over the band (inclusive):
-    s21_min_db   lowest |S21|, dB
-    flatness_db  highest minus lowest |S21|, dB
-    s11_max_db, s22_max_db, s12_max_db   highest |Sxx|, dB
-and over the whole file (which must cover --span):
-    mu_min       lowest Edwards-Sinsky factor
-                 mu = (1 - |S11|^2) / (|S22 - conj(S11) Delta| + |S12 S21|),
-                 Delta = S11 S22 - S12 S21;  mu > 1 <=> unconditionally stable.
-and from --mu-from (1 GHz) to the file's end:
-    mu_high_min  lowest mu there; below 1 GHz mu tends to 1/|S22| on near-lossless ports
-
-The file is read by scikit-rf, after a strict check of its layout here (scikit-rf
-takes a falling frequency as the start of noise data, and a missing option line as
-GHz/MA), and the two readings must agree.
-"""
+"""S-parameter figures from the sp bench's Touchstone file."""
 
 from __future__ import annotations
 
@@ -33,7 +14,7 @@ from meas.records import RecordError, read_text, resolve, run
 BAND = (4.0e9, 8.0e9)
 SPAN = (0.1e9, 20.0e9)
 MU_FROM = 1.0e9
-MIN_POINTS = 100        # in the band: the bench's 10 MHz grid gives 401
+MIN_POINTS = 100        # in the band, where the bench's 10 MHz grid gives 401
 REL = 1e-9              # slack on band edges for printed frequencies
 UNITS = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
 
@@ -111,7 +92,12 @@ def parse_touchstone2(path: Path) -> tuple[np.ndarray, np.ndarray]:
 
 
 def read_s2p(path: Path):
-    """The file as a scikit-rf Network, checked against the strict reading."""
+    """The file as a scikit-rf Network, checked against the strict reading.
+
+    scikit-rf takes a falling frequency as the start of noise data and a missing option
+    line as GHz and MA, so the file is first read strictly here and both readings must
+    agree.
+    """
     import skrf
 
     path = Path(path)
@@ -178,14 +164,32 @@ def measure(path, band=BAND, min_points=MIN_POINTS, span=SPAN, mu_from=MU_FROM) 
     return figures(net.f, net.s, path, band, min_points, span, mu_from)
 
 
+EPILOG = """\
+The deck writes FILE with ngspice wrs2p, a 2-port Touchstone v1 file (# Hz S RI R 50)
+with one frequency a line in the order f S11 S21 S12 S22. The band is inclusive.
+
+  s21_min_db    lowest |S21| in the band, dB
+  flatness_db   highest less lowest |S21| in the band, dB
+  s11_max_db    highest |S11| in the band, dB (s22_max_db and s12_max_db likewise)
+  mu_min        lowest Edwards-Sinsky factor over the whole file, which must cover --span
+  mu_high_min   lowest mu from --mu-from to the file's end
+
+mu = (1 - |S11|^2) / (|S22 - conj(S11) Delta| + |S12 S21|) with Delta = S11 S22 - S12 S21,
+and mu > 1 means unconditionally stable. Below 1 GHz mu tends to 1/|S22| on near-lossless
+ports, which mu_high_min leaves out."""
+
+
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="meas.sparams", description=__doc__.split("\n\n")[0])
+    ap = argparse.ArgumentParser(prog="meas.sparams", description=__doc__, epilog=EPILOG,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("file", help="2-port Touchstone file (relative: in $SIGNOFF_DIR when set)")
-    ap.add_argument("--band", nargs=2, type=float, default=BAND, metavar=("FLO", "FHI"))
-    ap.add_argument("--min-points", type=int, default=MIN_POINTS)
+    ap.add_argument("--band", nargs=2, type=float, default=BAND, metavar=("FLO", "FHI"),
+                    help="band of the gain and match figures, Hz (default 4e9 8e9)")
+    ap.add_argument("--min-points", type=int, default=MIN_POINTS,
+                    help="fewest points in the band and from --mu-from (default 100)")
     ap.add_argument("--span", nargs=2, type=float, default=SPAN, metavar=("FLO", "FHI"),
-                    help="range the file must cover; mu_min is taken over the whole file")
-    ap.add_argument("--mu-from", type=float, default=MU_FROM, help="start of mu_high_min, Hz")
+                    help="range the file must cover, Hz (default 0.1e9 20e9)")
+    ap.add_argument("--mu-from", type=float, default=MU_FROM, help="start of mu_high_min, Hz (default 1e9)")
     a = ap.parse_args(argv)
     path = resolve(a.file)
     return run("meas.sparams", path,

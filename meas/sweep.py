@@ -108,7 +108,10 @@ def summarise(title, cases, limits, reference, largest, say):
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="meas.sweep", description=__doc__)
+    ap = argparse.ArgumentParser(prog="meas.sweep", description=__doc__,
+                                 epilog="Reads the printed runs of `signoff sim` on stdin and echoes them. "
+                                        "After each section headed `== TITLE` it prints each limited "
+                                        "figure's worst run and the runs that miss a limit.")
     ap.add_argument("--limit", type=Limit, action="append", default=[], metavar="NAME>=VALUE",
                     help="a figure's limit; repeat for each")
     ap.add_argument("--largest", metavar="PARAM", help="print the largest value of PARAM that meets every limit")

@@ -1,16 +1,13 @@
-"""Time-domain sums on ngspice's uneven time steps.
-
-Every average is an integral over time (trapezoid rule) divided by the window's
-length, never a plain mean of samples: ngspice crowds its steps where the circuit
-moves, and a sample mean would weigh those moments more.  Windows are cut exactly
-at their ends, the values there interpolated linearly.
-"""
+"""Time-domain sums on ngspice's uneven time steps."""
 
 from __future__ import annotations
 
 import numpy as np
 
 
+# Average by integrating over time and dividing by the window's length, never by a plain
+# mean of samples. ngspice crowds its steps where the circuit moves, and a sample mean
+# would weigh those moments more.
 def _trapz(y: np.ndarray, t: np.ndarray):
     return np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(t))
 

@@ -1,18 +1,8 @@
-"""Worst value over corners, for the datasheet.
-
-    worst({"typ": 12.1, "slow_hot": 10.4}, "min")  ->  ("slow_hot", 10.4)
-
-A 'min' row (a lower bound: gain, OP1dB, mu) is worst at its lowest value; a 'max'
-row (an upper bound: S11, power) at its highest.  Ties go to the corner whose name
-sorts first, so the answer does not depend on the order the values came in.
-An empty mapping, or a value that is not a finite number, is refused.
-
-    python3 -m meas.worst {min,max} CORNER=VALUE ...
-prints `worst = VALUE` on stdout and the corner on stderr.
-"""
+"""Worst value over corners, for the datasheet."""
 
 from __future__ import annotations
 
+import argparse
 import math
 import numbers
 import sys
@@ -20,6 +10,12 @@ from typing import Mapping
 
 
 def worst(values: Mapping[str, float], direction: str) -> tuple[str, float]:
+    """The worst (corner, value): the lowest for a 'min' row, the highest for a 'max' row.
+
+    A tie goes to the corner whose name sorts first, so the answer does not depend on the
+    order the values came in. An empty mapping, or a value that is not a finite number,
+    is refused.
+    """
     if direction not in ("min", "max"):
         raise ValueError(f"direction must be 'min' or 'max', not {direction!r}")
     if not values:
@@ -33,18 +29,20 @@ def worst(values: Mapping[str, float], direction: str) -> tuple[str, float]:
 
 
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) < 2 or argv[0] not in ("min", "max"):
-        print("usage: python3 -m meas.worst {min,max} CORNER=VALUE ...", file=sys.stderr)
-        return 2
+    ap = argparse.ArgumentParser(prog="meas.worst", description=__doc__,
+                                 epilog="Prints `worst = VALUE` on stdout and the worst corner on stderr.")
+    ap.add_argument("direction", choices=("min", "max"),
+                    help="min for a lower bound such as gain or mu, max for an upper bound such as S11 or power")
+    ap.add_argument("values", nargs="+", metavar="CORNER=VALUE", help="one corner's value; repeat for each")
+    a = ap.parse_args(argv)
     values = {}
     try:
-        for arg in argv[1:]:
+        for arg in a.values:
             name, sep, text = arg.partition("=")
             if not sep or not name or name in values:
                 raise ValueError(f"bad or repeated argument {arg!r}")
             values[name] = float(text)
-        corner, value = worst(values, argv[0])
+        corner, value = worst(values, a.direction)
     except ValueError as e:
         print(f"meas.worst: error: {e}", file=sys.stderr)
         return 1

@@ -1,13 +1,13 @@
-"""meas.compression: known-answer stepped-tone records (a Rapp amplifier written here on
-uneven time steps, and a tanh amplifier simulated by ngspice), and records to refuse."""
+"""Tests of meas.compression."""
 
+import re
 import subprocess
 
 import numpy as np
 import pytest
 
 import synth
-from conftest import CASES, assert_refused, figures_of, run_cli
+from conftest import CASES, ROOT, assert_refused, figures_of, run_cli
 from meas import compression
 from meas.records import RecordError
 
@@ -174,21 +174,31 @@ def test_measure_raises_record_error(tmp_path):
         compression.measure(rapp_record(tmp_path / "linear.txt", vsat=50.0))
 
 
-# ---- the p1db bench's own schedule (benches/p1db.spice): 1 ns idle, plateaus 2.5 ns apart
-# (15 cycles) after 0.1 ns ramps, 1-2 dB steps near compression ----
+# ---- the p1db bench's own schedule, read from benches/p1db.spice ----
 
-BENCH_LEVELS = np.array([-25, -20, -17, -15, -13, -12, -11, -10, -9, -8, -7, -6, -4, -2, 0, 2, 5.0])
+def deck_schedule():
+    """Knot times (s) and EMF amplitudes (V) of the p1db deck's source, up to the end of its run."""
+    text = (ROOT / "benches" / "p1db.spice").read_text().replace("\n+", " ")
+    pwl = re.search(r"^Bamp amp 0 V = pwl\(time/\{stretch\},(.*)\)\s*$", text, re.M).group(1)
+    words = [w.strip() for w in pwl.split(",")]
+    times = np.array([float(w.removesuffix("n")) * 1e-9 for w in words[0::2]])
+    amplitudes = np.array([float(w) for w in words[1::2]])
+    plateaus = int(re.search(r"^\.param plateaus=(\d+)\s*$", text, re.M).group(1))
+    # keep the two idle knots and two knots a plateau
+    last = 2 + 2 * plateaus
+    return times[:last], amplitudes[:last]
 
 
-def bench_shaped_record(path, gain_db, vsat, p, seed=5):
-    tk, ak = [0.0, 1e-9], [0.0, 0.0]
-    for i, a in enumerate(synth.dbm_to_emf(BENCH_LEVELS)):
-        t0 = 1e-9 + i * 2.5e-9
-        tk += [t0 + 0.1e-9, t0 + 2.5e-9]
-        ak += [a, a]
-    t = synth.time_grid(tk[-1], seed)
+def bench_shaped_record(path, gain_db, vsat, p, seed=5, settle_tau=0.0, step=None):
+    tk, ak = deck_schedule()
+    t = np.arange(0.0, tk[-1], step) if step else synth.time_grid(tk[-1], seed)
     env = np.interp(t, tk, ak)
     out = synth.rapp(synth.gain_to_av(gain_db) * env, vsat, p)
+    if settle_tau:
+        # creep up by 10% from the start of each ramp
+        ramps = tk[1::2]
+        start = ramps[np.maximum(np.searchsorted(ramps, t, side="right") - 1, 0)]
+        out = out * (1 - 0.1 * np.exp(-np.maximum(t - start, 0) / settle_tau))
     synth.write_record(path, {"time": t, "emf": env * np.sin(2 * np.pi * F0 * t),
                               "rfout": out * np.sin(2 * np.pi * F0 * t + 1.0)})
     return path
@@ -206,12 +216,39 @@ def rapp_expected_from_first(gain_db, vsat, p, p_first=-25.0):
     return g0, lo + g0 - 1
 
 
-@pytest.mark.parametrize("vsat, p", [(0.45, 2.0), (0.6, 1.0), (0.45, 3.0)])
+# The deck's plateaus run from -13 to -8 dBm after the first, so every case here has its
+# 1 dB point among them, from -12 to -8.1 dBm available.
+@pytest.mark.parametrize("vsat, p", [(1.0, 1.0), (0.6, 2.0), (0.45, 3.0), (0.8, 2.0)])
 def test_bench_schedule_known_answer(tmp_path, vsat, p):
     rec = bench_shaped_record(tmp_path / "p1db.txt", 15.0, vsat, p)
     proc = run_cli("meas.compression", rec)
     assert proc.returncode == 0, proc.stderr
     fig = figures_of(proc.stdout)
     g0, op1 = rapp_expected_from_first(15.0, vsat, p)
+    print(f"vsat {vsat} V, p {p}: OP1dB {fig['op1db_dbm']:+.3f} dBm, expected {op1:+.3f} dBm")
     assert fig["gain_ss_db"] == pytest.approx(g0, abs=0.01)
     assert fig["op1db_dbm"] == pytest.approx(op1, abs=0.1)
+
+
+def test_bench_schedule_refuses_late_compression(tmp_path):
+    rec = bench_shaped_record(tmp_path / "late.txt", 15.0, 1.5, 3.0)     # 1 dB point near -1.5 dBm
+    proc = run_cli("meas.compression", rec)
+    print(proc.stderr.strip())
+    assert_refused(proc, rec)
+    assert "no 1 dB point" in proc.stderr
+
+
+def test_bench_schedule_refuses_unsettled_plateaus(tmp_path):
+    rec = bench_shaped_record(tmp_path / "creep.txt", 15.0, 0.6, 2.0, settle_tau=1e-9)
+    proc = run_cli("meas.compression", rec)
+    print(proc.stderr.strip())
+    assert_refused(proc, rec)
+    assert "still moves" in proc.stderr
+
+
+def test_bench_schedule_refuses_coarse_steps(tmp_path):
+    rec = bench_shaped_record(tmp_path / "coarse.txt", 15.0, 0.6, 2.0, step=1 / F0 / 6)
+    proc = run_cli("meas.compression", rec)
+    print(proc.stderr.strip())
+    assert_refused(proc, rec)
+    assert "maximum step" in proc.stderr

@@ -8,7 +8,7 @@ Vdd  vdd 0 pwl(0 0 10u {vdd})       $ the block's supply
 Vd1  d1 0 pwl(0 0 10u 0.45)         $ M1 drain, where the stack holds it
 Vd3  d3 0 pwl(0 0 10u {vdd})        $ M3 drain, at vdd through its choke
 
-Xbias vb1 vb3 vn vp vdd 0 vanlume_bias
+Xbias vb1 vb3 vn vp vdd 0 0 vdd 0 0 vanlume_bias
 
 XR1  vb1 g1 0 rppd w=2u l=0.6u b=0   $ 100 ohm gate feed of M1
 XM1  d1 g1 0 0 sg13_lv_nmos w=108u l=0.13u ng=54 ad=21.6p as=22.4p pd=21.6u ps=26.4u

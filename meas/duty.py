@@ -1,0 +1,242 @@
+"""Gain loss, standby current and pulse energy of the duty-cycled benches."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+
+import numpy as np
+
+from meas import waves
+from meas.records import RecordError, read_columns, resolve, run
+
+FREQ = 6e9
+EDGE = 1e-3              # pulse = where |x| reaches EDGE of its peak
+MIN_PER_CYCLE = 8        # time steps a carrier cycle, at least, over the pulse
+STANDBY_WINDOW = 10e-9   # standby current over this stretch before en rises
+TAIL = 5e-9              # the window's energy runs this long past en falling
+PD_WINDOW = 100e-9       # power-down current over this stretch before pd falls
+PD_HIGH = 1e-6           # pd high this long, at least, before it falls
+PERIODS = {"10mhz": 100e-9, "1mhz": 1e-6}
+
+# Allow 1 % on every asked duration. en and pd reach their pins through 1 kohm, where a
+# rise and a fall cross half supply at slightly different delays, so an exact bench time
+# can measure a hair short.
+SLACK = 0.01
+
+COLUMNS = {
+    "duty": ("time", "emf", "rfout", "rfout_on", "en", "isup", "vsup", "vcore"),
+    "hold": ("time", "emf", "rfout", "rfout_on", "en", "isup", "vsup", "vcore"),
+    "powerdown": ("time", "emf", "rfout", "rfout_on", "en", "pd", "isup", "vsup", "vcore"),
+}
+STANDBY = {"duty": 20e-9, "hold": 1e-6, "powerdown": 2e-6}
+
+
+def crossings(t, x, vsup):
+    """Whether x starts above half of vsup, and the times and senses of its crossings."""
+    d = x - 0.5 * vsup
+    high = d > 0
+    k = np.flatnonzero(high[1:] != high[:-1])
+    times = t[k] + (t[k + 1] - t[k]) * d[k] / (d[k] - d[k + 1])
+    return bool(high[0]), times, high[k + 1]
+
+
+def edges(path, name, t, x, vsup, patterns):
+    """The crossing times of x, which must start and move as one of patterns, given as
+    (starts high, senses) with True for a rise."""
+    starts_high, times, rising = crossings(t, x, vsup)
+    for start, senses in patterns:
+        if starts_high == start and list(rising) == list(senses):
+            return list(times)
+    words = lambda start, senses: (f"starts {'high' if start else 'low'} and "
+                                   + (", ".join("rises" if s else "falls" for s in senses) or "never crosses"))
+    found = words(starts_high, rising) if len(rising) <= 6 else f"crosses {len(rising)} times"
+    need = " or ".join(words(*p) for p in patterns)
+    raise RecordError(path, f"{name} {found}; the bench's {name} {need} (edges at half of vsup)")
+
+
+def extent(path, name, t, x):
+    """First and last sample index where |x| reaches EDGE of its refined peak."""
+    _, peak = waves.peak_abs(t, x)
+    if peak <= 0:
+        raise RecordError(path, f"{name} is zero throughout: no pulse")
+    on = np.flatnonzero(np.abs(x) >= EDGE * peak)
+    return int(on[0]), int(on[-1])
+
+
+def pulse(path, c, f, en_rise, en_fall):
+    """Gain loss, the duty-cycled peak and the output's extent of the pulse in the en window."""
+    t, out, out_on = c["time"], c["rfout"], c["rfout_on"]
+    e0, e1 = extent(path, "emf", t, c["emf"])
+    o0, o1 = extent(path, "rfout_on", t, out_on)
+
+    # check the pulse in and out against the window
+    for name, i0, i1 in (("emf", e0, e1), ("rfout_on", o0, o1)):
+        if not en_rise <= t[i0] < t[i1] <= en_fall:
+            raise RecordError(path, f"the pulse on {name} ({t[i0]:.4g}..{t[i1]:.4g} s) is not inside the "
+                                    f"en window ({en_rise:.4g}..{en_fall:.4g} s)")
+
+    # check the time steps over the pulse
+    period = 1.0 / f
+    ta, tb = min(t[e0], t[o0]), max(t[e1], t[o1])
+    if waves.max_step(t, ta, tb) > period / MIN_PER_CYCLE:
+        raise RecordError(path, f"time steps over {period / MIN_PER_CYCLE:.3g} s in the pulse "
+                                f"({ta:.4g}..{tb:.4g} s): set the transient's maximum step")
+
+    _, on_peak = waves.peak_abs(t, out_on, o0, o1 + 1)
+    _, peak = waves.peak_abs(t, out, o0, o1 + 1)
+    if peak <= 0:
+        raise RecordError(path, "rfout is zero over the pulse: the duty-cycled copy gives no output")
+    return 20 * np.log10(on_peak / peak), peak, (o0, o1)
+
+
+def standby(path, c, en_rise, low_from, asked):
+    """Mean supply current and power over the standby window before en rises."""
+    t, isup, vsup = c["time"], c["isup"], c["vsup"]
+    if en_rise - low_from < (1 - SLACK) * asked:
+        raise RecordError(path, f"standby of {en_rise - low_from:.4g} s before en rises is shorter than "
+                                f"the bench's {asked:.4g} s")
+    ta = en_rise - STANDBY_WINDOW
+    if ta < low_from:
+        raise RecordError(path, f"en is not low throughout the standby window ({ta:.4g}..{en_rise:.4g} s): "
+                                f"standby starts at {low_from:.4g} s")
+    current = waves.mean(t, isup, ta, en_rise)
+    if current <= 0:
+        raise RecordError(path, f"standby current {current:.4g} A is not positive: isup must be the current drawn")
+    return current, waves.mean(t, vsup * isup, ta, en_rise)
+
+
+def glitch(path, t, out, peak, span):
+    """Largest refined |rfout| outside the output's extent, in dB of the pulse's peak."""
+    o0, o1 = span
+    sides = [(lo, hi) for lo, hi in ((0, o0), (o1 + 1, len(t))) if hi > lo]
+    if not sides:
+        raise RecordError(path, "the pulse fills the record: no rfout outside it")
+    largest = max(waves.peak_abs(t, out, lo, hi)[1] for lo, hi in sides)
+    if largest <= 0:
+        raise RecordError(path, "rfout is exactly zero outside the pulse: no glitch to measure")
+    return 20 * np.log10(largest / peak)
+
+
+def en_window(path, c, starts_low=False):
+    """Times of en's last fall before the window (None when en starts low), rise and fall."""
+    t, en, vsup = c["time"], c["en"], c["vsup"]
+    patterns = [(True, (False, True, False))] + ([(False, (True, False))] if starts_low else [])
+    times = edges(path, "en", t, en, vsup, patterns)
+    return ([None] + times)[-3:]
+
+
+def measure_duty(path, f=FREQ, asked=STANDBY["duty"]) -> dict[str, float]:
+    c = read_columns(path, COLUMNS["duty"])
+    t = c["time"]
+    en_low, en_rise, en_fall = en_window(path, c)
+    loss, peak, span = pulse(path, c, f, en_rise, en_fall)
+    current, power = standby(path, c, en_rise, en_low, asked)
+
+    # integrate the supply energy over the window
+    end = en_fall + TAIL
+    if end > t[-1]:
+        raise RecordError(path, f"the record ends at {t[-1]:.4g} s, before the window's end at {end:.4g} s "
+                                f"({TAIL:.3g} s after en falls)")
+    energy = (waves.mean(t, c["vsup"] * c["isup"], en_rise, end) - power) * (end - en_rise)
+
+    # measure the droop from en rising to the record's end
+    rest = waves.mean(t, c["vcore"], en_rise - STANDBY_WINDOW, en_rise)
+    _, vcore = waves.window(t, c["vcore"], en_rise, t[-1])
+
+    figures = {"gain_loss_db": loss, "standby_ma": current * 1e3, "window_pj": energy * 1e12}
+    for name, period in PERIODS.items():
+        figures[f"energy_{name}_pj"] = (energy + power * period) * 1e12
+    figures["glitch_db"] = glitch(path, t, c["rfout"], peak, span)
+    figures["droop_mv"] = float(np.max(rest - vcore)) * 1e3
+    return figures
+
+
+def measure_hold(path, f=FREQ, asked=STANDBY["hold"]) -> dict[str, float]:
+    c = read_columns(path, COLUMNS["hold"])
+    en_low, en_rise, en_fall = en_window(path, c)
+    loss, _, _ = pulse(path, c, f, en_rise, en_fall)
+    current, _ = standby(path, c, en_rise, en_low, asked)
+    return {"gain_loss_db": loss, "standby_ma": current * 1e3}
+
+
+def measure_powerdown(path, f=FREQ, asked=STANDBY["powerdown"]) -> dict[str, float]:
+    c = read_columns(path, COLUMNS["powerdown"])
+    t = c["time"]
+
+    # find pd's fall and how long pd was high before it
+    pd_times = edges(path, "pd", t, c["pd"], c["vsup"], [(False, (True, False)), (True, (False,))])
+    pd_rise = pd_times[0] if len(pd_times) == 2 else t[0]
+    pd_fall = pd_times[-1]
+    if pd_fall - pd_rise < (1 - SLACK) * PD_HIGH:
+        raise RecordError(path, f"pd is high for {pd_fall - pd_rise:.4g} s before it falls, "
+                                f"under the bench's {PD_HIGH:.3g} s")
+    pd_current = waves.mean(t, c["isup"], pd_fall - PD_WINDOW, pd_fall)
+
+    # require en low when pd falls
+    en_low, en_rise, en_fall = en_window(path, c, starts_low=True)
+    if en_low is not None and en_low > pd_fall:
+        raise RecordError(path, f"en is still high when pd falls at {pd_fall:.4g} s "
+                                f"(en falls at {en_low:.4g} s)")
+    if en_rise < pd_fall:
+        raise RecordError(path, f"en rises at {en_rise:.4g} s, before pd falls at {pd_fall:.4g} s")
+
+    loss, _, _ = pulse(path, c, f, en_rise, en_fall)
+    current, _ = standby(path, c, en_rise, pd_fall, asked)
+    return {"pd_ua": pd_current * 1e6, "standby_ma": current * 1e3, "gain_loss_db": loss}
+
+
+MEASURES = {"duty": measure_duty, "hold": measure_hold, "powerdown": measure_powerdown}
+
+HELP = {
+    "duty": ("20 ns of standby, then one pulse in the en window",
+             "gain_loss_db, standby_ma, window_pj, energy_10mhz_pj, energy_1mhz_pj, glitch_db, droop_mv"),
+    "hold": ("1 us of standby, then one pulse in the en window", "gain_loss_db, standby_ma"),
+    "powerdown": ("pd high for 1 us, 2 us of standby, then one pulse in the en window",
+                  "pd_ua, standby_ma, gain_loss_db"),
+}
+
+EPILOG = """\
+The record is an ngspice wrdata file (wr_singlescale, wr_vecnames). emf is the source
+EMF behind 50 ohm, rfout the duty-cycled copy's output on 50 ohm and rfout_on the
+always-on copy's. isup is the duty-cycled copy's supply current drawn (positive), vsup
+its source's voltage and vcore vdd at its core's pin. An edge of en or pd is where it
+crosses half of vsup. The pulse's extent on the output is where |rfout_on| reaches 1e-3
+of its peak, and peaks are refined by a parabola through the top sample and its
+neighbours.
+
+  gain_loss_db     20 log10(peak |rfout_on| / peak |rfout|) over the pulse
+  standby_ma       mean isup over the 10 ns before en rises, mA
+  window_pj        supply energy from en rising to 5 ns after en falls, less standby, pJ
+  energy_10mhz_pj  window_pj plus the standby power over 100 ns, pJ
+  energy_1mhz_pj   window_pj plus the standby power over 1 us, pJ
+  glitch_db        largest |rfout| outside the pulse, in dB of its peak
+  droop_mv         largest fall of vcore below its standby mean, from en rising on, mV
+  pd_ua            mean isup over the 100 ns before pd falls, after 1 us high, uA
+
+A record is refused, with no figure printed, when it lacks a column, when en or pd does
+not make the bench's edges, when the standby is shorter than --standby or en is not low
+throughout it, when the pulse leaves the en window, when the standby current is not
+positive, or when the time steps over the pulse are longer than an eighth of a carrier
+cycle."""
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="meas.duty", description=__doc__, epilog=EPILOG,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    benches = ap.add_subparsers(dest="bench", required=True, metavar="BENCH")
+    for bench, (what, prints) in HELP.items():
+        sub = benches.add_parser(bench, help=what, description=f"{what}. Prints {prints}.")
+        sub.add_argument("file", help=f"wrdata record: {' '.join(COLUMNS[bench])} "
+                                      "(relative: in $SIGNOFF_DIR when set)")
+        sub.add_argument("--freq", type=float, default=FREQ,
+                         help="carrier, Hz, for the time-step check (default 6e9)")
+        sub.add_argument("--standby", type=float, default=STANDBY[bench],
+                         help=f"shortest standby before en rises, s (default {STANDBY[bench]:g})")
+    a = ap.parse_args(argv)
+    path = resolve(a.file)
+    return run(f"meas.duty {a.bench}", path, lambda: MEASURES[a.bench](path, a.freq, a.standby))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
