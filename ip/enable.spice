@@ -59,11 +59,11 @@ XPt1 t1_n w vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 XNt2 t1 t1_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPt2 t1 t1_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* init ramp w2: M3's gate island joins its hold for about 50 ns after t1
+* init ramp w2: M3's gate island joins its hold for about 130 ns after t1
 XNu  w2 t1_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPu  w2 vp pu vdd sg13_lv_pmos w=1u l=1.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPu2 pu t1_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCu  w2 vss cap_cmim w=6u l=6u                                                                      $ 54 fF and the wiring
+XCu  w2 vss cap_cmim w=10u l=10u                                                                    $ 0.15 pF: init about 130 ns, so b3 and the hold settle at ss, 105 C
 XNu1 t2_n w2 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPu1 t2_n w2 vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNn1 init_n t1 nn1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -167,7 +167,7 @@ XNk3 kf kh_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.88p ad=0.8p ps=5.76u pd
 XRkf kd kf vss rppd w=1u l=4.6u b=0                                                                   $ 1.26 kohm: M3 stops over about 2 ns
 * The driver's gate comes through Rgk, so that it opens over a few hundred ps and the kick's
 * charge leaves the supply as a ramp, not a step.
-XRgk kh_n khg vss rppd w=0.5u l=5.8u b=0                                                               $ 3.1 kohm into the driver's 0.1 pF gate
+XRgk kh_n khg vss rppd w=0.5u l=9u b=0                                                                 $ 4.8 kohm into the driver's 0.1 pF gate: 3.1 kohm left 0.02 dB of glitch margin at fast_cold
 XPk3 kd khg vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24 as=9.6p ad=9.6p ps=38.4u pd=38.4u           $ strong once open, so that the resistors set the rise
 XRk1 kd k1 vss rppd w=2u l=0.79u b=0                                                                 $ 135 ohm
 XCk1 k1 vss cap_cmim w=14.1u l=14.1u                                                                $ 0.3 pF

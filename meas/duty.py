@@ -12,7 +12,8 @@ from meas.records import RecordError, read_columns, resolve, run
 
 FREQ = 6e9
 EDGE = 1e-3              # pulse = where |x| reaches EDGE of its peak
-MIN_PER_CYCLE = 8        # time steps a carrier cycle, at least, over the pulse
+MIN_PER_CYCLE = 8        # time steps a carrier cycle, at least, where the pulse reaches STEPPED
+STEPPED = 1e-2           # of its peak
 STANDBY_WINDOW = 10e-9   # standby current over this stretch before en rises
 TAIL = 5e-9              # the window's energy runs this long past en falling
 PD_WINDOW = 100e-9       # power-down current over this stretch before pd falls
@@ -25,10 +26,11 @@ PERIODS = {"10mhz": 100e-9, "1mhz": 1e-6}
 SLACK = 0.01
 
 COLUMNS = {
-    "duty": ("time", "emf", "rfout", "rfout_on", "en", "isup", "vsup", "vcore"),
-    "hold": ("time", "emf", "rfout", "rfout_on", "en", "isup", "vsup", "vcore"),
-    "powerdown": ("time", "emf", "rfout", "rfout_on", "en", "pd", "isup", "vsup", "vcore"),
+    "duty": ("time", "emf", "rfout", "en", "isup", "vsup", "vcore"),
+    "hold": ("time", "emf", "rfout", "en", "isup", "vsup", "vcore"),
+    "powerdown": ("time", "emf", "rfout", "en", "pd", "isup", "vsup", "vcore"),
 }
+ON_COLUMNS = ("time", "emf", "rfout")
 STANDBY = {"duty": 20e-9, "hold": 1e-6, "powerdown": 2e-6}
 
 
@@ -55,39 +57,66 @@ def edges(path, name, t, x, vsup, patterns):
     raise RecordError(path, f"{name} {found}; the bench's {name} {need} (edges at half of vsup)")
 
 
-def extent(path, name, t, x):
-    """First and last sample index where |x| reaches EDGE of its refined peak."""
+def extent(path, name, t, x, level=EDGE):
+    """First and last sample index where |x| reaches level of its refined peak."""
     _, peak = waves.peak_abs(t, x)
     if peak <= 0:
         raise RecordError(path, f"{name} is zero throughout: no pulse")
-    on = np.flatnonzero(np.abs(x) >= EDGE * peak)
+    on = np.flatnonzero(np.abs(x) >= level * peak)
     return int(on[0]), int(on[-1])
 
 
-def pulse(path, c, f, en_rise, en_fall):
-    """Gain loss, the duty-cycled peak and the output's extent of the pulse in the en window."""
-    t, out, out_on = c["time"], c["rfout"], c["rfout_on"]
-    e0, e1 = extent(path, "emf", t, c["emf"])
-    o0, o1 = extent(path, "rfout_on", t, out_on)
+def centre(path, name, t, x):
+    """Time of the refined peak of |x|, the pulse's centre."""
+    at, peak = waves.peak_abs(t, x)
+    if peak <= 0:
+        raise RecordError(path, f"{name} is zero throughout: no pulse")
+    return at
 
-    # check the pulse in and out against the window
-    for name, i0, i1 in (("emf", e0, e1), ("rfout_on", o0, o1)):
-        if not en_rise <= t[i0] < t[i1] <= en_fall:
-            raise RecordError(path, f"the pulse on {name} ({t[i0]:.4g}..{t[i1]:.4g} s) is not inside the "
-                                    f"en window ({en_rise:.4g}..{en_fall:.4g} s)")
 
-    # check the time steps over the pulse
+def check_steps(path, t, ta, tb, f):
     period = 1.0 / f
-    ta, tb = min(t[e0], t[o0]), max(t[e1], t[o1])
     if waves.max_step(t, ta, tb) > period / MIN_PER_CYCLE:
         raise RecordError(path, f"time steps over {period / MIN_PER_CYCLE:.3g} s in the pulse "
                                 f"({ta:.4g}..{tb:.4g} s): set the transient's maximum step")
 
-    _, on_peak = waves.peak_abs(t, out_on, o0, o1 + 1)
-    _, peak = waves.peak_abs(t, out, o0, o1 + 1)
+
+def pulse(path, c, on_path, on, f, en_rise, en_fall):
+    """Gain loss, the duty-cycled peak and the output's extent of the pulse in the en window.
+
+    The always-on record is the same circuit's own run with its pulse at another time, so
+    its output's extent moves onto the duty-cycled record by the distance between the two
+    EMF centres."""
+    t, t_on = c["time"], on["time"]
+    e0, e1 = extent(path, "emf", t, c["emf"])
+    if not en_rise <= t[e0] < t[e1] <= en_fall:
+        raise RecordError(path, f"the pulse on emf ({t[e0]:.4g}..{t[e1]:.4g} s) is not inside the "
+                                f"en window ({en_rise:.4g}..{en_fall:.4g} s)")
+
+    # place the always-on output's extent on the duty-cycled record
+    shift = centre(path, "emf", t, c["emf"]) - centre(on_path, "emf", t_on, on["emf"])
+    o0, o1 = extent(on_path, "rfout", t_on, on["rfout"])
+    ta, tb = t_on[o0] + shift, t_on[o1] + shift
+    if not en_rise <= ta < tb <= en_fall:
+        raise RecordError(on_path, f"the always-on output's pulse, placed on the duty-cycled record "
+                                   f"({ta:.4g}..{tb:.4g} s), is not inside the en window "
+                                   f"({en_rise:.4g}..{en_fall:.4g} s)")
+    if o0 == 0 or o1 == len(t_on) - 1:
+        raise RecordError(on_path, "the always-on output's pulse runs to the record's edge")
+
+    # check the time steps over the pulse's top 40 dB in both records
+    # ngspice's own step control lengthens the steps in the far tails, where they move no figure.
+    s0, s1 = extent(path, "emf", t, c["emf"], STEPPED)
+    n0, n1 = extent(on_path, "rfout", t_on, on["rfout"], STEPPED)
+    check_steps(path, t, min(t[s0], t_on[n0] + shift), max(t[s1], t_on[n1] + shift), f)
+    check_steps(on_path, t_on, t_on[n0], t_on[n1], f)
+
+    d0, d1 = int(np.searchsorted(t, ta)), int(np.searchsorted(t, tb, side="right")) - 1
+    _, on_peak = waves.peak_abs(t_on, on["rfout"], o0, o1 + 1)
+    _, peak = waves.peak_abs(t, c["rfout"], d0, d1 + 1)
     if peak <= 0:
-        raise RecordError(path, "rfout is zero over the pulse: the duty-cycled copy gives no output")
-    return 20 * np.log10(on_peak / peak), peak, (o0, o1)
+        raise RecordError(path, "rfout is zero over the pulse: the duty-cycled run gives no output")
+    return 20 * np.log10(on_peak / peak), peak, (d0, d1)
 
 
 def standby(path, c, en_rise, low_from, asked):
@@ -126,11 +155,12 @@ def en_window(path, c, starts_low=False):
     return ([None] + times)[-3:]
 
 
-def measure_duty(path, f=FREQ, asked=STANDBY["duty"]) -> dict[str, float]:
+def measure_duty(path, on_path, f=FREQ, asked=STANDBY["duty"]) -> dict[str, float]:
     c = read_columns(path, COLUMNS["duty"])
+    on = read_columns(on_path, ON_COLUMNS)
     t = c["time"]
     en_low, en_rise, en_fall = en_window(path, c)
-    loss, peak, span = pulse(path, c, f, en_rise, en_fall)
+    loss, peak, span = pulse(path, c, on_path, on, f, en_rise, en_fall)
     current, power = standby(path, c, en_rise, en_low, asked)
 
     # integrate the supply energy over the window
@@ -152,16 +182,18 @@ def measure_duty(path, f=FREQ, asked=STANDBY["duty"]) -> dict[str, float]:
     return figures
 
 
-def measure_hold(path, f=FREQ, asked=STANDBY["hold"]) -> dict[str, float]:
+def measure_hold(path, on_path, f=FREQ, asked=STANDBY["hold"]) -> dict[str, float]:
     c = read_columns(path, COLUMNS["hold"])
+    on = read_columns(on_path, ON_COLUMNS)
     en_low, en_rise, en_fall = en_window(path, c)
-    loss, _, _ = pulse(path, c, f, en_rise, en_fall)
+    loss, _, _ = pulse(path, c, on_path, on, f, en_rise, en_fall)
     current, _ = standby(path, c, en_rise, en_low, asked)
     return {"gain_loss_db": loss, "standby_ma": current * 1e3}
 
 
-def measure_powerdown(path, f=FREQ, asked=STANDBY["powerdown"]) -> dict[str, float]:
+def measure_powerdown(path, on_path, f=FREQ, asked=STANDBY["powerdown"]) -> dict[str, float]:
     c = read_columns(path, COLUMNS["powerdown"])
+    on = read_columns(on_path, ON_COLUMNS)
     t = c["time"]
 
     # find pd's fall and how long pd was high before it
@@ -181,7 +213,7 @@ def measure_powerdown(path, f=FREQ, asked=STANDBY["powerdown"]) -> dict[str, flo
     if en_rise < pd_fall:
         raise RecordError(path, f"en rises at {en_rise:.4g} s, before pd falls at {pd_fall:.4g} s")
 
-    loss, _, _ = pulse(path, c, f, en_rise, en_fall)
+    loss, _, _ = pulse(path, c, on_path, on, f, en_rise, en_fall)
     current, _ = standby(path, c, en_rise, pd_fall, asked)
     return {"pd_ua": pd_current * 1e6, "standby_ma": current * 1e3, "gain_loss_db": loss}
 
@@ -197,15 +229,17 @@ HELP = {
 }
 
 EPILOG = """\
-The record is an ngspice wrdata file (wr_singlescale, wr_vecnames). emf is the source
-EMF behind 50 ohm, rfout the duty-cycled copy's output on 50 ohm and rfout_on the
-always-on copy's. isup is the duty-cycled copy's supply current drawn (positive), vsup
-its source's voltage and vcore vdd at its core's pin. An edge of en or pd is where it
-crosses half of vsup. The pulse's extent on the output is where |rfout_on| reaches 1e-3
-of its peak, and peaks are refined by a parabola through the top sample and its
-neighbours.
+Each bench writes two ngspice wrdata records (wr_singlescale, wr_vecnames) of one
+circuit: the duty-cycled run, and the always-on run that the deck makes after it with en
+high and pd low throughout and its pulse at another time. emf is the source EMF behind
+50 ohm and rfout the output on 50 ohm. In the duty-cycled record isup is the supply
+current drawn (positive), vsup the source's voltage and vcore vdd at the core's pin. An
+edge of en or pd is where it crosses half of vsup. The pulse's extent on the output is
+where the always-on |rfout| reaches 1e-3 of its peak, moved onto the duty-cycled record by
+the distance between the two EMF centres. Peaks are refined by a parabola through the top
+sample and its neighbours.
 
-  gain_loss_db     20 log10(peak |rfout_on| / peak |rfout|) over the pulse
+  gain_loss_db     20 log10(always-on peak |rfout| / duty-cycled peak |rfout|)
   standby_ma       mean isup over the 10 ns before en rises, mA
   window_pj        supply energy from en rising to 5 ns after en falls, less standby, pJ
   energy_10mhz_pj  window_pj plus the standby power over 100 ns, pJ
@@ -217,8 +251,8 @@ neighbours.
 A record is refused, with no figure printed, when it lacks a column, when en or pd does
 not make the bench's edges, when the standby is shorter than --standby or en is not low
 throughout it, when the pulse leaves the en window, when the standby current is not
-positive, or when the time steps over the pulse are longer than an eighth of a carrier
-cycle."""
+positive, or when the time steps are longer than an eighth of a carrier cycle anywhere
+the pulse reaches 1e-2 of its peak."""
 
 
 def main(argv=None) -> int:
@@ -227,15 +261,16 @@ def main(argv=None) -> int:
     benches = ap.add_subparsers(dest="bench", required=True, metavar="BENCH")
     for bench, (what, prints) in HELP.items():
         sub = benches.add_parser(bench, help=what, description=f"{what}. Prints {prints}.")
-        sub.add_argument("file", help=f"wrdata record: {' '.join(COLUMNS[bench])} "
+        sub.add_argument("file", help=f"duty-cycled record: {' '.join(COLUMNS[bench])} "
                                       "(relative: in $SIGNOFF_DIR when set)")
+        sub.add_argument("on", help=f"always-on record: {' '.join(ON_COLUMNS)}")
         sub.add_argument("--freq", type=float, default=FREQ,
                          help="carrier, Hz, for the time-step check (default 6e9)")
         sub.add_argument("--standby", type=float, default=STANDBY[bench],
                          help=f"shortest standby before en rises, s (default {STANDBY[bench]:g})")
     a = ap.parse_args(argv)
-    path = resolve(a.file)
-    return run(f"meas.duty {a.bench}", path, lambda: MEASURES[a.bench](path, a.freq, a.standby))
+    path, on_path = resolve(a.file), resolve(a.on)
+    return run(f"meas.duty {a.bench}", path, lambda: MEASURES[a.bench](path, on_path, a.freq, a.standby))
 
 
 if __name__ == "__main__":

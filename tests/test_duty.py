@@ -159,23 +159,41 @@ def powerdown_record(loss_db=0.2, pd_rise=2e-9, pd_fall=1002e-9, wait=2e-6, en_o
     return finish(rec, t, clean, seed)
 
 
-def write(tmp_path, name, rec):
+def on_of(path):
+    return path.with_name(path.stem + "_on" + path.suffix)
+
+
+def write(tmp_path, name, rec, on=None):
+    """Write the duty-cycled record as name and the always-on one beside it as name_on:
+    by default the same run's rfout_on on the same steps, else the given record."""
     path = tmp_path / name
+    rec = dict(rec)
+    rfout_on = rec.pop("rfout_on")
     synth.write_record(path, rec)
+    if on is None:
+        on = {"time": rec["time"], "emf": rec["emf"], "rfout": rfout_on}
+    synth.write_record(on_of(path), on)
     return path
 
 
+def always_on_record(tc=8e-9, t_end=14e-9, seed=3):
+    """The always-on run on its own steps, with its pulse centred at tc."""
+    t = synth.time_grid(t_end, seed)
+    cols = pulse_columns(t, tc, 0.0)
+    return {"time": t, "emf": cols["emf"], "rfout": cols["rfout_on"]}
+
+
 def figures(bench, path):
-    proc = run_cli("meas.duty", bench, path)
+    proc = run_cli("meas.duty", bench, path, on_of(path))
     assert proc.returncode == 0, proc.stderr
     fig = figures_of(proc.stdout)
     print(f"{bench} {path.name}: " + ", ".join(f"{k} {v:.6g}" for k, v in fig.items()))
     return fig
 
 
-def refused(bench, path, *words):
-    proc = run_cli("meas.duty", bench, path)
-    assert_refused(proc, path)
+def refused(bench, path, *words, named=None):
+    proc = run_cli("meas.duty", bench, path, on_of(path))
+    assert_refused(proc, named or path)
     for word in words:
         assert word in proc.stderr, proc.stderr
     print(f"{bench} {path.name} refused: {proc.stderr.strip()}")
@@ -201,7 +219,8 @@ def test_duty_known_answer(tmp_path):
 @pytest.mark.parametrize("loss_db", [0.0, 0.3, 3.0])
 def test_duty_gain_loss_other_values(tmp_path, loss_db):
     rec, _ = duty_record(loss_db=loss_db, seed=21)
-    assert duty.measure_duty(write(tmp_path, "d.txt", rec))["gain_loss_db"] == pytest.approx(loss_db, abs=0.005)
+    path = write(tmp_path, "d.txt", rec)
+    assert duty.measure_duty(path, on_of(path))["gain_loss_db"] == pytest.approx(loss_db, abs=0.005)
 
 
 @pytest.mark.parametrize("before_db, after_db", [(-22.0, -28.0), (-28.0, -22.0), (-25.0, -25.5)])
@@ -225,7 +244,8 @@ def test_duty_energy_is_a_time_integral(tmp_path):
     extra = np.concatenate([t[:-1][near[:-1]] + (k / 8) * np.diff(t)[near[:-1]] for k in range(1, 8)])
     t2 = np.sort(np.concatenate([t, extra]))
     rec2, _ = duty_record(seed=41, t_grid=lambda t_end: t2)
-    fig = duty.measure_duty(write(tmp_path, "crowded.txt", rec2))
+    path = write(tmp_path, "crowded.txt", rec2)
+    fig = duty.measure_duty(path, on_of(path))
     assert fig["window_pj"] == pytest.approx(answer["window_pj"], rel=2e-4)
 
 
@@ -275,16 +295,44 @@ def test_duty_coarse_steps_over_the_pulse_are_refused(tmp_path):
     refused("duty", write(tmp_path, "coarse.txt", rec), "time steps")
 
 
-@pytest.mark.parametrize("bench, column", [("duty", "vcore"), ("hold", "rfout_on"), ("powerdown", "pd")])
+@pytest.mark.parametrize("bench, column", [("duty", "vcore"), ("powerdown", "pd")])
 def test_missing_column_is_refused(tmp_path, bench, column):
     rec = powerdown_record() if bench == "powerdown" else duty_record()[0]
     del rec[column]
     refused(bench, write(tmp_path, f"no_{column}.txt", rec), column)
 
 
+def test_always_on_record_without_rfout_is_refused(tmp_path):
+    on = always_on_record()
+    del on["rfout"]
+    path = write(tmp_path, "no_rfout.txt", hold_record(), on=on)
+    refused("hold", path, "rfout", named=on_of(path))
+
+
 @pytest.mark.parametrize("bench", ["duty", "hold", "powerdown"])
 def test_missing_record_is_refused(tmp_path, bench):
     refused(bench, tmp_path / "absent.txt", "no such file")
+
+
+def test_missing_always_on_record_is_refused(tmp_path):
+    path = write(tmp_path, "alone.txt", duty_record()[0])
+    on_of(path).unlink()
+    refused("duty", path, "no such file", named=on_of(path))
+
+
+@pytest.mark.parametrize("bench", ["duty", "hold", "powerdown"])
+def test_always_on_run_at_another_time(tmp_path, bench):
+    """The always-on run's pulse at 8 ns on steps of its own, as the benches make it."""
+    loss = 0.3
+    rec = {"duty": lambda: duty_record(loss_db=loss)[0], "hold": lambda: hold_record(loss_db=loss),
+           "powerdown": lambda: powerdown_record(loss_db=loss)}[bench]()
+    fig = figures(bench, write(tmp_path, f"{bench}.txt", rec, on=always_on_record()))
+    assert fig["gain_loss_db"] == pytest.approx(loss, abs=0.005)
+
+
+def test_always_on_pulse_cut_by_its_record_is_refused(tmp_path):
+    path = write(tmp_path, "cut.txt", duty_record()[0], on=always_on_record(tc=0.2e-9))
+    refused("duty", path, "edge", named=on_of(path))
 
 
 @pytest.mark.parametrize("bench", ["duty", "hold", "powerdown"])
