@@ -20,7 +20,7 @@ SPEC_LIMITS := --limit "s21_min_db>=9" --limit "flatness_db<=3" --limit "s11_max
 LEADS := 0 0.01n 0.02n 0.03n 0.04n 0.05n 0.06n 0.07n 0.08n 0.09n 0.1n 0.15n 0.2n
 PAIRS := k13 k35 k24 k46 k57 k67
 
-.PHONY: setup sim layout op dr2 ground_lead kick coupling ramps crossings p1db_long plots picture \
+.PHONY: setup sim layout op pdlegs dr2 ground_lead kick coupling ramps crossings p1db_long plots duty_plot picture \
         model_typ model_reference spectra linearity test pytest signoff pending clean
 
 # install the Python packages in a virtual environment
@@ -49,6 +49,11 @@ layout:
 op:
 	mkdir -p $(RECORDS)
 	$(SIM) op --schematic --corner $(call list,$(CORNERS) $(CROSSINGS)) | tee $(RECORDS)/op.txt
+
+# print each leg's supply current in power-down at the four corners and fast_hot_low, on the schematic
+pdlegs:
+	mkdir -p $(RECORDS)
+	$(SIM) pdlegs --schematic --corner $(call list,$(CORNERS) fast_hot_low) | tee $(RECORDS)/pdlegs.txt
 
 # run sp at typical with the down-bond at 0.2 nH and at about zero
 dr2: layout
@@ -122,6 +127,15 @@ plots: layout picture
 	  --sp $(foreach c,$(CORNERS),$(c)=build/plots/sp_$(c).s2p) \
 	  --p1db $(foreach c,$(CORNERS),$(c)=build/plots/p1db_$(c).txt) \
 	  --pulse build/plots/pulse_typ.txt
+	$(MAKE) duty_plot
+
+# plot the duty bench at typ on the extraction: doc/duty.png
+duty_plot: layout
+	mkdir -p build/plots
+	$(SIM) duty --corner typ --samples 0
+	cp build/signoff/vanlume.sim.duty/spec/duty/typ/duty.txt build/plots/duty_typ.txt
+	cp build/signoff/vanlume.sim.duty/spec/duty/typ/duty_on.txt build/plots/duty_on_typ.txt
+	PYTHONPATH=. $(PYTHON) doc/plot_datasheet.py --out doc --duty build/plots/duty_typ.txt build/plots/duty_on_typ.txt
 
 # draw the layout picture
 picture: layout

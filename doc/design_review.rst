@@ -209,3 +209,156 @@ the specification was eased for any finding.
      - ``make coupling``: 128 runs, S21 at least 12.26 dB, flatness at most 2.38 dB, S22 at
        most -7.38 dB, mu unchanged at 1.0008.
      - answered
+
+Duty-cycled operation
+---------------------
+
+The review of the signed-off design and of the plan for duty-cycled operation gave R4.1 to
+R4.8. One reviewer who had no part in the plan then read the plan and the first cut of the
+enable cell against the specification and found D1 to D11. S2 is ``signoff sim
+signoff/vanlume.toml duty hold powerdown --schematic`` at the four corners (duty also at the
+nine crossings, nominal and under 10 samples). R3 and C2 are ``signoff run
+signoff/vanlume.toml`` and ``signoff run signoff/vanlume_core.toml`` in ``.ci/run`` on a
+clean clone of this design, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - run or test
+     - status
+   * - R4.1
+     - Pulling g1 to vss in standby empties C1's plate through L1, and vb1 falls to 72% at
+       wake.
+     - serious
+     - No gate's DC net is discharged. The stack stops at M2's gate feed (XSR2 cuts R2 from
+       vdd, XPD2 holds g2 low); M3 stops on an island b3 behind R3, which Ck moves by 0.42 of
+       k's swing, so b3 returns to exactly vb3 at wake. The charge-sharing estimate is beside
+       the devices in ip/output.spice and ip/reuse.spice.
+     - R3: duty_gain_loss at the four corners under 10 samples.
+     - fixed
+   * - R4.2
+     - After power-down nothing charges the hold capacitors again.
+     - serious
+     - After pd falls the refresh ramp runs the references into the holds with the passes
+       closed and the RF stages off, then an init of about 130 ns joins b3 to its hold.
+     - R3: powerdown_gain_loss (pd falls, one pulse 2 us later).
+     - fixed
+   * - R4.3
+     - Power-down left RSD's and the start-up's legs on.
+     - serious
+     - XQSD cuts RSD, XQS1 cuts MS1's source, XQN and XQP stop the core, XQC and XQB the Ic
+       loop, the drain switches the references. The datasheet lists each leg.
+     - R3: powerdown_current_typ (2 uA) and powerdown_current (100 uA).
+     - fixed
+   * - R4.4
+     - A 1 ns edge on M3's switch gate gives -20 dB of glitch at typ.
+     - serious
+     - M3's current is shaped through k, Ck and b3: a ramp of about 1.5 ns from a g3 held
+       about 0.5 V under vb3, then a finisher path. The driver's gate resistor went from 3.1
+       to 4.8 kohm for margin at fast_cold.
+     - R3: wake_glitch at the four corners. S2 at the crossings: -20.18 dB at fast_hot_low
+       and -20.25 dB at sf_hot_high, listed in the design notes.
+     - fixed at the four corners; two crossings listed
+   * - R4.5
+     - A window moved on one clock edge costs 163 pJ at 10 MHz.
+     - serious
+     - The benches use the half-cycle window, en high from 3.0 ns before the pulse's centre
+       to 2.0 ns after. The sequencer comes with the next issue.
+     - R3: energy_10mhz (typ).
+     - fixed for the benches; the sequencer is pending
+   * - R4.6
+     - A common port-ground lead over 0.06 nH makes the amplifier unstable.
+     - serious
+     - Kept as the datasheet's integration limit; rerun after the RF stages changed.
+     - ``make ground_lead`` on the extraction at the four corners, after this change.
+     - recorded
+   * - R4.7
+     - meas/*.py opened with usage and option summaries.
+     - minor
+     - Each file opens with a one-line title; usage is in argparse's help.
+     - Reading.
+     - fixed
+   * - R4.8
+     - layout/bias.py kept its own table of the bias devices' sizes.
+     - minor
+     - The layout scripts read each device's size and nets from ip/bias.spice and
+       ip/enable.spice; the row plan stays in the script, and a device that no row places
+       stops the script.
+     - C2: lvs.
+     - fixed
+   * - D1
+     - Gate leakage moves the held voltages within 0.3 to 0.6 ms at 105 C, inside a packet.
+     - serious
+     - A periodic refresh every 50 to 100 us while en is low.
+     - hold (1 us) at the four corners; the refresh period from the ramp r's current.
+     - fixed
+   * - D2
+     - Long-channel pull-downs on the holds leak more than short ones at ff, 105 C.
+     - minor
+     - Stacks of two 0.15/0.13 um devices.
+     - S2: hold and powerdown at fast_hot_low.
+     - fixed
+   * - D3
+     - The passes could open while SR3 still joined b3 to vb3, or the references stop
+       before the passes open.
+     - serious
+     - The passes stay closed while SR3 is closed; the drain switches open a nanosecond after
+       the passes (pass_cd).
+     - R3: hold_gain_loss and powerdown_gain_loss.
+     - fixed
+   * - D4
+     - A refresh inside a long en could close the passes before the references settled.
+     - serious
+     - With en held, the references start after about 100 ns (el) and the passes close about
+       100 ns later (elp).
+     - Reading of ip/enable.spice; no bench holds en for over 5 ns.
+     - fixed, not run
+   * - D5
+     - The wake glitch had under 1 dB of margin at fast_cold with low R and C.
+     - serious
+     - The driver's gate resistor at 4.8 kohm: -23.0 dB at fast_cold.
+     - R3: wake_glitch; S2.
+     - fixed
+   * - D6
+     - Inverter delays spread about 2:1 over the corners, so the boost's width and SR3's
+       timing move.
+     - minor
+     - The boost's width comes from an RC (5 kohm, 0.2 pF), and SR3's timing from ramps of
+       the bias core's current.
+     - R3: duty_gain_loss at the four corners.
+     - answered
+   * - D7
+     - The energy budget left out the transitions' charge.
+     - minor
+     - The duty bench measures the window's energy from the supply.
+     - R3: energy_10mhz.
+     - answered
+   * - D8
+     - The drain switches could eat the references' headroom at ss, 1.08 V.
+     - minor
+     - XSW1 20 um and XSW3 40 um: 30 and 40 mV at the references' currents.
+     - R3: gain_loss rows at slow_hot and slow_cold.
+     - fixed
+   * - D9
+     - A MOS decoupling capacitor leaks at ff, 105 C.
+     - minor
+     - No MOS decoupling: it also spoiled mu above 1 GHz.
+     - R3: mu_high.
+     - fixed
+   * - D10
+     - The supply's droop at wake reaches the kick driver.
+     - minor
+     - The kick's charge leaves the supply as a ramp (gate resistor on the driver).
+     - R3: duty droop_mv, printed.
+     - answered
+   * - D11
+     - The duty-cycled benches were slow enough to push CI past 30 minutes.
+     - serious
+     - A long maximum step in standby; no step comb; one circuit run twice.
+     - The README's bench times; CI's printed wall time.
+     - fixed

@@ -9,7 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from meas import compression, pulse, waves
+from meas import compression, duty, pulse, waves
 from meas.records import read_columns
 from meas.sparams import db, mu, read_s2p
 from meas.worst import worst
@@ -139,6 +139,32 @@ def plot_compression(records, out, values):
     save(fig, out)
 
 
+def plot_duty(path, on_path, out):
+    print(f"plot_datasheet: reading {path} and {on_path}")
+    figures = duty.measure_duty(path, on_path)
+    c = read_columns(path, duty.COLUMNS["duty"])
+    on = read_columns(on_path, duty.ON_COLUMNS)
+    _, en_rise, en_fall = duty.en_window(path, c)
+
+    # move the always-on pulse onto the duty-cycled run's time
+    shift = duty.centre(path, "emf", c["time"], c["emf"]) - duty.centre(on_path, "emf", on["time"], on["emf"])
+    t, t_on = c["time"] * 1e9, (on["time"] + shift) * 1e9
+    fig, (top, mid, low) = plt.subplots(3, 1, figsize=(SIZE[0], 5.2), dpi=DPI, sharex=True,
+                                       gridspec_kw={"height_ratios": [1, 2.2, 1.6]})
+    top.plot(t, c["en"], color="k", lw=1.0)
+    top.set(ylabel="en (V)")
+    mid.plot(t_on, 1e3 * on["rfout"], color="0.6", lw=1.6, label="always on")
+    mid.plot(t, 1e3 * c["rfout"], color=colour("typ"), lw=0.9, label="duty cycled")
+    mid.set(ylabel="rfout (mV)")
+    mid.legend(fontsize=7, loc="upper left")
+    low.plot(t, 1e3 * c["isup"], color="tab:red", lw=1.0)
+    low.set(ylabel="supply (mA)", xlabel="time (ns)", xlim=(en_rise * 1e9 - 2, en_fall * 1e9 + 6))
+    top.set_title(f"Vanlume duty cycled at typ, extracted core\ngain loss {figures['gain_loss_db']:+.3f} dB, "
+                  f"glitch {figures['glitch_db']:.1f} dB, {figures['energy_10mhz_pj']:.0f} pJ a pulse at 10 MHz",
+                  fontsize=8)
+    save(fig, out)
+
+
 def save(fig, out):
     print(f"plot_datasheet: writing {out}")
     fig.tight_layout()
@@ -150,17 +176,26 @@ def main():
     parser = argparse.ArgumentParser(prog="plot_datasheet")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     parser.add_argument("--values", help="a signoff run's spec/values.csv, for its worst figures")
-    parser.add_argument("--sp", nargs="+", required=True, metavar="CORNER=FILE.s2p")
-    parser.add_argument("--p1db", nargs="+", required=True, metavar="CORNER=FILE")
-    parser.add_argument("--pulse", required=True, metavar="FILE")
+    parser.add_argument("--sp", nargs="+", metavar="CORNER=FILE.s2p")
+    parser.add_argument("--p1db", nargs="+", metavar="CORNER=FILE")
+    parser.add_argument("--pulse", metavar="FILE")
+    parser.add_argument("--duty", nargs=2, metavar=("FILE", "ON_FILE"),
+                        help="the duty bench's duty-cycled and always-on records")
     args = parser.parse_args()
     out = Path(args.out)
-    if not args.values:
+    if not (args.sp or args.p1db or args.pulse or args.duty):
+        parser.error("give at least one of --sp, --p1db, --pulse and --duty")
+    if not args.values and (args.sp or args.p1db):
         print("plot_datasheet: no values.csv given, so the worst-case lines are left out")
 
-    plot_sparams(pairs(args.sp), out / "sparams.png", args.values)
-    plot_pulse(Path(args.pulse), out / "pulse.png")
-    plot_compression(pairs(args.p1db), out / "compression.png", args.values)
+    if args.sp:
+        plot_sparams(pairs(args.sp), out / "sparams.png", args.values)
+    if args.pulse:
+        plot_pulse(Path(args.pulse), out / "pulse.png")
+    if args.p1db:
+        plot_compression(pairs(args.p1db), out / "compression.png", args.values)
+    if args.duty:
+        plot_duty(Path(args.duty[0]), Path(args.duty[1]), out / "duty.png")
 
 
 if __name__ == "__main__":

@@ -8,6 +8,10 @@ XRd3 d3 vdd vss rppd w=2u l=1.44u b=0 m=1     $ 220 ohm across L6: with M3's rds
 * M3's wake
 * b3 floats in standby and k moves it: low, b3 sits about 0.5 V under vb3 and M3 is off;
 * high, b3 returns to exactly vb3, so waking takes no charge from the hold.
+* Charge sharing: b3's net holds Cr (4 pF), Ck (3.4 pF), C3's plate through L5 (0.29 pF) and
+* Cgs3 (about 0.3 pF), 8 pF in all. SR3 is open whenever k moves, so b3 trades charge with Ck
+* alone; at wake it returns to the voltage it had when SR3 opened, and the 6.1 pF hold gives
+* none of it.
 XSR3 b3 sr3_n vb3 vdd sg13_lv_pmos w=10u l=0.13u ng=5 as=2.2p ad=2p ps=14.4u pd=12u            $ joins b3 to the hold while always on and for the init
 XCr  b3 vss cap_cmim w=51.6u l=51.6u                                                            $ 4 pF: R3's RF ground; with less, mu from 1 GHz falls to 1.2
 XCk  b3 k cap_cmim w=47.6u l=47.6u                                                              $ 3.4 pF: with b3's other 4.6 pF, b3 moves by 0.42 of k's swing

@@ -17,6 +17,9 @@ XRd2 d2 vdd vss rppd w=2u l=0.91u b=0 m=1       $ 150 ohm across L4; rppd, so ga
 * value to that real part.
 
 * stack switches
+* The stack stops at M2's gate, never at g1: g1's DC net (R1, Cgs1, and C1's 2.2 pF plate
+* through L1) stays at vb1 throughout, so the 6.1 pF hold shares no charge with it. g2's net
+* (Cgs2, Cc's plate through L3, about 1.4 pF) is fed from vdd, not from a hold.
 XSR2 r2 stack_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ cuts R2 from vdd while g2 is held low
 XPD2 g2 stack_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ holds M2 off
 XBST g2 boost_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 as=1.6p ad=1.6p ps=6.4u pd=6.4u           $ lifts g2's 1.4 pF at wake, then R2 holds it

@@ -18,7 +18,7 @@ STANDBY_WINDOW = 10e-9   # standby current over this stretch before en rises
 TAIL = 5e-9              # the window's energy runs this long past en falling
 PD_WINDOW = 100e-9       # power-down current over this stretch before pd falls
 PD_HIGH = 1e-6           # pd high this long, at least, before it falls
-PERIODS = {"10mhz": 100e-9, "1mhz": 1e-6}
+PERIODS = {"50mhz": 20e-9, "10mhz": 100e-9, "1mhz": 1e-6}
 
 # Allow 1 % on every asked duration. en and pd reach their pins through 1 kohm, where a
 # rise and a fall cross half supply at slightly different delays, so an exact bench time
@@ -222,7 +222,7 @@ MEASURES = {"duty": measure_duty, "hold": measure_hold, "powerdown": measure_pow
 
 HELP = {
     "duty": ("20 ns of standby, then one pulse in the en window",
-             "gain_loss_db, standby_ma, window_pj, energy_10mhz_pj, energy_1mhz_pj, glitch_db, droop_mv"),
+             "gain_loss_db, standby_ma, window_pj, energy_50mhz_pj, energy_10mhz_pj, energy_1mhz_pj, glitch_db, droop_mv"),
     "hold": ("1 us of standby, then one pulse in the en window", "gain_loss_db, standby_ma"),
     "powerdown": ("pd high for 1 us, 2 us of standby, then one pulse in the en window",
                   "pd_ua, standby_ma, gain_loss_db"),
@@ -242,6 +242,7 @@ sample and its neighbours.
   gain_loss_db     20 log10(always-on peak |rfout| / duty-cycled peak |rfout|)
   standby_ma       mean isup over the 10 ns before en rises, mA
   window_pj        supply energy from en rising to 5 ns after en falls, less standby, pJ
+  energy_50mhz_pj  window_pj plus the standby power over 20 ns, pJ
   energy_10mhz_pj  window_pj plus the standby power over 100 ns, pJ
   energy_1mhz_pj   window_pj plus the standby power over 1 us, pJ
   glitch_db        largest |rfout| outside the pulse, in dB of its peak

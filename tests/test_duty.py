@@ -27,7 +27,7 @@ WAKE_CHARGE, WAKE_SIGMA, WAKE_AT = 5e-12, 50e-12, 0.3e-9
 R_FEED = 0.1
 DIP, DIP_AT, DIP_SIGMA = 60e-3, 2.0e-9, 0.4e-9
 COARSE = (0.2e-9, 0.5e-9)
-DUTY_FIGURES = {"gain_loss_db", "standby_ma", "window_pj", "energy_10mhz_pj", "energy_1mhz_pj",
+DUTY_FIGURES = {"gain_loss_db", "standby_ma", "window_pj", "energy_50mhz_pj", "energy_10mhz_pj", "energy_1mhz_pj",
                 "glitch_db", "droop_mv"}
 
 
@@ -209,6 +209,7 @@ def test_duty_known_answer(tmp_path):
     assert fig["standby_ma"] == pytest.approx(answer["standby_ma"], rel=2e-4)
     assert fig["window_pj"] == pytest.approx(answer["window_pj"], rel=2e-4)
     standby_pw = V_SUP * I_STANDBY
+    assert fig["energy_50mhz_pj"] == pytest.approx(answer["window_pj"] + standby_pw * 20e-9 * 1e12, rel=2e-4)
     assert fig["energy_10mhz_pj"] == pytest.approx(answer["window_pj"] + standby_pw * 100e-9 * 1e12, rel=2e-4)
     assert fig["energy_1mhz_pj"] == pytest.approx(answer["window_pj"] + standby_pw * 1e-6 * 1e12, rel=2e-4)
     assert fig["droop_mv"] == pytest.approx(answer["droop_mv"], abs=0.005)

@@ -251,3 +251,84 @@ L6-L7) at typ with k of 0.02 and 0.05, with all 64 choices of sign at each k, si
 winding sense is not drawn. All 128 runs meet every limit. At k = 0.05 the worst cases are
 S21 12.26 dB (-1.05 dB), flatness 2.38 dB, S11 -11.71 dB and S22 -7.38 dB, with mu unchanged
 at 1.0008 and mu from 1 GHz at least 1.342.
+
+## Duty-cycled operation
+
+The runs here are `signoff sim signoff/vanlume.toml BENCH --schematic --corner C` on the
+schematic, unless a note names the extraction. The enable cell is ip/enable.spice; the
+switches sit in the blocks that they switch.
+
+47. **Running the references only inside the window disturbed the bias core.** Switching the
+   references' drains at en moved vp by 49 mV for over 30 ns (scratch, typ), so a reference
+   can't settle within a 5 ns window. Fix: the references run only while the hold
+   capacitors are charged, after pd falls and at each refresh. In standby each hold
+   capacitor keeps its voltage behind a pass switch.
+48. **An NMOS pass could not reach the hold voltage.** vb3 is 0.75 to 0.83 V, and an NMOS pass
+   with its gate at 1.08 V (ss, -40 C) stops short of it. Fix: PMOS passes (XP1, XP3), driven
+   low to close.
+49. **The held voltages drifted within a packet.** The reviewer of the plan found the holds
+   moved by gate leakage within 0.3 to 0.6 ms at 105 C (D1). Fix: a slow ramp (r) restarts the
+   refresh ramp every 50 to 100 us while en is low, and each refresh runs the references
+   into the holds again.
+50. **Long pull-downs leaked more than short ones.** Two 0.15/1 um devices in series leak
+   4.3 nA at ff, 105 C, two 0.15/0.13 um devices 0.3 nA (D2). Fix: the hold pull-downs are
+   stacks of two short devices.
+51. **Added supply decoupling spoiled the RF rows.** A MOS capacitor on vdd inside the core
+   lowered mu above 1 GHz and moved flatness, because vdd carries L4's and L6's RF return.
+   Fix: no added decoupling. The kick's shaped ramp keeps the droop at the core's pin at
+   29 to 46 mV at the four corners.
+52. **b3 needs its own RF ground.** Once R3 is fed from an island (b3) that the kick moves,
+   b3 must still be an RF ground for R3. With 1 pF there, mu from 1 GHz fell to 1.21 (sp,
+   fast_cold). Fix: Cr, 4 pF from b3 to vss, beside Ck (3.4 pF from b3 to k).
+53. **g2 overshot after the boost.** The boost that lifts g2's 1.4 pF at wake let go at once,
+   and s2 and g2 rang for nanoseconds. Fix: the boost releases through a weak device (XPb2,
+   0.3/1 um) over about a nanosecond.
+54. **The stack's stop reached rfout.** Stopping M2 while M3 still conducted sent the stack's
+   step through C3 and M3 to the output. Fix: the stack stops only once k, and with it M3,
+   is below its middle (kk).
+55. **The kick reached the hold.** k falling while SR3 still joined b3 to vb3 pulled charge
+   from the hold capacitor. Fix: k falls only after SR3 has opened, and the passes open only
+   after SR3, and the drain switches a nanosecond after the passes (pass_cd), since a
+   diode's node falls as soon as its current stops.
+56. **The kick's tail against its glitch.** A fast M3 ramp puts L6's di/dt at d3, which C4
+   passes to rfout. A slow ramp leaves M3 short of its current at the pulse at ss. The RC
+   ramps spread about 2:1 from the slow to the fast corners. Fix: a finisher path (XPfc and
+   Rfc) takes k1 the last few percent after dly. With the driver's gate resistor at 3.1 kohm,
+   glitch_db read -20.02 dB at fast_cold (0.02 dB of margin); at 4.8 kohm it reads -23.0 dB
+   there and -22.0 dB at typ, while gain_loss_db at slow_hot rises from 0.20 to 0.24 dB.
+57. **After power-down, vb3 was held 12 mV low at slow_hot.** powerdown read gain_loss_db
+   0.60 dB at slow_hot. Cause: the init that joins b3 (7.4 pF, empty after power-down) to
+   the hold lasted 50 ns, and SR3 charges it with a time constant near 10 ns at ss, 105 C,
+   so the passes opened before vb3 had recovered. Fix: the init ramp's capacitor from 54 fF
+   to 0.15 pF (init about 130 ns): 0.20 dB.
+58. **The bench's two copies differed by their own mismatch.** The first duty, hold and
+   powerdown decks ran a duty-cycled copy and an always-on copy side by side. Under
+   mismatch each copy draws its own devices, so the gain loss held the two copies'
+   difference. Fix: one circuit runs twice, duty cycled and then always on (alterparam and
+   reset), which keeps its mismatch draw.
+59. **A step comb made the benches slow.** A 10 ps PULSE comb over the window forced the
+   carrier's resolution, but each of its breakpoints restarts ngspice's step at a tenth of
+   the gap, about 11,000 steps in 10 ns. ngspice's own step control already takes 6 to 7 ps
+   steps wherever the pulse is over 1% of its peak. Fix: no comb. The measurement checks the
+   steps over the pulse's top 40 dB. At typ the duty run took 8 s instead of 51 s, and its
+   figures moved by 0.002 dB (gain loss) and 0.02 dB (glitch).
+60. **B sources and the operating point.** The Gaussian's exp(-7200) at t = 0 stalled the
+   operating point, and the two-copy deck needed noopiter. Fix: the exponent is clipped at
+   400, and the decks keep noopiter.
+61. **m= on a kit MOS subcircuit was ignored**, so a device drawn as m=4 simulated as one.
+   Fix: fingers (ng) or separate instances; the project puts no m= on a subcircuit of its
+   own. An rppd's ends add about 65 ohm um / W, which the resistor comments include.
+
+### Left open at the crossings
+
+`signoff sim signoff/vanlume.toml duty --schematic` at the nine crossings, nominal and
+under 10 samples (the row's samples):
+
+- standby_ma exceeds 0.3 mA at slow_hot_lowres (0.361 mA) and fast_hot_low (0.309 mA, up
+  to 0.323 mA over the samples). The bias core's own legs draw 2.5 times I0, and I0 grows
+  as 1/(mu Cox RS^2): MP1 carries 97 uA at fast_hot_low against 56 uA at typ. A bias core of
+  lower current would mend it, at the cost of the signed-off reference's matching. The
+  standby rows stay at the four corners of the specification's table.
+- glitch_db is -20.18 dB at fast_hot_low (-19.94 dB worst sample) and -20.25 dB at
+  sf_hot_high (-19.86 dB worst sample). A slower kick would help them and cost gain loss at
+  slow_hot, where it reads 0.24 dB (0.28 dB worst sample).
