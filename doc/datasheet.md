@@ -4,7 +4,8 @@ Vanlume is a 4.0 to 8.0 GHz power amplifier for the impulse-radio transmitter of
 body-area-network chip, built in IHP SG13G2 with its sg13_lv MOS devices, MIM capacitors and
 rppd and rsil resistors. You drive it with a Gaussian-modulated 6 GHz pulse from an on-chip
 driver, and it delivers the same pulse at least 9 dB stronger into 50 ohm, from 1.08 to
-1.32 V and -40 to 105 C. It draws 17 mA from 1.2 V, is always on and has no enable.
+1.32 V and -40 to 105 C. It draws 17 mA from 1.2 V while it is on. Two CMOS inputs, en and
+pd, let your transmitter wake it for each pulse and power it down between packets.
 
 The amplifier is a current-reused two-stage design. Two common-source devices, M1 and M2,
 stack on one current of about 4.2 mA. M2's source is bypassed, and a series LC carries M1's
@@ -14,7 +15,7 @@ and is matched to 50 ohm by a shunt inductor and a series capacitor and inductor
 constant-gm bias with a start-up circuit sets both currents and holds them over process and
 temperature.
 
-The IP is the subcircuit `vanlume rfin rfout vdd vss` in ip/vanlume.spice. It holds the
+The IP is the subcircuit `vanlume rfin rfout vdd vss en pd` in ip/vanlume.spice. It holds the
 drawn core, `vanlume_core`, and seven inductors. The core holds every transistor, capacitor
 and resistor, and passes the kit's DRC and LVS. The inductors are the project's lumped model
 with a Q of 12 at 6 GHz and are not drawn, so the area given below is an estimate.
@@ -27,6 +28,8 @@ with a Q of 12 at 6 GHz and are not drawn, so the area given below is an estimat
 | rfout | output | the 50 ohm load at the output pad, with about 80 fF of pad and ESD capacitance. A 1.6 pF MIM capacitor blocks DC inside, with L7 in series. |
 | vdd | supply | 1.08 to 1.32 V through the package. The core holds 4 pF of decoupling and a 16 pF leg damped by 16 ohm. |
 | vss | ground | the chip's ground. Both RF ports and the supply return here, and it is the only ground. |
+| en | input, CMOS | high to run the RF stages, low for standby. Tie it to vdd to keep the amplifier always on. |
+| pd | input, CMOS | high for power-down, which overrides en. Tie it to vss to keep the amplifier always on. |
 
 ## Integrating the amplifier
 
@@ -63,6 +66,73 @@ transient from a supply ramp, or set the nodeset that benches/env.spice uses
 To simulate the IP on its own, run one of the project's benches, for example
 `signoff sim signoff/vanlume.toml sp --corner typ`, which uses the extracted core. The
 benches are plain ngspice decks in benches/, and each includes the bench environment below.
+
+## Duty-cycled operation
+
+An impulse-radio transmitter sends one pulse of about 1.5 ns a symbol, so you need the
+amplifier on only around each pulse. Drive en high 3.0 ns before the pulse's centre and low
+2.0 ns after it. Between packets, drive pd high.
+
+| state | pd | en | what runs | supply current |
+|---|---|---|---|---|
+| power-down | 1 | x | nothing | under 2 uA at typ, at most 100 uA at every corner |
+| standby | 0 | 0 | the bias core and its start-up. The references are off, and M1's and M3's gate biases are held on their 6.1 pF capacitors | at most 0.3 mA |
+| active | 0 | 1 | everything, as when always on | 17 mA |
+
+en and pd are plain CMOS inputs, switching between vss and vdd. Each drives a few logic gates
+inside the core, so any logic output of your chip can drive it. The benches drive each
+through 1 kohm with 100 ps edges.
+
+### Timing
+
+| step | time | what you do |
+|---|---|---|
+| lead | 3.0 ns | raise en at least 3.0 ns before the pulse's centre |
+| window | 5.0 ns | keep en high until 2.0 ns after the pulse's centre |
+| back to standby | about 4 ns | the supply current falls to standby within 4 ns of en falling |
+| wake from power-down | 2 us | after pd falls, keep en low and send no pulse for 2 us |
+| hold | 50 to 100 us | nothing to do. The amplifier refreshes its held biases by itself in standby |
+
+When en rises, the stack (M1 and M2) starts at once and M3's current ramps up over about
+1.5 ns, so that the supply's step and the output's glitch stay small. When en falls, M3
+stops first and the stack follows. After pd falls, the references charge the hold
+capacitors with the RF stages off, which takes about 0.7 us at ss, 105 C, and then M3's gate
+island is joined to its hold for about 130 ns. A pulse sent earlier than 2 us after pd falls
+comes out weaker.
+
+While en is low, a slow timer restarts the references every 50 to 100 us for under 1 us, so
+that leakage does not move the held biases. During those refreshes the RF stages run for
+about 130 ns as M3's gate island is set again, so the average standby current is a little
+higher than the figures below.
+
+### Energy per pulse
+
+The duty bench gives the supply energy of one window, from en rising to 5 ns after en falls,
+less standby, and adds the standby power over the rest of the pulse period. At typ on the
+schematic of the core (S2):
+
+| pulse rate | energy per pulse | always on |
+|---|---|---|
+| 50 MHz | 123.5 pJ | 0.41 nJ |
+| 10 MHz | 140.1 pJ | 2.04 nJ |
+| 1 MHz | 326.8 pJ | 20.4 nJ |
+
+### Power-down legs
+
+`make pdlegs` prints each leg's current from vdd in power-down from the operating point, on
+the schematic. Every leg from vdd is cut by a series device or has its gate driven off.
+
+| leg | cut by | typ | slow_hot | fast_hot_low |
+|---|---|---|---|---|
+| bias core (MP1, MP2) | XQP lifts vp to vdd, XQN pulls vn to vss | 0.15 nA | 2.2 nA | 24 nA |
+| start-up (MS1, MS2) | XQS1 in MS1's source | 0.10 nA | 0.74 nA | 16 nA |
+| supply share (RSD) | XQSD in series | 0.05 nA | 0.13 nA | 6.8 nA |
+| Ic loop (MP6, MP7, MP8) | XQC lifts pc, XQB empties sb | 0.09 nA | 1.3 nA | 15 nA |
+| references (MP3, MP9, MP4, MP5) | vp and pc at vdd; drain switches open | 1.3 nA | 5.7 nA | 202 nA |
+| stack (M2) and R2's feed | XSR2 open, g2 low | 0.79 nA | 2.7 nA | 113 nA |
+| M3 | b3 pulled to vss | 4.3 nA | 13 nA | 505 nA |
+| the rest: the enable logic and the pull-downs | | 35 nA | 178 nA | 1.41 uA |
+| total | | 41 nA | 203 nA | 2.29 uA |
 
 ## Operating conditions
 
