@@ -260,10 +260,9 @@ clean clone of this design, on the extracted core.
      - serious
      - M3's current is shaped through k, Ck and b3: a ramp of about 1.5 ns from a g3 held
        about 0.5 V under vb3, then a finisher path. The driver's gate resistor went from 3.1
-       to 4.8 kohm for margin at fast_cold.
-     - R3: wake_glitch at the four corners. S2 at the crossings: -20.18 dB at fast_hot_low
-       and -20.25 dB at sf_hot_high, listed in the design notes.
-     - fixed at the four corners; two crossings listed
+       to 6.4 kohm for margin at fast_cold and at the hot crossings.
+     - R3: wake_glitch at the four corners. S2 at the nine crossings: -21.2 dB or less.
+     - fixed
    * - R4.5
      - A window moved on one clock edge costs 163 pJ at 10 MHz.
      - serious
@@ -321,7 +320,7 @@ clean clone of this design, on the extracted core.
    * - D5
      - The wake glitch had under 1 dB of margin at fast_cold with low R and C.
      - serious
-     - The driver's gate resistor at 4.8 kohm: -23.0 dB at fast_cold.
+     - The driver's gate resistor at 6.4 kohm: -24.3 dB at fast_cold (S2).
      - R3: wake_glitch; S2.
      - fixed
    * - D6

@@ -167,7 +167,7 @@ XNk3 kf kh_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.88p ad=0.8p ps=5.76u pd
 XRkf kd kf vss rppd w=1u l=4.6u b=0                                                                   $ 1.26 kohm: M3 stops over about 2 ns
 * The driver's gate comes through Rgk, so that it opens over a few hundred ps and the kick's
 * charge leaves the supply as a ramp, not a step.
-XRgk kh_n khg vss rppd w=0.5u l=9u b=0                                                                 $ 4.8 kohm into the driver's 0.1 pF gate: 3.1 kohm left 0.02 dB of glitch margin at fast_cold
+XRgk kh_n khg vss rppd w=0.5u l=12u b=0                                                                $ 6.4 kohm into the driver's 0.1 pF gate: 3.1 kohm left 0.02 dB of glitch margin at fast_cold
 XPk3 kd khg vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24 as=9.6p ad=9.6p ps=38.4u pd=38.4u           $ strong once open, so that the resistors set the rise
 XRk1 kd k1 vss rppd w=2u l=0.79u b=0                                                                 $ 135 ohm
 XCk1 k1 vss cap_cmim w=14.1u l=14.1u                                                                $ 0.3 pF
