@@ -20,7 +20,7 @@ SPEC_LIMITS := --limit "s21_min_db>=9" --limit "flatness_db<=3" --limit "s11_max
 LEADS := 0 0.01n 0.02n 0.03n 0.04n 0.05n 0.06n 0.07n 0.08n 0.09n 0.1n 0.15n 0.2n
 PAIRS := k13 k35 k24 k46 k57 k67
 
-.PHONY: setup sim layout op pdlegs dr2 ground_lead kick coupling ramps crossings p1db_long plots duty_plot picture \
+.PHONY: setup sim layout op pdlegs dr2 ground_lead kick coupling ramps crossings p1db_long p1db_plateaus plots duty_plot picture \
         model_typ model_reference spectra linearity test pytest signoff pending clean
 
 # install the Python packages in a virtual environment
@@ -110,6 +110,13 @@ p1db_long: layout
 	mkdir -p $(RECORDS)
 	$(SIM) p1db --corner slow_hot --samples 0 --at stretch=1,4 | tee $(RECORDS)/p1db_long.txt
 
+# run p1db with its 7 plateaus and with all 14 at every corner and sample of its rows
+p1db_plateaus: layout
+	mkdir -p $(RECORDS)
+	$(SIM) p1db --at plateaus=7,14 | tee $(RECORDS)/p1db_plateaus.txt
+	$(PYTHON) -m meas.sweep --pair plateaus --values build/signoff/vanlume.sim.p1db/spec/values.csv \
+	  | tee -a $(RECORDS)/p1db_plateaus.txt
+
 # draw the datasheet's plots from sims on the extraction, no mismatch
 # The worst-case lines come from the last signoff run's values.csv, when there is one.
 VALUES := $(wildcard build/signoff/vanlume/spec/values.csv)
@@ -119,7 +126,7 @@ plots: layout picture
 	  $(SIM) sp --corner $$c --samples 0 && \
 	  cp build/signoff/vanlume.sim.sp/spec/sp/$$c/sp.s2p build/plots/sp_$$c.s2p || exit 1; done
 	for c in $(CORNERS); do \
-	  $(SIM) p1db --corner $$c --samples 0 && \
+	  $(SIM) p1db --corner $$c --samples 0 --at plateaus=14 && \
 	  cp build/signoff/vanlume.sim.p1db/spec/p1db/$$c/p1db.txt build/plots/p1db_$$c.txt || exit 1; done
 	$(SIM) pulse --corner typ --samples 0
 	cp build/signoff/vanlume.sim.pulse/spec/pulse/typ/pulse.txt build/plots/pulse_typ.txt

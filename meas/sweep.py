@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import csv
 import re
 import sys
 
@@ -67,7 +68,44 @@ def failures(figures, limits):
     return out
 
 
-def summarise(title, cases, limits, reference, largest, say):
+def moves(cases, param, say):
+    """Print each figure's largest change between runs that differ only in param, against the
+    run at param's first value."""
+    groups = {}
+    for label, params, fig in cases:
+        if param not in params:
+            continue
+        rest = " ".join(w for w in label.split(" ") if not w.startswith(param + "="))
+        groups.setdefault(rest, []).append((params[param], fig))
+    largest, lost = {}, 0
+    for rest, runs in groups.items():
+        base_value, base = runs[0]
+        for value, fig in runs[1:]:
+            if base is None or fig is None:
+                lost += 1
+                continue
+            for name in base.keys() & fig.keys():
+                change = fig[name] - base[name]
+                if name not in largest or abs(change) > abs(largest[name][0]):
+                    largest[name] = (change, f"{rest}, {param}={value} against {base_value}")
+    pairs = sum(len(runs) - 1 for runs in groups.values())
+    say(f"   {param}: {pairs} pair{'s' if pairs != 1 else ''} of runs, {lost} with a failed run")
+    for name, (change, where) in sorted(largest.items()):
+        say(f"   {name:14s} moves by at most {abs(change):.4g} ({change:+.4g} at {where})")
+
+
+def read_values(path, param):
+    """Cases from a signoff run's values.csv: one run for each place, its rows as figures."""
+    runs = {}
+    with open(path, newline="") as f:
+        for line in csv.DictReader(f):
+            words = line["where"].split(" ")
+            params = dict(w.split("=", 1) for w in words if "=" in w)
+            runs.setdefault(line["where"], (params, {}))[1][line["row"]] = float(line["value"])
+    return [(where, params, fig) for where, (params, fig) in runs.items()]
+
+
+def summarise(title, cases, limits, reference, largest, say, pair=None):
     if not cases:
         return
     say(f"-- {title or 'cases'}: {len(cases)} run{'s' if len(cases) != 1 else ''}")
@@ -105,6 +143,8 @@ def summarise(title, cases, limits, reference, largest, say):
             first = "no swept value misses"
         say(f"   largest {largest} with every figure within its limit: {best if best is not None else 'none'}; "
             f"{first}")
+    if pair:
+        moves(cases, pair, say)
 
 
 def main(argv=None) -> int:
@@ -115,14 +155,27 @@ def main(argv=None) -> int:
     ap.add_argument("--limit", type=Limit, action="append", default=[], metavar="NAME>=VALUE",
                     help="a figure's limit; repeat for each")
     ap.add_argument("--largest", metavar="PARAM", help="print the largest value of PARAM that meets every limit")
+    ap.add_argument("--pair", metavar="PARAM",
+                    help="print each figure's largest change between runs that differ only in PARAM")
+    ap.add_argument("--values", metavar="CSV",
+                    help="with --pair, read the runs from a signoff run's spec/values.csv, samples included, "
+                         "instead of stdin")
     a = ap.parse_args(argv)
+    if a.values:
+        if not a.pair:
+            ap.error("--values needs --pair")
+        say = lambda s: print(s, flush=True)
+        cases = read_values(a.values, a.pair)
+        say(f"-- {a.values}: {len(cases)} runs")
+        moves(cases, a.pair, say)
+        return 0
 
     say = lambda s: print(s, flush=True)
     title, cases, reference = None, [], None
     for line in sys.stdin:
         line = line.rstrip("\n")
         if line.startswith("== "):
-            summarise(title, cases, a.limit, reference, a.largest, say)
+            summarise(title, cases, a.limit, reference, a.largest, say, a.pair)
             title, cases = line[3:], []
         say(line)
         if line.startswith("== "):
@@ -133,7 +186,7 @@ def main(argv=None) -> int:
         cases.append(case)
         if reference is None and case[2] is not None:
             reference = (case[0], case[2])
-    summarise(title, cases, a.limit, reference, a.largest, say)
+    summarise(title, cases, a.limit, reference, a.largest, say, a.pair)
     return 0
 
 

@@ -12,6 +12,12 @@ block is hand-written SPICE on the kit's devices (sg13_lv MOS, cap_cmim, rppd, r
 drawn core holds every device but the seven inductors, which are the project's lumped model
 with a Q of 12 at 6 GHz, outside the core.
 
+Two CMOS inputs make it duty cycled. With en high and pd low it is always on, as every row
+of the specification is measured. Your transmitter raises en 3.0 ns before each pulse's
+centre and drops it 2.0 ns after, so at 10 MHz a pulse costs about 140 pJ instead of
+2.04 nJ. Between pulses the amplifier idles in standby on about 0.2 mA with its gate biases
+held on their capacitors, and between packets pd powers it down to under 1 uA.
+
 The core is drawn by a KLayout script from the kit's PCells, passes the kit's DRC and LVS,
 and every row below runs on its extraction. A real-number SystemVerilog model
 (model/vanlume.sv) carries the band-pass gain, the compression and the supply current for
@@ -31,7 +37,10 @@ agrees with the transistors' within 0.16 dB at the four corners. The datasheet,
    R1 from vb1  vss     (series LC)   (source s2)  interstage  R3 from vb3
  bias (vanlume_bias): constant-gm core + start-up;
    constant-gm + threshold-referenced shares -> vb1 (M1's mirror),
-   constant-gm + threshold-referenced - supply shares -> vb3 (M3's mirror)
+   constant-gm + threshold-referenced - supply shares -> vb3 (M3's mirror);
+   references switched off in standby, vb1 and vb3 held behind pass switches
+ enable (vanlume_enable): en, pd -> stack switch at R2 and g2, M3's kick (k into b3 behind R3),
+   reference and pass switches, init and periodic refresh timers, power-down switches
 ```
 
 M1 and M2 stack on one current, from vdd through L4, M2, s2, L2 and M1 to vss. M1 sets it (a
@@ -49,6 +58,7 @@ Figures are at typ on the extracted core (run R1 below) unless the column says o
 | output stage | ip/output.spice | g3 to d3 +6.5 dB, d3 to rfout -3.5 dB, 9-12 mA | sp, p1db | +8.1 and -0.4 dB; 11.17 mA |
 | bias | ip/bias.spice | 0.6 mA | bias_dc, bias_startup, bias_temp (benches/bias/); startup | 1.41 mA; M1 3.91-4.46 mA and M3 11.59-12.35 mA from -40 to 105 C (bias_temp, schematic) |
 | core | ip/core.spice, ip/core_lvs.spice (LVS schematic), layout/ | under 0.05 mm2 | signoff/vanlume_core.toml: drc, lvs, idle | 431.5 x 150 um, 0.0647 mm2 (C1); 17.04 mA idle |
+| enable logic and switches | ip/enable.spice; switches in ip/bias.spice, ip/reuse.spice, ip/output.spice | standby 0.3 mA, 150 pJ a pulse at 10 MHz | duty, hold, powerdown, pdlegs | see Duty-cycled operation |
 | top, inductor | ip/vanlume.spice, ip/ind_q12.spice | | tests/test_ind_q12.py | Q 12.0 at 6 GHz |
 | bench environment | benches/env.spice | | every deck | |
 | real-number model | model/vanlume.sv; model/fit.py, model/bench.py | | model, modelbench (command benches) | pulse peak within 0.16 dB of the transistors' (R2) |
@@ -255,7 +265,10 @@ Recorded runs, each writing its output to build/records/:
 | `make model_reference` | tests/cases/model_reference.csv from the transistors at typ |
 | `make spectra` | pulse trains at 1, 10, 50 and 200 MHz on the model: doc/spectrum.png |
 | `make linearity` | the model's gain and phase against input power at 4, 6 and 8 GHz |
-| `make plots` | sp and p1db at the four corners and pulse at typ: doc/sparams.png, doc/pulse.png, doc/compression.png, and doc/layout.png through `make picture` |
+| `make pdlegs` | each leg's supply current in power-down at the four corners and fast_hot_low, on the schematic |
+| `make p1db_plateaus` | p1db with 7 and with 14 plateaus at every corner and sample of its rows |
+| `make plots` | sp and p1db (all 14 plateaus) at the four corners and pulse at typ: doc/sparams.png, doc/pulse.png, doc/compression.png, then `make duty_plot` and `make picture` |
+| `make duty_plot` | the duty bench at typ: doc/duty.png |
 | `make picture` | doc/layout.png |
 
 While designing, run one bench at one corner: `signoff sim signoff/vanlume.toml BENCH --corner
@@ -264,9 +277,12 @@ typ`, and `signoff extract signoff/vanlume_core.toml vanlume_core` after a layou
 ## Files
 
 - `ip/`: one block a file, the core, its LVS schematic, the top level and the inductor model.
-- `layout/`: core.py (the core's top cell, the RF blocks and their wiring), bias.py (the bias
-  block from a device table), parts.py (PCell placement, via stacks, wires, pins).
-- `benches/`: env.spice and one deck a bench (sp, p1db, pulse, startup, headroom, op, idle);
+- `layout/`: core.py (the core's top cell, the RF blocks and their wiring), bias.py and
+  enable.py (the bias block and the enable cell, their sizes read from ip/bias.spice and
+  ip/enable.spice), rows.py (the row placer they share), parts.py (PCell placement, via
+  stacks, wires, pins).
+- `benches/`: env.spice and one deck a bench (sp, p1db, pulse, startup, headroom, op, idle,
+  duty, hold, powerdown, pdlegs; window.spice is the duty-cycled window the last three share);
   `benches/bias/` the bias block's own decks; benches/grid.toml, the crossing grid's rows.
 - `model/`: the real-number model (vanlume.sv), its self-checking bench (vanlume_tb.sv),
   the pulse-train and linearity benches (train_tb.sv, sweep_tb.sv) and the parts they share
@@ -281,4 +297,5 @@ typ`, and `signoff extract signoff/vanlume_core.toml vanlume_core` after a layou
 - `doc/datasheet.md` (the user guide and every figure), `doc/design-notes.md` (each design
   failure, its cause and fix), `doc/design_review.rst` (the review findings and the runs that
   cover them), and the plots: sparams.png, pulse.png and compression.png (generated by
-  doc/plot_datasheet.py), layout.png (doc/plot_layout.py) and spectrum.png (model/spectrum.py).
+  doc/plot_datasheet.py), duty.png (the same), layout.png (doc/plot_layout.py) and
+  spectrum.png (model/spectrum.py).
