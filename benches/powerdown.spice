@@ -19,7 +19,7 @@ set wr_singlescale
 set wr_vecnames
 
 * duty cycled
-tran 10p 3114n 0 1n
+tran 10p 3114n 0 5n
 let emf = v(emf) - v(ret)
 let rfout = v(p2) - v(ret)
 let en = v(en) - v(ret)
