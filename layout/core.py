@@ -25,6 +25,10 @@ RAIL_AB = (72.0, RING_AB + parts.RING)   # vss rail under M1 and M2
 RAIL_D = (54.0, RING_D + parts.RING)     # vss rail under M3
 STRIP = {"vdd": (128.0, 136.0), "vss": (140.0, 145.0), "vb3": (145.5, 148.5)}
 VB1_LANE = (95.0, 96.0)
+COLUMN = None                  # left edge of the Cr and Ck column, right of the g3 trunk, set by fit_bias
+RIGHT = None                   # right edge of the core, set by fit_bias
+CR_BOTTOM = 42.6               # Cr's lower edge, clear of rfout's lane
+CONTROL = {}                   # control nets' ends in the blocks: metal and point
 
 
 def bias_cell(layout):
@@ -35,13 +39,15 @@ def bias_cell(layout):
 
 def fit_bias(extent):
     """Set the columns right of the bias region from the bias block's extent."""
-    global CHANNEL_D, OUT
+    global CHANNEL_D, OUT, COLUMN, RIGHT
     if extent.height() > BIAS_TOP - BIAS[1]:
         raise RuntimeError(f"core: the bias block is {extent.height():.1f} um tall, more than its region's "
                            f"{BIAS_TOP - BIAS[1]:.1f} um")
     right = BIAS[0] + extent.width()
     CHANNEL_D = (right + 5.0, right + 11.0)
     OUT = CHANNEL_D[0]
+    COLUMN = OUT + 83.8
+    RIGHT = COLUMN + 115.0
     print(f"core: bias block {extent.width():.1f} x {extent.height():.1f} um at {BIAS[0]:.1f}, {BIAS[1]:.1f}")
 
 
@@ -145,8 +151,8 @@ def reuse(layout):
     low, high = parts.resistor(cell, "rppd", 119.5, 104.0, 1, 7.4)
     via(cell, "Metal1", "TopMetal2", 118.5, high.bottom, 121.5, high.bottom + 3.0)
     rect(cell, "TopMetal2", 116.0, high.bottom, 118.5, high.bottom + 3.0)
-    via(cell, "Metal1", "TopMetal1", 118.5, 101.0, 121.5, low.top)
-    rect(cell, "TopMetal1", 118.5, 101.0, 147.0, 103.0)
+    rect(cell, "TopMetal1", 124.0, 101.0, 147.0, 103.0)
+    stack_switches(cell, low, high)
 
     # run d2 past Rd2 and down the gap between C2 and Cdamp1
     wire(cell, "TopMetal2", [(m2["drain"].right, m2["drain"].top - 0.5), (D2, m2["drain"].top - 0.5)], 3.0)
@@ -172,6 +178,47 @@ def reuse(layout):
     rect(cell, "Metal1", 110.0, high.bottom, 119.0, RAIL_AB[0] + 0.5)
     via(cell, "Metal1", "Metal5", 110.0, 64.0, 119.0, low.top)
     return cell
+
+
+def stack_switches(cell, low, high):
+    """XSR2, XBST and XPD2 beside R2: R2's supply cut, g2's boost and g2's pull-down."""
+    # cut R2 from vdd with XSR2 below its far end
+    sr2 = parts.switch(cell, "pmos", 123.0, 104.6, 2.0)
+    rect(cell, "Metal2", low.center().x - 0.4, 105.3, sr2["drain"].right, 105.7)
+    rect(cell, "Metal2", low.center().x - 0.4, low.bottom - 0.05, low.center().x + 0.4, 105.7)
+    parts.contact(cell, "Metal1", "Metal2", low.center().x, low.center().y, 0.3)
+
+    # lift g2 with XBST beside R2's g2 end
+    boost = parts.switch(cell, "pmos", 123.0, 112.0, 6.0, 4)
+    rect(cell, "Metal2", high.right + 1.0, boost["drain"].bottom + 0.2, boost["drain"].left + 0.2,
+         boost["drain"].top - 0.2)
+
+    # feed both sources and the well from vdd on a spine at their right
+    spine = rect(cell, "Metal1", 126.5, 101.0, 126.8, boost["source"].top)
+    for device in (sr2, boost):
+        rect(cell, "Metal1", device["source"].left, device["source"].bottom, spine.right, device["source"].top)
+    tap = parts.pcell(cell, "ntap1", {"w": "1u", "l": "9u"}, 127.4, 104.4)
+    rect(cell, "Metal1", spine.left, 104.42, 128.32, 104.9)
+    rect(cell, "NWell", 122.4, 103.9, 128.9, 114.6)
+    via(cell, "Metal1", "TopMetal1", 125.5, 101.0, 128.5, 103.0)
+
+    # hold g2 low with XPD2 above M2's tie ring, its source on the ring
+    pd2 = parts.switch(cell, "nmos", 110.0, 89.4, 1.0, flip=True)
+    rect(cell, "Metal1", pd2["source"].left, 86.5, pd2["source"].right, pd2["source"].top)
+    rect(cell, "Metal2", pd2["drain"].left, pd2["drain"].bottom, pd2["drain"].right, 98.0)
+    via(cell, "Metal2", "TopMetal2", 109.4, 97.5, 112.4, 101.5)
+
+    # join the gates: stack_n to XSR2 and XPD2, boost_n to XBST
+    rect(cell, "Metal1", pd2["gate"].left, pd2["gate"].bottom, 122.3, pd2["gate"].top)
+    rect(cell, "Metal1", 121.9, sr2["gate"].bottom, sr2["gate"].right, sr2["gate"].top)
+    y_pd, y_sr = pd2["gate"].center().y, sr2["gate"].center().y
+    parts.contact(cell, "Metal1", "Metal2", 122.05, y_pd)
+    parts.contact(cell, "Metal1", "Metal2", 122.05, y_sr)
+    rect(cell, "Metal2", 121.85, y_pd, 122.25, y_sr)
+    rect(cell, "Metal1", boost["gate"].left, boost["gate"].bottom, 126.1, boost["gate"].top)
+    parts.contact(cell, "Metal1", "Metal2", 125.9, boost["gate"].center().y)
+    CONTROL["stack_n"] = ("Metal2", pya.DPoint(122.05, y_sr))
+    CONTROL["boost_n"] = ("Metal2", pya.DPoint(125.9, boost["gate"].center().y))
 
 
 def interstage(layout):
@@ -209,9 +256,20 @@ def output(layout):
     low, high = parts.resistor(cell, "rppd", OUT + 75.0, 79.0, 2, 1.83)
     via(cell, "Metal1", "TopMetal2", OUT + 74.5, high.bottom, OUT + 78.5, high.bottom + 2.5)
     rect(cell, "TopMetal2", OUT + 78.5, high.bottom, OUT + 80.0, high.bottom + 2.5)
-    vb3 = via(cell, "Metal1", "TopMetal2", OUT + 69.0, 76.0, OUT + 73.0, low.top)
+    b3 = via(cell, "Metal1", "TopMetal1", OUT + 69.0, 74.0, OUT + 73.0, low.top)
     rect(cell, "Metal1", OUT + 73.0, low.bottom, OUT + 75.5, low.top)
-    label(cell, "TopMetal2", vb3.center().x, vb3.center().y, "vb3")
+
+    # ground R3's far end through Cr right of the g3 trunk, and stack Ck on Cr
+    cr = parts.cmim(cell, COLUMN + 0.6, CR_BOTTOM, 51.6)
+    ck = parts.cmim(cell, COLUMN + 0.6, cr.top + 2.2, 47.6)
+    rect(cell, "TopMetal1", b3.left, b3.bottom, cr.left + 1.0, b3.top)
+    rect(cell, "TopMetal1", ck.left + 2.0, cr.top - 0.5, ck.right - 2.0, ck.bottom + 0.5)
+    rail_end = via(cell, "Metal1", "Metal3", rail.right - 1.0, RAIL_D[0], cr.right - 2.0, RAIL_D[0] + 1.9)
+    for x in (cr.left + 2.0, cr.center().x - 3.0, cr.right - 8.0):
+        via(cell, "Metal3", "Metal5", x, RAIL_D[0], x + 6.0, rail_end.top)
+    label(cell, "TopMetal1", b3.center().x, b3.center().y, "b3")
+    hold_switches(cell, b3)
+    CONTROL["k"] = ("Metal5", ck)
 
     # run d3 above Cdec and down over C4 to its pin
     d3 = m3["drain"]
@@ -222,6 +280,7 @@ def output(layout):
     via(cell, "TopMetal1", "TopMetal2", OUT + 69.0, 21.0, OUT + 74.0, 27.0)
     rect(cell, "Metal5", OUT + 95.0, 34.0, OUT + 101.0, 40.0)
     rfout = via(cell, "Metal5", "TopMetal2", OUT + 97.0, 35.8, OUT + 101.0, 40.0)
+    rect(cell, "TopMetal2", rfout.right, rfout.bottom, RIGHT, rfout.top)
     label(cell, "TopMetal2", rfout.center().x, rfout.center().y, "rfout")
 
     # damp L6 with Rd3 from d3 to vdd
@@ -232,6 +291,43 @@ def output(layout):
     rect(cell, "TopMetal1", OUT + 54.5, 52.0, OUT + 57.5, low.top)
     label(cell, "TopMetal1", OUT + 56.0, 54.0, "vdd")
     return cell
+
+
+def hold_switches(cell, b3):
+    """XSR3 from vb3 to b3 and the pair XQBa, XQBb from b3 to vss, left of R3."""
+    # join b3 to the hold through XSR3, its source up to Cvb3's plate
+    sr3 = parts.switch(cell, "pmos", OUT + 60.0, 78.5, 10.0, 5)
+    rect(cell, "Metal2", sr3["drain"].right - 0.3, 78.5, b3.left + 0.5, 79.0)
+    vb3 = via(cell, "Metal1", "TopMetal2", OUT + 60.0, 80.9, OUT + 63.0, 83.6)
+    rect(cell, "Metal1", sr3["source"].left, sr3["source"].bottom, vb3.right, vb3.bottom + 0.2)
+    wire(cell, "TopMetal2", [(vb3.center().x, vb3.bottom + 1.0), (vb3.center().x, 89.0)], 3.0)
+    via(cell, "TopMetal1", "TopMetal2", vb3.left, 86.0, vb3.right, 89.0)
+    label(cell, "TopMetal2", vb3.center().x, 87.5, "vb3")
+
+    # tie XSR3's well to vdd at Rd3's supply end
+    parts.pcell(cell, "ntap1", {"w": "1u", "l": "3u"}, OUT + 57.0, 78.0)
+    rect(cell, "NWell", OUT + 56.6, 77.3, OUT + 63.6, 81.4)
+    rect(cell, "Metal2", OUT + 57.0, 57.0, OUT + 58.5, 57.8)
+    rect(cell, "Metal2", OUT + 58.0, 57.0, OUT + 58.5, 79.7)
+    rect(cell, "Metal2", OUT + 57.3, 79.2, OUT + 58.5, 79.7)
+    parts.contact(cell, "Metal1", "Metal2", OUT + 57.5, 79.45, 0.4)
+
+    # hold M3 off in power-down with XQBa over XQBb, both gated by pd_i
+    low = parts.switch(cell, "nmos", OUT + 65.0, 75.5, 0.15)
+    high = parts.switch(cell, "nmos", OUT + 67.0, 75.5, 0.15)
+    rect(cell, "Metal2", high["drain"].left, high["drain"].bottom, b3.left + 0.5, high["drain"].top)
+    parts.contact(cell, "Metal1", "Metal2", high["source"].center().x, high["source"].center().y + 0.2, 0.3)
+    rect(cell, "Metal2", low["drain"].left, low["drain"].bottom, high["source"].center().x + 0.15,
+         high["source"].center().y + 0.35)
+    rect(cell, "Metal1", OUT + 63.8, low["source"].bottom, low["source"].right, low["source"].top)
+    parts.contact(cell, "Metal1", "Metal2", OUT + 64.0, low["source"].center().y, 0.4)
+    rect(cell, "Metal2", OUT + 63.8, RAIL_D[0] + 0.5, OUT + 64.2, low["source"].center().y)
+
+    # bring the gates out: pd_i to the pair, sr3_n to XSR3
+    rect(cell, "Metal1", low["gate"].left, low["gate"].bottom, high["gate"].right, low["gate"].top)
+    rect(cell, "Metal1", OUT + 59.2, sr3["gate"].bottom, sr3["gate"].right, sr3["gate"].top)
+    CONTROL["pd_i"] = ("Metal1", pya.DPoint(high["gate"].right - 0.2, low["gate"].center().y))
+    CONTROL["sr3_n"] = ("Metal1", pya.DPoint(OUT + 59.4, sr3["gate"].center().y))
 
 
 def main():
@@ -280,8 +376,6 @@ def main():
     parts.cmim(top, OUT + 8.6, 85.4, 64.0)
     rect(top, "Metal5", CHANNEL_D[0] + 0.5, 100.0, OUT + 9.0, 110.0)
     via(top, "Metal3", "Metal5", CHANNEL_D[0] + 0.5, 100.0, CHANNEL_D[1] - 0.5, 110.0)
-    wire(top, "TopMetal2", [(OUT + 71.0, 77.0), (OUT + 71.0, 88.0)], 3.0)
-    via(top, "TopMetal1", "TopMetal2", OUT + 69.0, 86.0, OUT + 72.5, 90.0)
 
     print("core: drawing vss")
     via(top, "Metal1", "Metal3", CHANNEL_S[0], RAIL_AB[0], CHANNEL_S[1], STRIP["vss"][1])
@@ -350,7 +444,7 @@ def main():
     pin(top, "TopMetal2", vss.left, vss.bottom, vss.right, vss.top, "vss")
     pin(top, "TopMetal2", vss_m1.left, vss_m1.bottom, vss_m1.right, vss_m1.top, "vss")
     pin(top, "TopMetal1", 0.0, 125.0, 2.0, 135.0, "rfin")
-    pin(top, "TopMetal2", OUT + 97.0, 35.8, OUT + 101.0, 40.0, "rfout")
+    pin(top, "TopMetal2", RIGHT - 4.0, 35.8, RIGHT, 40.0, "rfout")
     for name in ("vn", "vp"):
         kind, point, polygon = ports[name]
         piece = polygon & pya.Region(pya.DBox(point.x - 0.5, point.y - 0.5, point.x + 0.5, point.y + 0.5).to_itype(layout.dbu))

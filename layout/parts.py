@@ -8,7 +8,7 @@ LIBRARY = "SG13_dev"
 GRID = 0.005
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
@@ -206,3 +206,87 @@ def nmos(cell, x, y, fingers, finger=2.0, source_top="Metal1", source_height=1.0
     drain = via(cell, "Metal5", drain_top, x, y, x + length, top)
     extent = pya.DBox(x, source.bottom, x + length, gate.top)
     return {"gate": gate, "source": source, "drain": drain, "extent": extent, "length": length}
+
+
+def switch(cell, kind, x, y, width, fingers=1, flip=False):
+    """A small nmos or pmos with its Activ's lower left corner at (x, y).
+
+    The gate fingers are joined by a contacted poly bar below the Activ, or above it when
+    flipped. The source strips (every other one, the first included) rise to a Metal1 bar
+    on the far side from the gate, and the drain strips drop through Via1 to a Metal2 bar
+    over the Activ. Returns the boxes gate (the Metal1 bar), source, drain and activ.
+    """
+    layout = cell.layout()
+    variant = layout.create_cell(kind, LIBRARY, {"w": f"{width:.2f}u", "l": "0.13u", "ng": str(fingers)})
+    local = {}
+    for name in ("Activ", "Metal1", "GatPoly"):
+        found = {(round(s.dbbox().left, 3), round(s.dbbox().bottom, 3), round(s.dbbox().right, 3),
+                  round(s.dbbox().top, 3)) for s in variant.shapes(layer(cell, name)).each() if not s.is_text()}
+        local[name] = sorted(found)
+    height = max(box[3] for box in local["Activ"])
+    if flip:
+        cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(pya.DTrans.M0, pya.DVector(x, y + height))))
+    else:
+        cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(pya.DVector(x, y))))
+
+    def place(x1, y1, x2, y2):
+        if flip:
+            y1, y2 = height - y2, height - y1
+        return pya.DBox(snap(x + x1), snap(y + y1), snap(x + x2), snap(y + y2))
+
+    def put(name, x1, y1, x2, y2):
+        box = place(x1, y1, x2, y2)
+        cell.shapes(layer(cell, name)).insert(box)
+        return box
+
+    # join the gate fingers with a contacted poly bar
+    fingers_box = local["GatPoly"]
+    left, right = fingers_box[0][0], fingers_box[-1][2]
+    if right - left < 0.3:
+        middle = (left + right) / 2
+        left, right = middle - 0.15, middle + 0.15
+    put("GatPoly", left, -0.48, right, max(-0.18, min(box[1] for box in fingers_box)))
+    count = max(1, int((right - left - 0.14 + 0.18) / 0.34 + 1e-6))
+    start = snap((left + right) / 2 - (count * 0.34 - 0.18) / 2)
+    for i in range(count):
+        put("Cont", start + i * 0.34, -0.41, start + i * 0.34 + 0.16, -0.25)
+    bar_left, bar_right = start - 0.05, start + count * 0.34 - 0.18 + 0.05
+    if bar_right - bar_left < 0.5:
+        middle = (bar_left + bar_right) / 2
+        bar_left, bar_right = middle - 0.25, middle + 0.25
+    gate = put("Metal1", bar_left, -0.46, bar_right, -0.20)
+
+    # take the sources to a bar beyond the Activ
+    strips = [box for box in local["Metal1"] if box[2] - box[0] < 0.3]
+    sources, drains = strips[0::2], strips[1::2]
+    for box in sources:
+        put("Metal1", box[0], box[1], box[2], height + 0.55)
+    source = put("Metal1", sources[0][0], height + 0.25, sources[-1][2], height + 0.55)
+
+    # collect the drains on Metal2 over the Activ
+    # A short strip widens to keep Metal1's least area.
+    half = 0.13 if height >= 0.5 else 0.18
+    for box in drains:
+        centre = (box[0] + box[2]) / 2
+        put("Metal1", centre - half, 0.0, centre + half, height)
+        put("Metal2", centre - half, 0.0, centre + half, height)
+        span = place(centre - 0.095, min(0.055, height / 2 - 0.095), centre + 0.095,
+                     max(height - 0.055, height / 2 + 0.095))
+        cuts(cell, "Via1", 0.19, 0.22, span)
+    drain = put("Metal2", (drains[0][0] + drains[0][2]) / 2 - half, 0.0, (drains[-1][0] + drains[-1][2]) / 2 + half,
+                height)
+    activ = place(0.0, 0.0, max(box[2] for box in local["Activ"]), height)
+    return {"gate": gate, "source": source, "drain": drain, "activ": activ}
+
+
+def contact(cell, bottom, top, x, y, pad=0.4):
+    """One cut between each pair of metals from bottom to top, centred at (x, y), on square pads."""
+    first, last = METALS.index(bottom), METALS.index(top)
+    if last > METALS.index("Metal5"):
+        raise ValueError("contact() stops at Metal5")
+    for metal in METALS[first:last + 1]:
+        rect(cell, metal, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+    for metal in METALS[first:last]:
+        name, size = CUTS[metal][:2]
+        rect(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    return pya.DBox(snap(x - pad / 2), snap(y - pad / 2), snap(x + pad / 2), snap(y + pad / 2))
