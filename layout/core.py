@@ -29,6 +29,12 @@ COLUMN = None                  # left edge of the Cr and Ck column, right of the
 RIGHT = None                   # right edge of the core, set by fit_bias
 CR_BOTTOM = 42.6               # Cr's lower edge, clear of rfout's lane
 CONTROL = {}                   # control nets' ends in the blocks: metal and point
+# Metal3 lanes from the left edge over R2's switches, each rising under Cdamp2 to its lane of the bus
+SIDE_LANES = {"stack_n": 106.0, "en": 107.0, "pd": 108.0, "boost_n": 109.0}
+# Metal4 lanes of the bus along the top edge, under the strips and the capacitors' bottom plates
+BUS = {name: 144.3 + 0.6 * i for i, name in
+       enumerate(["en", "pd", "stack_n", "boost_n", "vp", "pd_i", "pd_b", "refs_n", "pass_n", "sr3_n"])}
+LANE = 0.3
 
 
 def bias_cell(layout):
@@ -326,8 +332,40 @@ def hold_switches(cell, b3):
     # bring the gates out: pd_i to the pair, sr3_n to XSR3
     rect(cell, "Metal1", low["gate"].left, low["gate"].bottom, high["gate"].right, low["gate"].top)
     rect(cell, "Metal1", OUT + 59.2, sr3["gate"].bottom, sr3["gate"].right, sr3["gate"].top)
-    CONTROL["pd_i"] = ("Metal1", pya.DPoint(high["gate"].right - 0.2, low["gate"].center().y))
+    rect(cell, "Metal1", OUT + 62.4, low["gate"].bottom, low["gate"].left, low["gate"].top)
+    CONTROL["pd_i"] = ("Metal1", pya.DPoint(OUT + 62.6, low["gate"].center().y))
     CONTROL["sr3_n"] = ("Metal1", pya.DPoint(OUT + 59.4, sr3["gate"].center().y))
+
+
+def control_bus(top):
+    """The control nets: en and pd from the left edge, the bus along the top, the drops to the switches."""
+    # run en and pd from the left edge, stack_n and boost_n from R2's switches, to the rise under Cdamp2
+    rise = {name: SUPPLY + 5.0 - i for i, name in enumerate(SIDE_LANES)}
+    for name, y in SIDE_LANES.items():
+        start = 0.0
+        if name in CONTROL:
+            metal, point = CONTROL[name]
+            rect(top, "Metal3", point.x - 0.2, min(point.y, y), point.x + 0.2, max(point.y, y))
+            parts.contact(top, metal, "Metal3", point.x, point.y)
+            start = point.x - 0.2
+        rect(top, "Metal3", start, y - 0.25, rise[name] + 0.2, y + 0.25)
+        rect(top, "Metal3", rise[name] - 0.2, y - 0.25, rise[name] + 0.2, BUS[name] + 0.2)
+        parts.contact(top, "Metal3", "Metal4", rise[name], BUS[name])
+
+    # run the bus from the rise to the enable cell
+    for name, y in BUS.items():
+        start = rise.get(name, BIAS[0])
+        rect(top, "Metal4", start - 0.2, y - LANE / 2, COLUMN + 56.0, y + LANE / 2)
+
+    # drop pd_i and sr3_n under Cvb3 to the output stage's switches
+    for name, x in (("pd_i", OUT + 53.0), ("sr3_n", OUT + 54.0)):
+        metal, point = CONTROL[name]
+        parts.contact(top, "Metal3", "Metal4", x, BUS[name])
+        rect(top, "Metal3", x - 0.2, point.y - 0.2 if name == "sr3_n" else 73.8, x + 0.2, BUS[name])
+        bend = point.y if name == "sr3_n" else 74.0
+        rect(top, "Metal3", x - 0.2, bend - 0.2, point.x + 0.2, bend + 0.2)
+        rect(top, "Metal3", point.x - 0.2, min(bend, point.y) - 0.2, point.x + 0.2, max(bend, point.y) + 0.2)
+        parts.contact(top, metal, "Metal3", point.x, point.y)
 
 
 def main():
@@ -430,6 +468,9 @@ def main():
     # join R1 to M1's gate
     wire(top, "TopMetal2", [(50.0, 148.5), (50.0, 103.5), (4.4, 103.5), (4.4, 85.0)], 3.0)
 
+    print("core: drawing the control bus")
+    control_bus(top)
+
     print("core: drawing the pins")
     edge = {"top": (HEIGHT - 3.5, HEIGHT), "bottom": (0.0, 3.5)}
     for name, x, side, width in [("n_in", 42.75, "top", 3.5), ("g1", 50.0, "top", 3.0), ("x", 107.0, "top", 6.0),
@@ -444,6 +485,8 @@ def main():
     pin(top, "TopMetal2", vss.left, vss.bottom, vss.right, vss.top, "vss")
     pin(top, "TopMetal2", vss_m1.left, vss_m1.bottom, vss_m1.right, vss_m1.top, "vss")
     pin(top, "TopMetal1", 0.0, 125.0, 2.0, 135.0, "rfin")
+    for name in ("en", "pd"):
+        pin(top, "Metal3", 0.0, SIDE_LANES[name] - 0.25, 2.0, SIDE_LANES[name] + 0.25, name)
     pin(top, "TopMetal2", RIGHT - 4.0, 35.8, RIGHT, 40.0, "rfout")
     for name in ("vn", "vp"):
         kind, point, polygon = ports[name]
