@@ -1,0 +1,669 @@
+# Row placement and channel routing
+
+import collections
+import math
+import re
+
+import pya
+
+from parts import snap
+
+LAYERS = {
+    'activ': (1, 0), 'poly': (5, 0), 'cont': (6, 0), 'nwell': (31, 0),
+    'm1': (8, 0), 'm1pin': (8, 2), 'via1': (19, 0), 'm2': (10, 0), 'via2': (29, 0),
+    'm3': (30, 0), 'via3': (49, 0), 'm4': (50, 0), 'via4': (66, 0), 'm5': (67, 0),
+    'topvia1': (125, 0), 'tm1': (126, 0),
+    'm2label': (10, 25), 'm3label': (30, 25),
+}
+
+MODELS = {'sg13_lv_nmos': 'nmos', 'sg13_lv_pmos': 'pmos', 'rppd': 'rppd', 'cap_cmim': 'cmim'}
+SCALE = {'': 1e6, 'm': 1e3, 'u': 1.0, 'n': 1e-3, 'p': 1e-6}
+
+GAP = 0.3           # between the boxes of neighbouring units
+RESISTOR_GAP = 0.6  # beside an rppd, for its SalBlock and EXTBlock
+WELL_GAP = 0.8      # between units in and out of an n-well (NW.c, NW.d)
+MARGIN = 0.2        # between a row and its channels
+TRACK = 0.29        # track width, a via with 0.05 of metal around
+SPACE = 0.31        # between tracks of one channel
+END = 0.35          # track beyond its last via
+SLOT = 0.3          # grid of trunk positions
+VIA = 0.19
+CUT_PITCH = 0.48    # via arrays, at the space of V1.b1
+STRAP = 3.0         # vdd and vss straps
+EDGE = 2.4          # trunk lanes of vdd and vss on either side of the rows
+TAP_WIDTH = 1.0     # NBL.a for ntap1
+LATCHUP = 19.5      # LU.a, 20 um from any pmos to its n-well's tap
+
+# gate bar under the fingers, relative to the bottom of Activ
+BAR_BOTTOM, BAR_TOP = -0.48, -0.18
+BAR_M1 = (-0.46, -0.20)
+BAR_CONT = (-0.41, -0.25)
+
+Device = collections.namedtuple('Device', 'name kind w l ng nets')
+
+
+class PlanError(Exception):
+    pass
+
+
+def um(value):
+    return '%gu' % value
+
+
+def length(text):
+    """A SPICE length in um."""
+    match = re.fullmatch(r'([-+0-9.eE]+)([a-z]?)', text.lower())
+    if not match or match.group(2) not in SCALE:
+        raise PlanError('cannot read the length ' + text)
+    return round(float(match.group(1)) * SCALE[match.group(2)], 6)
+
+
+def read_subckt(path, name):
+    """The ports and devices of one subcircuit; devices lose the X of their names."""
+    lines = []
+    with open(path) as netlist:
+        for line in netlist:
+            line = line.split('$')[0].rstrip()
+            if line.startswith('+') and lines:
+                lines[-1] += ' ' + line[1:]
+            elif line.strip() and not line.lstrip().startswith('*'):
+                lines.append(line)
+
+    ports, devices = None, []
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == '.subckt' and words[1] == name:
+            ports = words[2:]
+        elif ports is not None and words[0].lower() == '.ends':
+            break
+        elif ports is not None and words[0][0] in 'xX':
+            positional = [w for w in words[1:] if '=' not in w]
+            params = dict(w.split('=', 1) for w in words[1:] if '=' in w)
+            model, nets = positional[-1], tuple(positional[:-1])
+            if model not in MODELS:
+                raise PlanError('%s: %s is a %s, which no row can draw' % (path, words[0], model))
+            if params.get('m', '1') != '1':
+                raise PlanError('%s: %s has m=%s; draw its copies as separate instances' % (path, words[0], params['m']))
+            devices.append(Device(words[0][1:], MODELS[model], length(params['w']), length(params['l']),
+                                  int(params.get('ng', 1)), nets))
+    if ports is None:
+        raise PlanError('%s has no subcircuit %s' % (path, name))
+    return ports, devices
+
+
+class Unit:
+    """One placed thing of a row: a PCell, its extra shapes and its terminals."""
+
+    def __init__(self, cell, shapes, terminals, box, well, gap=GAP):
+        self.cell = cell
+        self.shapes = shapes          # (layer, x1, y1, x2, y2)
+        self.terminals = terminals    # (net, side, x, y, stub width, carries current)
+        self.box = box                # (x1, y1, x2, y2), without well and implant
+        self.well = well              # 'p' in an n-well, else 'n'
+        self.gap = gap                # least space to a neighbour's box
+        self.mirror = False           # drawn upside down
+        self.offset = 0.0             # height of the cell's origin in the unit
+        self.cellbox = cell_box(cell)
+        self.x = 0.0
+        self.y = 0.0
+
+
+def boxes(cell, layout, layer):
+    index = layout.find_layer(pya.LayerInfo(*layer))
+    if index is None:
+        return []
+    found = set()
+    for shape in cell.shapes(index).each():
+        if shape.is_box() or shape.is_polygon() or shape.is_path():
+            b = shape.dbbox()
+            found.add((round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3)))
+    return sorted(found)
+
+
+def cell_box(cell):
+    b = cell.dbbox()
+    return (b.left, b.bottom, b.right, b.top)
+
+
+def union(*groups):
+    every = [b for group in groups for b in group]
+    return (min(b[0] for b in every), min(b[1] for b in every), max(b[2] for b in every), max(b[3] for b in every))
+
+
+def mos_unit(layout, kind, w, l, ng, nets, dummy=False):
+    drain, gate, source, _ = nets
+    cell = layout.create_cell(kind, 'SG13_dev', {'w': um(w), 'l': um(l), 'ng': str(ng)})
+    fingers = boxes(cell, layout, LAYERS['poly'])
+    strips = [b for b in boxes(cell, layout, LAYERS['m1']) if b[2] - b[0] < 0.3]
+    strips.sort(key=lambda b: b[0])
+    terminals = []
+
+    # Take source and drain up from each strip, source first
+    for i, s in enumerate(strips):
+        net = source if i % 2 == 0 else drain
+        terminals.append((net, 'top', snap((s[0] + s[2]) / 2), s[3], 0.16, True))
+
+    # Join the gate fingers with a contacted poly bar below Activ
+    left, right = fingers[0][0], fingers[-1][2]
+    poly_bottom = min(f[1] for f in fingers)
+    if right - left < 0.3:
+        middle = (left + right) / 2
+        left, right = snap(middle - 0.15), snap(middle + 0.15)
+    shapes = [('poly', left, BAR_BOTTOM, right, max(BAR_TOP, poly_bottom))]
+    count = max(1, int((right - left - 0.14 + 0.18) / 0.34 + 1e-6))
+    start = snap((left + right) / 2 - (count * 0.34 - 0.18) / 2)
+    for i in range(count):
+        x = start + i * 0.34
+        shapes.append(('cont', x, BAR_CONT[0], x + 0.16, BAR_CONT[1]))
+    m1_left, m1_right = start - 0.05, start + count * 0.34 - 0.18 + 0.05
+    if m1_right - m1_left < 0.5:
+        middle = (m1_left + m1_right) / 2
+        m1_left, m1_right = snap(middle - 0.25), snap(middle + 0.25)
+    if dummy:
+        # Tie a dummy's gate to its source strip, which keeps its rail out of the channel below
+        s = strips[0]
+        shapes.append(('m1', s[0], BAR_M1[0], m1_right, BAR_M1[1]))
+        shapes.append(('m1', s[0], BAR_M1[0], s[2], s[1] + 0.1))
+    else:
+        shapes.append(('m1', m1_left, BAR_M1[0], m1_right, BAR_M1[1]))
+        terminals.append((gate, 'bottom', snap((m1_left + m1_right) / 2), BAR_M1[0], 0.16, False))
+
+    core = [boxes(cell, layout, LAYERS[name]) for name in ('activ', 'poly', 'm1')]
+    box = union(*core, [s[1:] for s in shapes])
+    return Unit(cell, shapes, terminals, box, 'p' if kind == 'pmos' else 'n')
+
+
+def rppd_unit(layout, w, l, segments, nets):
+    cell = layout.create_cell('rppd', 'SG13_dev', {
+        'w': um(w), 'l': um(snap(l / segments)), 'b': '0',
+        'NumberOfSegments': str(segments), 'SegmentConnection': 'Serial',
+        'SegmentSpacing': um(w + 1.0)})
+    pins = boxes(cell, layout, LAYERS['m1pin'])
+    lower = sorted((p for p in pins if p[3] < 0), key=lambda p: p[0])
+    upper = sorted((p for p in pins if p[1] > 0), key=lambda p: p[0])
+    stub = max(0.2, snap(w - 0.1))
+
+    # Bring out the first segment's lower head and the last segment's free head
+    first = lower[0]
+    terminals = [(nets[0], 'bottom', snap((first[0] + first[2]) / 2), first[1], stub, True)]
+    if segments % 2:
+        last = upper[-1]
+        terminals.append((nets[1], 'top', snap((last[0] + last[2]) / 2), last[3], stub, True))
+    else:
+        last = lower[-1]
+        terminals.append((nets[1], 'bottom', snap((last[0] + last[2]) / 2), last[1], stub, True))
+    return Unit(cell, [], terminals, cell_box(cell), 'n', RESISTOR_GAP)
+
+
+def tap_unit(layout, kind, height, net):
+    cell = layout.create_cell(kind, 'SG13_dev', {'w': um(TAP_WIDTH), 'l': um(height)})
+    metal = boxes(cell, layout, LAYERS['m1'])
+    top = max(b[3] for b in metal)
+
+    # Measure from the tap's nBuLay: Magic reads p+ Activ over a small nBuLay as a pnpMPA.
+    return Unit(cell, [], [(net, 'top', TAP_WIDTH / 2, top, TRACK, True)], cell_box(cell), 'p' if kind == 'ntap1' else 'n')
+
+
+def flip(unit, about=0.0):
+    """Turn a unit upside down about the height given, by default its Activ's lower edge."""
+    def turn(b):
+        return (b[0], 2 * about - b[3], b[2], 2 * about - b[1])
+    unit.mirror = not unit.mirror
+    unit.offset = 2 * about - unit.offset
+    unit.terminals = [(net, 'top' if side == 'bottom' else 'bottom', x, 2 * about - y, stub, current)
+                      for net, side, x, y, stub, current in unit.terminals]
+    unit.shapes = [(name,) + turn(b) for name, *b in unit.shapes]
+    unit.box = turn(unit.box)
+    unit.cellbox = turn(unit.cellbox)
+    return unit
+
+
+def expand(source, devices, rows):
+    """Check that every finger and segment is placed once; return the row entries."""
+    table = {d.name: d for d in devices}
+    placed = {d.name: 0 for d in devices}
+    needed = {d.name: (1 if d.kind == 'rppd' else d.ng) for d in devices}
+    out = []
+    for r, entries in enumerate(rows):
+        row = []
+        for entry in entries:
+            name, _, count = entry.partition(':')
+            if name in ('ptap', 'ntap', 'fill'):
+                row.append((name, None, 0))
+                continue
+            if name.startswith('|'):
+                row.append(('mark', name[1:], 0))
+                continue
+            if name == 'dummy':
+                name, count = count, ''
+            if name not in table:
+                raise PlanError('row %d places %s, which %s does not have' % (r, entry, source))
+            device = table[name]
+            if entry.startswith('dummy:'):
+                row.append(('dummy', device, 1))
+                continue
+            n = int(count) if count else (1 if device.kind == 'rppd' else device.ng)
+            placed[name] += 1 if device.kind == 'rppd' else n
+            row.append(('device', device, n))
+        out.append(row)
+    for name, n in placed.items():
+        if n == 0:
+            raise PlanError('%s has %s, which no row places' % (source, name))
+        if n != needed[name]:
+            raise PlanError('%s placed %d times where it needs %d' % (name, n, needed[name]))
+    return out
+
+
+def make_units(layout, row, flipped, upside_down):
+    units = []
+    height = 0.0
+    for what, device, n in row:
+        if what in ('device', 'dummy') and device.kind in ('nmos', 'pmos'):
+            height = max(height, device.w / device.ng)
+    for what, device, n in row:
+        if what == 'fill':
+            units.append(None)
+        elif what == 'mark':
+            units.append(device)
+        elif what == 'ptap':
+            units.append(tap_unit(layout, 'ptap1', max(height, 2.0), 'vss'))
+        elif what == 'ntap':
+            units.append(tap_unit(layout, 'ntap1', max(height, 2.0), 'vdd'))
+        elif device.kind == 'rppd':
+            units.append(rppd_unit(layout, device.w, device.l, n, device.nets))
+            if device.name in flipped:
+                flip(units[-1], (units[-1].box[1] + units[-1].box[3]) / 2)
+        elif what == 'dummy':
+            rail = 'vss' if device.kind == 'nmos' else 'vdd'
+            units.append(mos_unit(layout, device.kind, device.w / device.ng, device.l, 1, (rail,) * 4, True))
+        else:
+            units.append(mos_unit(layout, device.kind, device.w * n / device.ng, device.l, n, device.nets))
+    if upside_down:
+        for u in units:
+            if isinstance(u, Unit):
+                flip(u)
+    return units
+
+
+def gap(a, b):
+    return max(a.gap, b.gap) if a.well == b.well else WELL_GAP
+
+
+def cut_places(low, high, size=VIA):
+    """Centres of an array of cuts that fits between low and high, at least one."""
+    count = max(1, int((high - low - size) / CUT_PITCH + 1e-6) + 1)
+    start = (low + high) / 2 - (count - 1) * CUT_PITCH / 2
+    return [snap(start + k * CUT_PITCH) for k in range(count)]
+
+
+class Block:
+    """A cell of device rows, each with a routing channel below and above it.
+
+    Units take their terminals down to the channel below or up to the one above on
+    Metal1. Each channel holds Metal2 tracks, packed so that nets whose spans do not meet
+    share a track, and Metal3 trunks join the channels of a net. vdd and vss run on
+    trunks at both edges to straps at the top and the bottom.
+    """
+
+    def __init__(self, layout, name, source, devices, rows, flipped=(), strap=STRAP):
+        self.layout = layout
+        self.strap = strap
+        self.top = layout.create_cell(name)
+        self.layer = {key: layout.layer(*spec) for key, spec in LAYERS.items()}
+        self.source = source
+        for d in devices:
+            if d.kind == 'nmos' and d.nets[3] != 'vss' or d.kind == 'pmos' and d.nets[3] != 'vdd':
+                raise PlanError('%s: the wells and the substrate are tied to vdd and vss only' % d.name)
+
+        # Build the units row by row
+        self.upside_down = [bool(row) and row[0] == 'flip' for row in rows]
+        rows = [row[1:] if down else row for row, down in zip(rows, self.upside_down)]
+        plan = [make_units(layout, row, set(flipped), down)
+                for row, down in zip(expand(source, devices, rows), self.upside_down)]
+        for r, units in enumerate(plan):
+            if None in units and any(isinstance(u, str) for u in units):
+                raise PlanError('row %d has both fill and column marks' % r)
+
+        # Line the marked columns up across rows
+        marks = {}
+        for _ in range(len(plan) + 1):
+            found = {}
+            ends = [self.place(units, marks, found) for units in plan]
+            if found == marks:
+                break
+            marks = found
+        self.inner = max(ends) - EDGE
+        self.width = snap(self.inner + 2 * EDGE)
+
+        # Spread the fill of rows that have it, and centre rows that have neither fill nor marks
+        for units, end in zip(plan, ends):
+            spare = self.inner - (end - EDGE)
+            if None in units:
+                self.place(units, {}, {}, spread=spare / units.count(None))
+            elif not any(isinstance(u, str) for u in units):
+                self.place(units, {}, {}, start=EDGE + spare / 2)
+        self.rows = [[u for u in units if isinstance(u, Unit)] for units in plan]
+        self.check_latchup()
+
+    @staticmethod
+    def place(units, marks, found, start=EDGE, spread=0.0):
+        """Place a row's units from start; returns its end and notes where each mark falls."""
+        x = start
+        previous = pending = None
+        for u in units:
+            if u is None:
+                x += spread
+                continue
+            if isinstance(u, str):
+                pending = u
+                continue
+            left = x + (gap(previous, u) if previous else 0.0)
+            if pending:
+                found[pending] = max(found.get(pending, 0.0), left)
+                left = max(left, marks.get(pending, 0.0))
+                pending = None
+            u.x = snap(left - u.box[0])
+            x = u.x + u.box[2]
+            previous = u
+        return x
+
+    def check_latchup(self):
+        for r, units in enumerate(self.rows):
+            runs = []
+            for u in units:
+                if runs and runs[-1][-1].well == u.well:
+                    runs[-1].append(u)
+                else:
+                    runs.append([u])
+            for run in runs:
+                if run[0].well != 'p':
+                    continue
+                taps = [u for u in run if u.cell.name.startswith('ntap1')]
+                if not taps:
+                    raise PlanError('row %d: an n-well run has no ntap' % r)
+                spans = sorted((t.x + t.box[0], t.x + t.box[2]) for t in taps)
+                for u in run:
+                    left, right = u.x + u.box[0], u.x + u.box[2]
+                    points = [left, right] + [min(max((a[1] + b[0]) / 2, left), right) for a, b in zip(spans, spans[1:])]
+                    far = max(min(max(a - p, p - b, 0) for a, b in spans) for p in points)
+                    if far > LATCHUP:
+                        raise PlanError('row %d: a pmos reaches %.1f um from its ntap (LU.a)' % (r, far))
+
+    def rect(self, name, x1, y1, x2, y2):
+        self.top.shapes(self.layer[name]).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
+                                                          snap(max(x1, x2)), snap(max(y1, y2))))
+
+    def cuts(self, name, x1, y1, x2, y2, size=VIA):
+        """An array of cuts inside the box."""
+        for x in cut_places(min(x1, x2), max(x1, x2), size):
+            for y in cut_places(min(y1, y2), max(y1, y2), size):
+                self.rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def terminals(self, r):
+        """Each terminal of row r: net, channel, x, y, stub width and whether it carries current."""
+        for u in self.rows[r]:
+            for net, side, x, y, stub, current in u.terminals:
+                yield net, 2 * r + (side == 'top'), u.x + x, u.y + y, stub, current
+
+    def make_bands(self):
+        """Group the channels into bands, from the bottom up, with the rows between them.
+
+        Channel 2r lies below row r and 2r+1 above it. The channels between a row drawn
+        upside down and an upright one above it hold the gates of both and share a band.
+        """
+        count = len(self.rows)
+        self.bands, self.band_of, self.merged, self.sequence = [], {}, set(), []
+
+        def add(*channels):
+            for c in channels:
+                self.band_of[c] = len(self.bands)
+            if len(channels) > 1:
+                self.merged.add(len(self.bands))
+            self.sequence.append(('band', len(self.bands)))
+            self.bands.append(channels)
+
+        add(0)
+        for r in range(count):
+            self.sequence.append(('row', r))
+            if r + 1 < count and self.upside_down[r] and not self.upside_down[r + 1]:
+                add(2 * r + 1, 2 * r + 2)
+            else:
+                add(2 * r + 1)
+                if r + 1 < count:
+                    add(2 * r + 2)
+
+    def route(self, ports, wide=None, landings=()):
+        """Route every net; ports maps a signal port to the edge it leaves by.
+
+        wide gives nets a track width where they carry current. landings lists (net, band,
+        x) places where a net that has no trunk must still reach Metal3.
+        """
+        wide = wide or {}
+        self.ports = ports
+        self.make_bands()
+        count, top_band = len(self.rows), len(self.bands) - 1
+
+        # Collect each net's terminals by band
+        reach = collections.defaultdict(lambda: collections.defaultdict(list))
+        current = collections.defaultdict(set)
+        below, above = collections.defaultdict(list), collections.defaultdict(list)
+        for r in range(count):
+            for net, c, x, y, stub, flows in self.terminals(r):
+                b = self.band_of[c]
+                reach[net][b].append(x)
+                if flows:
+                    current[net].add(b)
+                if b in self.merged:
+                    (below if c % 2 else above)[b].append((net, x, max(stub, TRACK) / 2))
+        for net in ports:
+            if net not in reach:
+                raise PlanError('port %s reaches no device' % net)
+        self.widths = {(b, net): wide[net] if net in wide and b in current[net] else TRACK
+                       for net in reach for b in reach[net]}
+        self.trunk_width = {net: wide[net] if net in wide and len(current[net]) > 1 else TRACK for net in reach}
+
+        # Assign trunks: rails at both edges, one Metal3 lane for any other net that spans bands
+        self.trunks = {}
+        taken = []
+        wanted = [(net, min(bands), max(bands), None) for net, bands in reach.items()
+                  if net not in ('vdd', 'vss') and len(bands) > 1]
+        wanted += [(net, b, b, x) for net, b, x in landings if net not in [w[0] for w in wanted]]
+        for net, low, high, at in sorted(wanted, key=lambda w: w[1] - w[2]):
+            half = self.trunk_width[net] / 2
+            slots = [snap(EDGE + half + 0.2 + SLOT * k) for k in range(int((self.width - 2 * EDGE - 0.4 - 2 * half) / SLOT) + 1)]
+            if at is not None:
+                order = sorted(slots, key=lambda s: (abs(s - at), s))
+            else:
+                order = sorted(slots, key=lambda s: (round(self.track_length(reach[net], s), 2), s))
+            for x in order:
+                if all(hi < low or high < lo or abs(x - tx) >= half + th + 0.22 for tx, th, lo, hi in taken):
+                    taken.append((x, half, low, high))
+                    self.trunks[net] = (x, low, high)
+                    break
+            else:
+                raise PlanError('no Metal3 lane left for ' + net)
+
+        # Take each signal port out of the band whose terminals lie nearest its edge
+        self.exits = {}
+        for net, edge in ports.items():
+            if edge == 'left':
+                self.exits[net] = min(reach[net], key=lambda b: (min(reach[net][b]), b))
+            else:
+                self.exits[net] = min(reach[net], key=lambda b: (-max(reach[net][b]), b))
+
+        # Pack each band's tracks
+        self.tracks = []
+        for b in range(len(self.bands)):
+            spans = {}
+            for net, bands in reach.items():
+                if b not in bands:
+                    continue
+                xs = list(bands[b])
+                if net in self.trunks:
+                    xs.append(self.trunks[net][0])
+                if net in ('vdd', 'vss'):
+                    lo, hi = 0.5 - END, self.width - 0.5 + END
+                else:
+                    lo, hi = min(xs) - END, max(xs) + END
+                if self.exits.get(net) == b:
+                    lo, hi = (0.0, hi) if ports[net] == 'left' else (lo, self.width)
+                spans[net] = (max(0.0, lo), min(self.width, hi))
+            self.tracks.append(self.pack(b, spans, below[b], above[b], top_band))
+
+        # Stack straps, bands and rows
+        self.track_y, self.spans = {}, {}
+        self.row_y = [None] * count
+        y = self.strap + (-SPACE / 2 if self.tracks[0] and self.tracks[0][0][0][0] == 'vss' else 0.6)
+        for what, i in self.sequence:
+            if what == 'row':
+                units = self.rows[i]
+                base = snap(y + MARGIN - min(u.box[1] for u in units))
+                for u in units:
+                    u.y = base
+                self.row_y[i] = (base + min(u.box[1] for u in units), base + max(u.box[3] for u in units))
+                y = self.row_y[i][1] + MARGIN
+                continue
+            for track in self.tracks[i]:
+                pitch = max(self.widths[i, net] for net, lo, hi in track) + SPACE
+                for net, lo, hi in track:
+                    self.track_y[i, net] = snap(y + pitch / 2)
+                    self.spans[i, net] = (lo, hi)
+                y += pitch
+        joined = self.tracks[-1] and self.tracks[-1][-1][0][0] == 'vdd'
+        self.height = snap(y + (-SPACE / 2 if joined else 0.6) + self.strap)
+
+    def pack(self, b, spans, below, above, top_band):
+        """Tracks of band b from the bottom up, each a list of (net, lo, hi).
+
+        Nets whose spans do not meet share a track. In a shared gate band, a net whose stub
+        comes up from below next to one that comes down from above takes a lower track.
+        """
+        lower = collections.defaultdict(set)
+        for a, xa, ha in below:
+            for c, xc, hc in above:
+                if a != c and abs(xa - xc) < ha + hc + 0.18:
+                    lower[c].add(a)
+        rails = sorted(net for net in spans if net in ('vss', 'vdd') and b not in self.merged)
+        remaining = sorted((net for net in spans if net not in rails), key=lambda n: (spans[n][0], n))
+        tracks, placed = [], set()
+        while remaining:
+            track, last = [], -1.0
+            for net in remaining:
+                lo, hi = spans[net]
+                if lower[net] <= placed and lo >= last + SPACE:
+                    track.append((net, lo, hi))
+                    last = hi
+            if not track:
+                raise PlanError('band %d: the gate stubs of %s cross each other' % (b, ', '.join(remaining)))
+            placed |= {net for net, lo, hi in track}
+            remaining = [net for net in remaining if net not in placed]
+            tracks.append(track)
+
+        # Put rails next to their row, or against their strap in the outermost bands
+        rails = [[(net,) + spans[net]] for net in rails]
+        channel = self.bands[b][0]
+        if b == 0 or b != top_band and channel % 2 == 1:
+            return rails + tracks
+        return tracks + rails
+
+    @staticmethod
+    def track_length(bands, x):
+        """The length of a net's tracks with its trunk at x."""
+        return sum(max(max(xs), x) - min(min(xs), x) for xs in bands.values())
+
+    def reach(self, net, y):
+        """The place on a net's Metal3 nearest to height y."""
+        x, low, high = self.trunks[net]
+        ys = [self.track_y[b, net] for b in range(low, high + 1) if (b, net) in self.track_y]
+        return x, min(max(y, min(ys)), max(ys))
+
+    def draw(self):
+        width, height = self.width, self.height
+
+        # Draw the units and their stubs down or up to the tracks
+        for r, units in enumerate(self.rows):
+            for u in units:
+                trans = pya.DTrans(pya.DTrans.M0 if u.mirror else pya.DTrans.R0, pya.DVector(u.x, u.y + u.offset))
+                self.top.insert(pya.DCellInstArray(u.cell.cell_index(), trans))
+                for name, x1, y1, x2, y2 in u.shapes:
+                    self.rect(name, u.x + x1, u.y + y1, u.x + x2, u.y + y2)
+            for net, c, x, ty, stub, flows in self.terminals(r):
+                b = self.band_of[c]
+                y = self.track_y[b, net]
+                self.rect('m1', x - stub / 2, ty, x + stub / 2, y)
+                half = max(TRACK, stub) / 2
+                tall = max(TRACK, self.widths[b, net] - 0.1) / 2
+                self.rect('m1', x - half, y - tall, x + half, y + tall)
+                self.cuts('via1', x - half + 0.05, y - tall + 0.05, x + half - 0.05, y + tall - 0.05)
+
+            # Cover each run of pmos and ntaps with one n-well
+            runs = []
+            for u in units:
+                if runs and runs[-1][-1].well == u.well:
+                    runs[-1].append(u)
+                else:
+                    runs.append([u])
+            for run in runs:
+                if run[0].well == 'p':
+                    self.rect('nwell', min(u.x + u.cellbox[0] for u in run), run[0].y + min(u.cellbox[1] for u in run),
+                              max(u.x + u.cellbox[2] for u in run), run[0].y + max(u.cellbox[3] for u in run))
+
+        # Draw the tracks with their trunks' vias, and signal ports to the edge
+        for (b, net), y in self.track_y.items():
+            lo, hi = self.spans[b, net]
+            half = self.widths[b, net] / 2
+            self.rect('m2', lo, y - half, hi, y + half)
+            if net in self.trunks:
+                x = self.trunks[net][0]
+                side = self.trunk_width[net] / 2
+                self.cuts('via2', x - side + 0.05, y - half + 0.05, x + side - 0.05, y + half - 0.05)
+            if net in ('vss', 'vdd'):
+                for x in ((0.5, width - 0.5) if net == 'vss' else (1.5, width - 1.5)):
+                    self.cuts('via2', x - 0.25, y - half + 0.05, x + 0.25, y + half - 0.05)
+            if self.exits.get(net) == b:
+                x = 0.1 if self.ports[net] == 'left' else width - 0.1
+                self.top.shapes(self.layer['m2label']).insert(pya.DText(net, pya.DTrans(snap(x), y)))
+
+        # Draw the signal trunks across their bands
+        for net, (x, low, high) in self.trunks.items():
+            ys = [(self.track_y[b, net], self.widths[b, net]) for b in range(low, high + 1) if (b, net) in self.track_y]
+            side = self.trunk_width[net] / 2
+            bottom, top = min(ys), max(ys)
+            end = (lambda w: w / 2 - 0.05) if side > TRACK / 2 else (lambda w: 0.15)
+            self.rect('m3', x - side, bottom[0] - end(bottom[1]), x + side, top[0] + end(top[1]))
+
+        # Draw the rail trunks and the straps, joined along any rail that runs beside them
+        levels = {net: [y for (b, n), y in self.track_y.items() if n == net] for net in ('vss', 'vdd')}
+        for x in (0.5, width - 0.5):
+            self.rect('m3', x - 0.3, 0, x + 0.3, max(levels['vss'] or [self.strap]) + 0.3)
+        for x in (1.5, width - 1.5):
+            self.rect('m3', x - 0.3, min(levels['vdd'] or [height - self.strap]) - 0.3, x + 0.3, height)
+        low, high = self.strap, height - self.strap
+        first, last = self.tracks[0][0][0], self.tracks[-1][-1][0]
+        if first[0] == 'vss':
+            low = self.track_y[0, 'vss'] + self.widths[0, 'vss'] / 2
+            self.cuts('via2', 2.2, self.track_y[0, 'vss'] - 0.1, width - 2.2, self.track_y[0, 'vss'] + 0.1)
+        if last[0] == 'vdd':
+            band = len(self.bands) - 1
+            high = self.track_y[band, 'vdd'] - self.widths[band, 'vdd'] / 2
+            self.cuts('via2', 2.2, self.track_y[band, 'vdd'] - 0.1, width - 2.2, self.track_y[band, 'vdd'] + 0.1)
+        self.rect('m3', 0, 0, width, low)
+        self.rect('m3', 0, high, width, height)
+        self.top.shapes(self.layer['m3label']).insert(pya.DText('vss', pya.DTrans(width / 2, self.strap / 2)))
+        self.top.shapes(self.layer['m3label']).insert(pya.DText('vdd', pya.DTrans(width / 2, height - self.strap / 2)))
+
+    def cap(self, device, x, y):
+        """A cap_cmim with its cell's lower left corner at (x, y); returns the Metal5 box."""
+        cell = self.layout.create_cell('cmim', 'SG13_dev', {'w': um(device.w), 'l': um(device.l)})
+        b = cell_box(cell)
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(snap(x - b[0]), snap(y - b[1])))))
+        return (snap(x), snap(y), snap(x + b[2] - b[0]), snap(y + b[3] - b[1]))
+
+    def island(self, net, x, y):
+        """Take a net from its Metal3 at (x, y) up to a Metal5 island with TopMetal1 on it."""
+        self.rect('via3', x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        self.rect('m4', x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+        self.rect('via4', x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        self.rect('m5', x - 1.0, y - 1.0, x + 1.0, y + 1.0)
+        self.rect('topvia1', x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+        self.rect('tm1', x - 1.0, y - 1.0, x + 1.0, y + 1.0)
