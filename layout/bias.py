@@ -56,23 +56,17 @@ def draw(layout):
     # Place the capacitor on the vss strap
     cap = caps[0]
     side = cap.w + 1.2
-    left = block.cap(cap, (width - side) / 2, 0.0)
-    plate_top = left[3]
+    plate = block.cap(cap, (width - side) / 2, 0.0)
+    plate_top = plate[3]
 
     # Take the bottom plate down to the strap
-    stack_left, stack_right = left[0] + 2.0, left[2] - 2.0
+    stack_left, stack_right = plate[0] + 2.0, plate[2] - 2.0
     block.rect('m4', stack_left, 0.3, stack_right, STRAP - 0.3)
     block.cuts('via3', stack_left, 0.4, stack_right, STRAP - 0.4)
     block.cuts('via4', stack_left, 0.4, stack_right, STRAP - 0.4)
 
-    # Feed the top plate from an island above it, on its net's trunk
-    x, y = block.reach(cap.nets[0], plate_top + 2.0)
-    if y < plate_top + 2.0:
-        raise PlanError('bias: %s does not reach above its capacitor' % cap.nets[0])
-    block.island(cap.nets[0], x, y)
-    bridge = min(max(x, left[0] + 1.8), left[2] - 1.8)
-    block.rect('tm1', bridge - 1.0, plate_top - 3.0, bridge + 1.0, y + 1.0)
-    block.rect('tm1', min(x, bridge) - 1.0, y - 1.0, max(x, bridge) + 1.0, y + 1.0)
+    # Feed the top plate from an island above it
+    block.feed(cap.nets[0], plate, plate_top + 2.0)
     return top
 
 

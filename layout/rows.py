@@ -32,7 +32,7 @@ CUT_PITCH = 0.48    # via arrays, at the space of V1.b1
 STRAP = 3.0         # vdd and vss straps
 EDGE = 2.4          # trunk lanes of vdd and vss on either side of the rows
 TAP_WIDTH = 1.0     # NBL.a for ntap1
-LATCHUP = 19.5      # LU.a, 20 um from any pmos to its n-well's tap
+LATCHUP = 19.9      # LU.a and LU.b, 20 um from a transistor to its tap
 
 # gate bar under the fingers, relative to the bottom of Activ
 BAR_BOTTOM, BAR_TOP = -0.48, -0.18
@@ -291,9 +291,10 @@ def gap(a, b):
 
 def cut_places(low, high, size=VIA):
     """Centres of an array of cuts that fits between low and high, at least one."""
-    count = max(1, int((high - low - size) / CUT_PITCH + 1e-6) + 1)
-    start = (low + high) / 2 - (count - 1) * CUT_PITCH / 2
-    return [snap(start + k * CUT_PITCH) for k in range(count)]
+    pitch = CUT_PITCH if size == VIA else 2 * size
+    count = max(1, int((high - low - size) / pitch + 1e-6) + 1)
+    start = (low + high) / 2 - (count - 1) * pitch / 2
+    return [snap(start + k * pitch) for k in range(count)]
 
 
 class Block:
@@ -343,7 +344,11 @@ class Block:
             elif not any(isinstance(u, str) for u in units):
                 self.place(units, {}, {}, start=EDGE + spare / 2)
         self.rows = [[u for u in units if isinstance(u, Unit)] for units in plan]
-        self.check_latchup()
+
+    def span(self, net):
+        """The lowest and highest x of a net's terminals."""
+        xs = [u.x + t[2] for units in self.rows for u in units for t in u.terminals if t[0] == net]
+        return min(xs), max(xs)
 
     @staticmethod
     def place(units, marks, found, start=EDGE, spread=0.0):
@@ -368,6 +373,17 @@ class Block:
         return x
 
     def check_latchup(self):
+        """Keep every pmos within 20 um of an ntap in its n-well (LU.a) and each nmos near a ptap (LU.b)."""
+        def outline(u):
+            return (u.x + u.box[0], u.y + u.box[1], u.x + u.box[2], u.y + u.box[3])
+
+        def far(box, taps):
+            points = [(x, y) for y in (box[1], box[3])
+                      for x in [box[0] + k * 0.5 for k in range(int((box[2] - box[0]) / 0.5) + 1)] + [box[2]]]
+            return max(min(math.hypot(max(t[0] - x, x - t[2], 0), max(t[1] - y, y - t[3], 0)) for t in taps)
+                       for x, y in points)
+
+        ptaps = [outline(u) for units in self.rows for u in units if u.cell.name.startswith('ptap1')]
         for r, units in enumerate(self.rows):
             runs = []
             for u in units:
@@ -378,16 +394,17 @@ class Block:
             for run in runs:
                 if run[0].well != 'p':
                     continue
-                taps = [u for u in run if u.cell.name.startswith('ntap1')]
-                if not taps:
-                    raise PlanError('row %d: an n-well run has no ntap' % r)
-                spans = sorted((t.x + t.box[0], t.x + t.box[2]) for t in taps)
+                ntaps = [outline(u) for u in run if u.cell.name.startswith('ntap1')]
                 for u in run:
-                    left, right = u.x + u.box[0], u.x + u.box[2]
-                    points = [left, right] + [min(max((a[1] + b[0]) / 2, left), right) for a, b in zip(spans, spans[1:])]
-                    far = max(min(max(a - p, p - b, 0) for a, b in spans) for p in points)
-                    if far > LATCHUP:
-                        raise PlanError('row %d: a pmos reaches %.1f um from its ntap (LU.a)' % (r, far))
+                    if u.cell.name.startswith('pmos') and (not ntaps or far(outline(u), ntaps) > LATCHUP):
+                        raise PlanError('row %d: a pmos at x = %.1f is too far from its n-well\'s tap (LU.a)' % (r, u.x))
+            # LU.b asks only that some part of each nmos lie within reach of a ptap.
+            for u in units:
+                box = outline(u)
+                near = min((math.hypot(max(t[0] - box[2], box[0] - t[2], 0), max(t[1] - box[3], box[1] - t[3], 0))
+                            for t in ptaps), default=LATCHUP + 1)
+                if u.cell.name.startswith('nmos') and near > LATCHUP:
+                    raise PlanError('row %d: an nmos at x = %.1f is too far from a ptap (LU.b)' % (r, u.x))
 
     def rect(self, name, x1, y1, x2, y2):
         self.top.shapes(self.layer[name]).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
@@ -435,8 +452,8 @@ class Block:
     def route(self, ports, wide=None, landings=()):
         """Route every net; ports maps a signal port to the edge it leaves by.
 
-        wide gives nets a track width where they carry current. landings lists (net, band,
-        x) places where a net that has no trunk must still reach Metal3.
+        wide gives nets a track width where they carry current. landings lists (net, x)
+        places where a net that has no trunk must still reach Metal3, on the one band it has.
         """
         wide = wide or {}
         self.ports = ports
@@ -445,12 +462,14 @@ class Block:
 
         # Collect each net's terminals by band
         reach = collections.defaultdict(lambda: collections.defaultdict(list))
+        extent = collections.defaultdict(list)
         current = collections.defaultdict(set)
         below, above = collections.defaultdict(list), collections.defaultdict(list)
         for r in range(count):
             for net, c, x, y, stub, flows in self.terminals(r):
                 b = self.band_of[c]
                 reach[net][b].append(x)
+                extent[b, net] += [x - max(stub, TRACK) / 2, x + max(stub, TRACK) / 2]
                 if flows:
                     current[net].add(b)
                 if b in self.merged:
@@ -467,7 +486,11 @@ class Block:
         taken = []
         wanted = [(net, min(bands), max(bands), None) for net, bands in reach.items()
                   if net not in ('vdd', 'vss') and len(bands) > 1]
-        wanted += [(net, b, b, x) for net, b, x in landings if net not in [w[0] for w in wanted]]
+        for net, x in landings:
+            if len(reach[net]) == 1:
+                b = next(iter(reach[net]))
+                wanted.append((net, b, b, x))
+                self.trunk_width[net] = max(0.5, wide.get(net, 0.0))
         for net, low, high, at in sorted(wanted, key=lambda w: w[1] - w[2]):
             half = self.trunk_width[net] / 2
             slots = [snap(EDGE + half + 0.2 + SLOT * k) for k in range(int((self.width - 2 * EDGE - 0.4 - 2 * half) / SLOT) + 1)]
@@ -498,13 +521,13 @@ class Block:
             for net, bands in reach.items():
                 if b not in bands:
                     continue
-                xs = list(bands[b])
+                xs = list(extent[b, net])
                 if net in self.trunks:
-                    xs.append(self.trunks[net][0])
+                    xs += [self.trunks[net][0] - self.trunk_width[net] / 2, self.trunks[net][0] + self.trunk_width[net] / 2]
                 if net in ('vdd', 'vss'):
                     lo, hi = 0.5 - END, self.width - 0.5 + END
                 else:
-                    lo, hi = min(xs) - END, max(xs) + END
+                    lo, hi = min(xs) - END + TRACK / 2, max(xs) + END - TRACK / 2
                 if self.exits.get(net) == b:
                     lo, hi = (0.0, hi) if ports[net] == 'left' else (lo, self.width)
                 spans[net] = (max(0.0, lo), min(self.width, hi))
@@ -531,6 +554,7 @@ class Block:
                 y += pitch
         joined = self.tracks[-1] and self.tracks[-1][-1][0][0] == 'vdd'
         self.height = snap(y + (-SPACE / 2 if joined else 0.6) + self.strap)
+        self.check_latchup()
 
     def pack(self, b, spans, below, above, top_band):
         """Tracks of band b from the bottom up, each a list of (net, lo, hi).
@@ -581,6 +605,7 @@ class Block:
         width, height = self.width, self.height
 
         # Draw the units and their stubs down or up to the tracks
+        pads = collections.defaultdict(list)
         for r, units in enumerate(self.rows):
             for u in units:
                 trans = pya.DTrans(pya.DTrans.M0 if u.mirror else pya.DTrans.R0, pya.DVector(u.x, u.y + u.offset))
@@ -589,12 +614,8 @@ class Block:
                     self.rect(name, u.x + x1, u.y + y1, u.x + x2, u.y + y2)
             for net, c, x, ty, stub, flows in self.terminals(r):
                 b = self.band_of[c]
-                y = self.track_y[b, net]
-                self.rect('m1', x - stub / 2, ty, x + stub / 2, y)
-                half = max(TRACK, stub) / 2
-                tall = max(TRACK, self.widths[b, net] - 0.1) / 2
-                self.rect('m1', x - half, y - tall, x + half, y + tall)
-                self.cuts('via1', x - half + 0.05, y - tall + 0.05, x + half - 0.05, y + tall - 0.05)
+                self.rect('m1', x - stub / 2, ty, x + stub / 2, self.track_y[b, net])
+                pads[b, net].append((x - max(TRACK, stub) / 2, x + max(TRACK, stub) / 2))
 
             # Cover each run of pmos and ntaps with one n-well
             runs = []
@@ -607,6 +628,21 @@ class Block:
                 if run[0].well == 'p':
                     self.rect('nwell', min(u.x + u.cellbox[0] for u in run), run[0].y + min(u.cellbox[1] for u in run),
                               max(u.x + u.cellbox[2] for u in run), run[0].y + max(u.cellbox[3] for u in run))
+
+        # Draw the stubs' pads and vias onto the tracks, one pad for stubs of a net that nearly meet
+        for (b, net), spans in pads.items():
+            y = self.track_y[b, net]
+            tall = max(TRACK, self.widths[b, net] - 0.1) / 2
+            spans.sort()
+            groups = [list(spans[0])]
+            for left, right in spans[1:]:
+                if left < groups[-1][1] + 0.18:
+                    groups[-1][1] = max(groups[-1][1], right)
+                else:
+                    groups.append([left, right])
+            for left, right in groups:
+                self.rect('m1', left, y - tall, right, y + tall)
+                self.cuts('via1', left + 0.05, y - tall + 0.05, right - 0.05, y + tall - 0.05)
 
         # Draw the tracks with their trunks' vias, and signal ports to the edge
         for (b, net), y in self.track_y.items():
@@ -629,7 +665,7 @@ class Block:
             ys = [(self.track_y[b, net], self.widths[b, net]) for b in range(low, high + 1) if (b, net) in self.track_y]
             side = self.trunk_width[net] / 2
             bottom, top = min(ys), max(ys)
-            end = (lambda w: w / 2 - 0.05) if side > TRACK / 2 else (lambda w: 0.15)
+            end = (lambda w: max(0.15, w / 2 - 0.05)) if side > TRACK / 2 else (lambda w: 0.15)
             self.rect('m3', x - side, bottom[0] - end(bottom[1]), x + side, top[0] + end(top[1]))
 
         # Draw the rail trunks and the straps, joined along any rail that runs beside them
@@ -659,11 +695,26 @@ class Block:
         self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(snap(x - b[0]), snap(y - b[1])))))
         return (snap(x), snap(y), snap(x + b[2] - b[0]), snap(y + b[3] - b[1]))
 
-    def island(self, net, x, y):
-        """Take a net from its Metal3 at (x, y) up to a Metal5 island with TopMetal1 on it."""
-        self.rect('via3', x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-        self.rect('m4', x - 0.4, y - 0.4, x + 0.4, y + 0.4)
-        self.rect('via4', x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-        self.rect('m5', x - 1.0, y - 1.0, x + 1.0, y + 1.0)
-        self.rect('topvia1', x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-        self.rect('tm1', x - 1.0, y - 1.0, x + 1.0, y + 1.0)
+    def feed(self, net, plate, y, width=0.5):
+        """Feed a capacitor's top plate from a net through an island at height y above it.
+
+        plate is the capacitor's Metal5 box. The island sits over the net's Metal3 where the
+        plate allows, else beside it: Metal4 runs along the trunk's line to height y and then
+        across to the island. Returns the Metal4 and island boxes.
+        """
+        tx, ty = self.reach(net, y)
+        x = snap(min(max(tx, plate[0] + 1.8), plate[2] - 1.8))
+        half, pad = width / 2, max(0.8, width) / 2
+        island = max(2.0, width + 1.0) / 2
+        side = self.trunk_width[net] / 2 - 0.05
+        self.cuts('via3', tx - side, ty - side, tx + side, ty + side)
+        metal4 = [(tx - pad, ty - pad, tx + pad, ty + pad), (tx - half, min(ty, y), tx + half, max(ty, y)),
+                  (min(tx, x) - half, y - half, max(tx, x) + half, y + half), (x - island, y - island, x + island, y + island)]
+        for box in metal4:
+            self.rect('m4', *box)
+        self.cuts('via4', x - island + 0.1, y - island + 0.1, x + island - 0.1, y + island - 0.1)
+        self.rect('m5', x - island, y - island, x + island, y + island)
+        self.cuts('topvia1', x - island + 0.42, y - island + 0.42, x + island - 0.42, y + island - 0.42, 0.42)
+        self.rect('tm1', x - island, y - island, x + island, y + island)
+        self.rect('tm1', x - island, plate[3] - 3.0, x + island, y)
+        return metal4, (x - island, y - island, x + island, y + island)
