@@ -20,7 +20,7 @@ SPEC_LIMITS := --limit "s21_min_db>=9" --limit "flatness_db<=3" --limit "s11_max
 LEADS := 0 0.01n 0.02n 0.03n 0.04n 0.05n 0.06n 0.07n 0.08n 0.09n 0.1n 0.15n 0.2n
 PAIRS := k13 k35 k24 k46 k57 k67
 
-.PHONY: setup sim layout op dr2 ground_lead kick coupling ramps crossings p1db_long plots picture \
+.PHONY: setup sim layout cells op dr2 ground_lead kick coupling ramps crossings p1db_long plots picture \
         model_typ model_reference spectra linearity test pytest signoff pending clean
 
 # install the Python packages in a virtual environment
@@ -44,6 +44,12 @@ sim: layout
 layout:
 	mkdir -p build/gds
 	$(KLAYOUT) -r layout/core.py
+
+# draw the bias and enable cells alone, for their own DRC and LVS
+cells:
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/bias.py
+	$(KLAYOUT) -r layout/enable.py
 
 # print the operating point at every corner and crossing, on the schematic
 op:

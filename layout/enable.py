@@ -18,18 +18,20 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), '..')
 # upside down (flip), so that it shares its gate band with the pmos row above it. An
 # entry NAME:N is a resistor in N serial segments; |NAME lines a column up across rows.
 ROWS = [
-    ['flip', 'ptap', '|a', 'Ni3', 'Ni4', 'Na1', 'Na2', 'No', '|g', 'Ng1', 'Ng2', 'Ng3', 'Ng4', 'Ng5', 'Ng6', 'Ng7', 'Ng8', 'Ng9',
-     '|e', 'Ne', 'Nl1', 'Nl2', 'Nh1', 'Nh2', '|t', 'ptap', '|d', 'Nd1', 'Rd:6', 'Nd2', 'Nd3', '|b', 'Nb1', 'Nb2',
+    ['flip', 'ptap', '|a', 'Ni3', 'Ni4', 'Na1', 'Na2', 'No',
+     '|g', 'Ng1', 'Ng2', 'Ng3', 'Ng4', 'Ng5', 'Ng6', 'Ng7', 'Ng8', 'Ng9', '|e', 'Ne', 'Nl1', 'Nl2', 'Nh1', 'Nh2',
+     '|t', 'ptap', '|d', 'Nd1', 'Rd:6', 'Nd2', 'Nd3', '|b', 'Nb1', 'Nb2',
      '|f', 'Nf1', 'Nf2', 'Nf3', 'Nf4', 'Nf5', 'Nf6', 'ptap'],
-    ['ntap', '|a', 'Pi3', 'Pi4', 'Pa1', 'Pa2', 'Po', '|g', 'Pg1', 'Pg2', 'Pg3', 'Pg4', 'Pg5', 'Pg6', 'Pg7', 'Pg8', 'Pg9',
-     '|e', 'Pe2', 'Pe', 'Pl1', 'Pl2', 'Ph1', 'Ph2', '|t', 'ntap', '|d', 'Pd1', 'Pd2', 'Pd3', '|b', 'Pb1', 'Pb2', 'Pe1', 'Pe2x',
+    ['ntap', '|a', 'Pi3', 'Pi4', 'Pa1', 'Pa2', 'Po',
+     '|g', 'Pg1', 'Pg2', 'Pg3', 'Pg4', 'Pg5', 'Pg6', 'Pg7', 'Pg8', 'Pg9', '|e', 'Pe2', 'Pe', 'Pl1', 'Pl2', 'Ph1', 'Ph2',
+     '|t', 'ntap', '|d', 'Pd1', 'Pd2', 'Pd3', '|b', 'Pb1', 'Pb2', 'Pe1', 'Pe2x',
      '|f', 'Pf1', 'Pf2', 'Pf3', 'Pf4', 'Pf5', 'Pf6', 'ntap'],
     ['flip', 'ptap', '|w', 'Nw1', 'Nw2', 'Np1', 'Np2', 'Nt1', 'Nt2', '|u', 'Nu', 'Nu1', 'Nn1', 'Nn2', 'Nn3', 'ptap',
      '|r', 'Nr1', 'Nr2', 'Nr3', 'Nq1', 'Nq2', 'Ne1', 'Re:6', 'Ne2', 'Rgk:4', 'ptap'],
     ['ntap', '|w', 'Pw', 'Pp1', 'Pp2', 'Pt1', 'Pt2', '|u', 'Pu', 'Pu2', 'Pu1', 'Pn1', 'Pn2', 'Pn3', 'ntap',
      '|r', 'Pq1', 'Pq2', 'Pr', 'ntap'],
     ['flip', 'ptap', '|k', 'Nk1', 'Nk2', 'Nk6', '|c', 'Nc1', 'Nc2', 'Nc3', 'ptap', '|s', 'Ns3', 'Ns4', 'Ns1', 'Ns2',
-     '|fa', 'Nfa', 'Nfb', 'Nk3', 'Rkf:3', 'Nkr1', 'Nkr2', 'Rfc', 'Rk1', 'Rk2', 'ptap'],
+     '|fa', 'Nfa', 'Nfb', 'Nk3', 'Nkr1', 'Nkr2', 'Rfc', 'Rkf:3', 'Rk1', 'Rk2', 'ptap'],
     ['ntap', '|k', 'Pk1', 'Pk2', 'Pk6', '|c', 'Pc1', 'Pc2', 'Pc3', '|s', 'Ps3', 'Ps4', 'Ps1', 'Ps2',
      '|fa', 'Pfa', 'Pfb', 'Pfc', 'ntap', 'Pk3', 'ntap'],
 ]

@@ -83,7 +83,8 @@ def read_subckt(path, name):
             if model not in MODELS:
                 raise PlanError('%s: %s is a %s, which no row can draw' % (path, words[0], model))
             if params.get('m', '1') != '1':
-                raise PlanError('%s: %s has m=%s; draw its copies as separate instances' % (path, words[0], params['m']))
+                raise PlanError('%s: %s has m=%s; draw its copies as separate instances'
+                                % (path, words[0], params['m']))
             devices.append(Device(words[0][1:], MODELS[model], length(params['w']), length(params['l']),
                                   int(params.get('ng', 1)), nets))
     if ports is None:
@@ -181,7 +182,7 @@ def rppd_unit(layout, w, l, segments, nets):
     pins = boxes(cell, layout, LAYERS['m1pin'])
     lower = sorted((p for p in pins if p[3] < 0), key=lambda p: p[0])
     upper = sorted((p for p in pins if p[1] > 0), key=lambda p: p[0])
-    stub = max(0.2, snap(w - 0.1))
+    stub = snap(w) if w >= 2.0 else max(0.2, snap(w - 0.1))
 
     # Bring out the first segment's lower head and the last segment's free head
     first = lower[0]
@@ -201,7 +202,8 @@ def tap_unit(layout, kind, height, net):
     top = max(b[3] for b in metal)
 
     # Measure from the tap's nBuLay: Magic reads p+ Activ over a small nBuLay as a pnpMPA.
-    return Unit(cell, [], [(net, 'top', TAP_WIDTH / 2, top, TRACK, True)], cell_box(cell), 'p' if kind == 'ntap1' else 'n')
+    well = 'p' if kind == 'ntap1' else 'n'
+    return Unit(cell, [], [(net, 'top', TAP_WIDTH / 2, top, TRACK, True)], cell_box(cell), well)
 
 
 def flip(unit, about=0.0):
@@ -237,7 +239,7 @@ def expand(source, devices, rows):
             if name == 'dummy':
                 name, count = count, ''
             if name not in table:
-                raise PlanError('row %d places %s, which %s does not have' % (r, entry, source))
+                raise PlanError('row %d places %s, but %s has no X%s' % (r, entry, source, name))
             device = table[name]
             if entry.startswith('dummy:'):
                 row.append(('dummy', device, 1))
@@ -248,7 +250,7 @@ def expand(source, devices, rows):
         out.append(row)
     for name, n in placed.items():
         if n == 0:
-            raise PlanError('%s has %s, which no row places' % (source, name))
+            raise PlanError('%s has X%s, which no row places' % (source, name))
         if n != needed[name]:
             raise PlanError('%s placed %d times where it needs %d' % (name, n, needed[name]))
     return out
@@ -285,6 +287,17 @@ def make_units(layout, row, flipped, upside_down):
     return units
 
 
+def well_runs(units):
+    """The row's units in runs of one well."""
+    runs = []
+    for u in units:
+        if runs and runs[-1][-1].well == u.well:
+            runs[-1].append(u)
+        else:
+            runs.append([u])
+    return runs
+
+
 def gap(a, b):
     return max(a.gap, b.gap) if a.well == b.well else WELL_GAP
 
@@ -298,12 +311,12 @@ def cut_places(low, high, size=VIA):
 
 
 class Block:
-    """A cell of device rows, each with a routing channel below and above it.
+    """A cell of device rows with routing bands between them.
 
-    Units take their terminals down to the channel below or up to the one above on
-    Metal1. Each channel holds Metal2 tracks, packed so that nets whose spans do not meet
-    share a track, and Metal3 trunks join the channels of a net. vdd and vss run on
-    trunks at both edges to straps at the top and the bottom.
+    Units take their terminals down or up to the band beside them on Metal1. Each band
+    holds Metal2 tracks, packed so that nets whose spans do not meet share a track, and
+    Metal3 trunks join the bands of a net. vdd and vss run on trunks at both edges to
+    straps at the top and the bottom.
     """
 
     def __init__(self, layout, name, source, devices, rows, flipped=(), strap=STRAP):
@@ -311,7 +324,6 @@ class Block:
         self.strap = strap
         self.top = layout.create_cell(name)
         self.layer = {key: layout.layer(*spec) for key, spec in LAYERS.items()}
-        self.source = source
         for d in devices:
             if d.kind == 'nmos' and d.nets[3] != 'vss' or d.kind == 'pmos' and d.nets[3] != 'vdd':
                 raise PlanError('%s: the wells and the substrate are tied to vdd and vss only' % d.name)
@@ -385,19 +397,14 @@ class Block:
 
         ptaps = [outline(u) for units in self.rows for u in units if u.cell.name.startswith('ptap1')]
         for r, units in enumerate(self.rows):
-            runs = []
-            for u in units:
-                if runs and runs[-1][-1].well == u.well:
-                    runs[-1].append(u)
-                else:
-                    runs.append([u])
-            for run in runs:
+            for run in well_runs(units):
                 if run[0].well != 'p':
                     continue
                 ntaps = [outline(u) for u in run if u.cell.name.startswith('ntap1')]
                 for u in run:
                     if u.cell.name.startswith('pmos') and (not ntaps or far(outline(u), ntaps) > LATCHUP):
-                        raise PlanError('row %d: a pmos at x = %.1f is too far from its n-well\'s tap (LU.a)' % (r, u.x))
+                        raise PlanError('row %d: a pmos at x = %.1f is too far from its n-well\'s tap (LU.a)'
+                                        % (r, u.x))
             # LU.b asks only that some part of each nmos lie within reach of a ptap.
             for u in units:
                 box = outline(u)
@@ -493,7 +500,8 @@ class Block:
                 self.trunk_width[net] = max(0.5, wide.get(net, 0.0))
         for net, low, high, at in sorted(wanted, key=lambda w: w[1] - w[2]):
             half = self.trunk_width[net] / 2
-            slots = [snap(EDGE + half + 0.2 + SLOT * k) for k in range(int((self.width - 2 * EDGE - 0.4 - 2 * half) / SLOT) + 1)]
+            lanes = int((self.width - 2 * EDGE - 0.4 - 2 * half) / SLOT) + 1
+            slots = [snap(EDGE + half + 0.2 + SLOT * k) for k in range(lanes)]
             if at is not None:
                 order = sorted(slots, key=lambda s: (abs(s - at), s))
             else:
@@ -523,7 +531,8 @@ class Block:
                     continue
                 xs = list(extent[b, net])
                 if net in self.trunks:
-                    xs += [self.trunks[net][0] - self.trunk_width[net] / 2, self.trunks[net][0] + self.trunk_width[net] / 2]
+                    tx, th = self.trunks[net][0], self.trunk_width[net] / 2
+                    xs += [tx - th, tx + th]
                 if net in ('vdd', 'vss'):
                     lo, hi = 0.5 - END, self.width - 0.5 + END
                 else:
@@ -618,13 +627,7 @@ class Block:
                 pads[b, net].append((x - max(TRACK, stub) / 2, x + max(TRACK, stub) / 2))
 
             # Cover each run of pmos and ntaps with one n-well
-            runs = []
-            for u in units:
-                if runs and runs[-1][-1].well == u.well:
-                    runs[-1].append(u)
-                else:
-                    runs.append([u])
-            for run in runs:
+            for run in well_runs(units):
                 if run[0].well == 'p':
                     self.rect('nwell', min(u.x + u.cellbox[0] for u in run), run[0].y + min(u.cellbox[1] for u in run),
                               max(u.x + u.cellbox[2] for u in run), run[0].y + max(u.cellbox[3] for u in run))
@@ -709,7 +712,8 @@ class Block:
         side = self.trunk_width[net] / 2 - 0.05
         self.cuts('via3', tx - side, ty - side, tx + side, ty + side)
         metal4 = [(tx - pad, ty - pad, tx + pad, ty + pad), (tx - half, min(ty, y), tx + half, max(ty, y)),
-                  (min(tx, x) - half, y - half, max(tx, x) + half, y + half), (x - island, y - island, x + island, y + island)]
+                  (min(tx, x) - half, y - half, max(tx, x) + half, y + half),
+                  (x - island, y - island, x + island, y + island)]
         for box in metal4:
             self.rect('m4', *box)
         self.cuts('via4', x - island + 0.1, y - island + 0.1, x + island - 0.1, y + island - 0.1)

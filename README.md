@@ -246,6 +246,7 @@ Recorded runs, each writing its output to build/records/:
 | target | what it runs |
 |---|---|
 | `make layout` | layout/core.py in KLayout: build/gds/vanlume_core.gds |
+| `make cells` | the bias and enable cells alone: build/gds/vanlume_bias.gds and build/gds/vanlume_enable.gds |
 | `make op` | the operating point with Vds - Vdsat and gm per device, every corner and crossing, on the schematic |
 | `make ramps` | start-up with vdd present at t = 0, and from 10 ns and 1 ms ramps, at the four corners |
 | `make crossings` | sp, p1db and headroom at every crossing under 10 samples (benches/grid.toml) |
@@ -264,8 +265,10 @@ typ`, and `signoff extract signoff/vanlume_core.toml vanlume_core` after a layou
 ## Files
 
 - `ip/`: one block a file, the core, its LVS schematic, the top level and the inductor model.
-- `layout/`: core.py (the core's top cell, the RF blocks and their wiring), bias.py (the bias
-  block from a device table), parts.py (PCell placement, via stacks, wires, pins).
+- `layout/`: core.py (the core's top cell, the RF blocks and their wiring), bias.py and
+  enable.py (the bias block and the enable cell, each from its netlist and a hand-written row
+  plan), rows.py (the row placement and channel routing that they share), parts.py (PCell
+  placement, via stacks, wires, pins).
 - `benches/`: env.spice and one deck a bench (sp, p1db, pulse, startup, headroom, op, idle);
   `benches/bias/` the bias block's own decks; benches/grid.toml, the crossing grid's rows.
 - `model/`: the real-number model (vanlume.sv), its self-checking bench (vanlume_tb.sv),
