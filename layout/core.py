@@ -7,8 +7,9 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bias  # noqa: E402
+import enable  # noqa: E402
 import parts  # noqa: E402
-from parts import via, rect, wire, label, pin  # noqa: E402
+from parts import via, rect, wire, label, pin, snap  # noqa: E402
 
 OUTPUT = "build/gds/vanlume_core.gds"
 DBU = 0.001
@@ -17,6 +18,7 @@ SUPPLY = 154.2                 # left edge of the Cdamp column
 CHANNEL_S = (SUPPLY + 76.2, SUPPLY + 82.2)   # vss, vdd and vb1 beside the bias
 BIAS = (SUPPLY + 83.8, 0.0)    # lower left corner of the bias region
 BIAS_TOP = 121.0               # highest the bias block may reach, below the strip over it
+BIAS_WIDTH = 87.5              # widest the bias block may be before the output stage's pins move
 CHANNEL_D = None               # vss and vdd right of the bias, set by fit_bias
 OUT = None                     # origin of the output stage's coordinates, set by fit_bias
 D2 = SUPPLY - 4.0              # d2 trunk, between C2 and Cdamp1
@@ -26,7 +28,8 @@ RAIL_D = (54.0, RING_D + parts.RING)     # vss rail under M3
 STRIP = {"vdd": (128.0, 136.0), "vss": (140.0, 145.0), "vb3": (145.5, 148.5)}
 VB1_LANE = (95.0, 96.0)
 COLUMN = None                  # left edge of the Cr and Ck column, right of the g3 trunk, set by fit_bias
-RIGHT = None                   # right edge of the core, set by fit_bias
+ENABLE = None                  # the enable cell's box, right of Ck, set by fit_enable
+RIGHT = None                   # right edge of the core, set by fit_enable
 CR_BOTTOM = 42.6               # Cr's lower edge, clear of rfout's lane
 CONTROL = {}                   # control nets' ends in the blocks: metal and point
 # Metal3 lanes from the left edge over R2's switches, each rising under Cdamp2 to its lane of the bus
@@ -35,6 +38,7 @@ SIDE_LANES = {"stack_n": 106.0, "en": 107.0, "pd": 108.0, "boost_n": 109.0}
 BUS = {name: 144.3 + 0.6 * i for i, name in
        enumerate(["en", "pd", "stack_n", "boost_n", "vp", "pd_i", "pd_b", "refs_n", "pass_n", "sr3_n"])}
 LANE = 0.3
+REACH = {}                     # each bus lane's span along x
 
 
 def bias_cell(layout):
@@ -44,21 +48,35 @@ def bias_cell(layout):
 
 
 def fit_bias(extent):
-    """Set the columns right of the bias region from the bias block's extent."""
-    global CHANNEL_D, OUT, COLUMN, RIGHT
-    if extent.height() > BIAS_TOP - BIAS[1]:
-        raise RuntimeError(f"core: the bias block is {extent.height():.1f} um tall, more than its region's "
-                           f"{BIAS_TOP - BIAS[1]:.1f} um")
-    right = BIAS[0] + extent.width()
-    CHANNEL_D = (right + 5.0, right + 11.0)
+    """Check the bias block against its region and set the columns right of it."""
+    global CHANNEL_D, OUT, COLUMN
+    if extent.height() > BIAS_TOP - BIAS[1] or extent.width() > BIAS_WIDTH:
+        raise RuntimeError(f"core: the bias block is {extent.width():.1f} x {extent.height():.1f} um, more than "
+                           f"its region's {BIAS_WIDTH:.1f} x {BIAS_TOP - BIAS[1]:.1f} um")
+    CHANNEL_D = (BIAS[0] + BIAS_WIDTH + 5.0, BIAS[0] + BIAS_WIDTH + 11.0)
     OUT = CHANNEL_D[0]
     COLUMN = OUT + 83.8
-    RIGHT = COLUMN + 115.0
     print(f"core: bias block {extent.width():.1f} x {extent.height():.1f} um at {BIAS[0]:.1f}, {BIAS[1]:.1f}")
 
 
-def bias_ports(cell):
-    """Each labelled port of the bias cell: its metal, its label's place and the polygon under it."""
+def fit_enable(extent):
+    """Place the enable cell right of Ck, under the bus, and set the core's right edge."""
+    global ENABLE, RIGHT
+    top = min(BUS.values()) - LANE / 2 - 0.65
+    left = COLUMN + 57.5
+    ENABLE = pya.DBox(left, top - extent.height(), left + extent.width(), top)
+    RIGHT = snap(ENABLE.right + 2.5)
+    print(f"core: enable cell {extent.width():.1f} x {extent.height():.1f} um at {ENABLE.left:.1f}, {ENABLE.bottom:.1f}")
+
+
+def reach(name, x):
+    """Stretch a bus lane to x."""
+    low, high = REACH.get(name, (x, x))
+    REACH[name] = (min(low, x), max(high, x))
+
+
+def cell_ports(cell, trans=pya.DTrans()):
+    """Each labelled port of a cell placed by trans: its metal, its label's place and the polygon under it."""
     layout = cell.layout()
     found = {}
     for metal in parts.METALS:
@@ -72,7 +90,8 @@ def bias_ports(cell):
                 point = pya.Point(text.text_trans.disp.x, text.text_trans.disp.y)
                 under = polygons.interacting(pya.Region(pya.Box(point, point).enlarged(1, 1)))
                 if not under.is_empty():
-                    found[text.text_string] = (metal, point.to_dtype(layout.dbu), under)
+                    found[text.text_string] = (metal, trans * point.to_dtype(layout.dbu),
+                                               under.transformed(trans.to_itype(layout.dbu)))
     return found
 
 
@@ -338,8 +357,8 @@ def hold_switches(cell, b3):
 
 
 def control_bus(top):
-    """The control nets: en and pd from the left edge, the bus along the top, the drops to the switches."""
-    # run en and pd from the left edge, stack_n and boost_n from R2's switches, to the rise under Cdamp2
+    """en and pd from the left edge, stack_n and boost_n from R2's switches, and the drops to R3's switches."""
+    # run the side lanes to their rises under Cdamp2
     rise = {name: SUPPLY + 5.0 - i for i, name in enumerate(SIDE_LANES)}
     for name, y in SIDE_LANES.items():
         start = 0.0
@@ -351,21 +370,114 @@ def control_bus(top):
         rect(top, "Metal3", start, y - 0.25, rise[name] + 0.2, y + 0.25)
         rect(top, "Metal3", rise[name] - 0.2, y - 0.25, rise[name] + 0.2, BUS[name] + 0.2)
         parts.contact(top, "Metal3", "Metal4", rise[name], BUS[name])
-
-    # run the bus from the rise to the enable cell
-    for name, y in BUS.items():
-        start = rise.get(name, BIAS[0])
-        rect(top, "Metal4", start - 0.2, y - LANE / 2, COLUMN + 56.0, y + LANE / 2)
+        reach(name, rise[name])
 
     # drop pd_i and sr3_n under Cvb3 to the output stage's switches
     for name, x in (("pd_i", OUT + 53.0), ("sr3_n", OUT + 54.0)):
         metal, point = CONTROL[name]
         parts.contact(top, "Metal3", "Metal4", x, BUS[name])
-        rect(top, "Metal3", x - 0.2, point.y - 0.2 if name == "sr3_n" else 73.8, x + 0.2, BUS[name])
         bend = point.y if name == "sr3_n" else 74.0
+        rect(top, "Metal3", x - 0.2, bend - 0.2, x + 0.2, BUS[name])
         rect(top, "Metal3", x - 0.2, bend - 0.2, point.x + 0.2, bend + 0.2)
         rect(top, "Metal3", point.x - 0.2, min(bend, point.y) - 0.2, point.x + 0.2, max(bend, point.y) + 0.2)
         parts.contact(top, metal, "Metal3", point.x, point.y)
+        reach(name, x)
+
+
+def bias_controls(top, ports, extent, shift):
+    """Take the bias block's control ports up to the bus: left-edge ones beside the channel, vp past its right."""
+    # Rise on Metal5 left of the vss channel, the lowest port farthest out, so no stub crosses a rise.
+    names = sorted((n for n in ("pd_i", "pd_b", "refs_n", "pass_n") if n in ports),
+                   key=lambda n: ports[n][1].y)
+    for i, name in enumerate(names):
+        metal, span, at = edge_port(ports, name, "left", extent, shift)
+        x = SUPPLY + 75.0 + 0.6 * i
+        rect(top, metal, x - 0.2, span.bottom, span.right, span.top)
+        parts.contact(top, metal, "Metal5", x, at.y)
+        rect(top, "Metal5", x - LANE / 2, at.y, x + LANE / 2, BUS[name] + 0.2)
+        parts.contact(top, "Metal4", "Metal5", x, BUS[name])
+        reach(name, x)
+
+    # rise from vp on Metal5 in the gap before the vdd and vss channel
+    metal, span, at = edge_port(ports, "vp", "right", extent, shift)
+    x = CHANNEL_D[0] - 2.0
+    rect(top, metal, span.left, span.bottom, x + 0.2, span.top)
+    parts.contact(top, metal, "Metal5", x, at.y)
+    rect(top, "Metal5", x - LANE / 2, at.y, x + LANE / 2, BUS["vp"] + 0.2)
+    parts.contact(top, "Metal4", "Metal5", x, BUS["vp"])
+    reach("vp", x)
+
+
+def side(ports, name, x):
+    """A port's metal, its label's place and the span of its metal where it meets the edge at x."""
+    metal, point, polygon = ports[name]
+    band = pya.DBox(x - 0.05, point.y - 5.0, x + 0.05, point.y + 5.0)
+    touching = polygon & pya.Region(band.to_itype(DBU))
+    if touching.is_empty():
+        raise RuntimeError(f"core: enable port {name} does not reach the cell's edge at {x:.2f}")
+    return metal, point, touching.bbox().to_dtype(DBU)
+
+
+def strap(ports, name):
+    """The strap under a rail's label, without the trunks that join it."""
+    metal, point, polygon = ports[name]
+    band = pya.DBox(point.x - 1000.0, point.y - 0.5, point.x + 1000.0, point.y + 0.5)
+    return metal, (polygon & pya.Region(band.to_itype(DBU))).bbox().to_dtype(DBU)
+
+
+def enable_controls(top, ports):
+    """Join the enable cell to the bus, to Ck's plate, and to vdd and vss."""
+    # rise from the outputs on its left, the lowest port farthest out, so no stub crosses a rise
+    names = sorted((n for n in BUS if n not in ("en", "pd")), key=lambda n: ports[n][1].y)
+    for i, name in enumerate(names):
+        metal, point, span = side(ports, name, ENABLE.left)
+        x = ENABLE.left - 3.0 - 0.6 * (len(names) - 1 - i)
+        rect(top, metal, x - 0.2, span.bottom, span.left + 0.3, span.top)
+        parts.contact(top, metal, "Metal3", x, point.y)
+        rect(top, "Metal3", x - LANE / 2, point.y, x + LANE / 2, BUS[name] + 0.2)
+        parts.contact(top, "Metal3", "Metal4", x, BUS[name])
+        reach(name, x)
+
+    # rise from en and pd on its right, en farthest out
+    for i, name in enumerate(sorted(("en", "pd"), key=lambda n: -ports[n][1].y)):
+        metal, point, span = side(ports, name, ENABLE.right)
+        x = ENABLE.right + 0.8 + 0.6 * i
+        rect(top, metal, span.right - 0.3, span.bottom, x + 0.2, span.top)
+        parts.contact(top, metal, "Metal3", x, point.y)
+        rect(top, "Metal3", x - LANE / 2, point.y, x + LANE / 2, BUS[name] + 0.2)
+        parts.contact(top, "Metal3", "Metal4", x, BUS[name])
+        reach(name, x)
+
+    # drive Ck's plate from k on a wide Metal5 strap
+    metal, point, span = side(ports, "k", ENABLE.left)
+    rect(top, metal, ENABLE.left - 1.6, span.bottom, span.left + 0.3, span.top)
+    k_stack = via(top, metal, "Metal5", ENABLE.left - 1.6, span.bottom, ENABLE.left - 0.2, span.top)
+    plate = CONTROL["k"][1]
+    rect(top, "Metal5", plate.right - 1.0, point.y - 2.5, k_stack.left + 0.2, point.y + 2.5)
+
+    # feed vdd from the channel right of the bias on a wide Metal4 lane into the top strap, clear of k's stack
+    metal, rail = strap(ports, "vdd")
+    lane = (rail.top - 6.0, rail.top)
+    if k_stack.top + 0.5 > lane[0]:
+        raise RuntimeError(f"core: the enable cell's k at {point.y:.2f} leaves no room for its vdd lane")
+    drop = via(top, "Metal4", "TopMetal1", CHANNEL_D[0] + 0.5, STRIP["vdd"][0] + 0.5, CHANNEL_D[1] - 0.5,
+               STRIP["vdd"][1] - 0.5)
+    rect(top, "Metal4", drop.left, min(drop.bottom, lane[0]), drop.right, max(drop.top, lane[1]))
+    rect(top, "Metal4", CHANNEL_D[0] + 0.5, lane[0], ENABLE.left + 6.0, lane[1])
+    via(top, metal, "Metal4", ENABLE.left + 0.5, rail.bottom, ENABLE.left + 6.0, rail.top)
+    rect(top, "Metal4", ENABLE.left + 0.5, lane[0], ENABLE.left + 6.0, rail.top)
+
+    # ground the bottom strap on Cr's bottom plate
+    metal, rail = strap(ports, "vss")
+    via(top, metal, "Metal5", ENABLE.left + 0.5, rail.bottom, ENABLE.left + 6.0, rail.top)
+    rect(top, "Metal5", COLUMN + 50.0, rail.bottom, ENABLE.left + 6.0, rail.top)
+
+
+def bus(top):
+    """Draw each bus lane along the span its ends need."""
+    for name, y in BUS.items():
+        low, high = REACH[name]
+        rect(top, "Metal4", low - 0.2, y - LANE / 2, high + 0.2, y + LANE / 2)
 
 
 def main():
@@ -379,7 +491,14 @@ def main():
     fit_bias(extent)
     shift = pya.DVector(*BIAS) - pya.DVector(extent.p1)
     top.insert(pya.DCellInstArray(bias.cell_index(), pya.DTrans(shift)))
-    ports = bias_ports(bias)
+    ports = cell_ports(bias)
+
+    print("core: drawing the enable cell")
+    enabler = enable.draw(layout)
+    fit_enable(enabler.dbbox())
+    trans = pya.DTrans(pya.DTrans.M90, pya.DVector(ENABLE.right + enabler.dbbox().left,
+                                                   ENABLE.bottom - enabler.dbbox().bottom))
+    top.insert(pya.DCellInstArray(enabler.cell_index(), trans))
 
     print("core: drawing the blocks")
     for cell in (input_match(layout), reuse(layout), interstage(layout), output(layout)):
@@ -470,6 +589,9 @@ def main():
 
     print("core: drawing the control bus")
     control_bus(top)
+    bias_controls(top, ports, extent, shift)
+    enable_controls(top, cell_ports(enabler, trans))
+    bus(top)
 
     print("core: drawing the pins")
     edge = {"top": (HEIGHT - 3.5, HEIGHT), "bottom": (0.0, 3.5)}
