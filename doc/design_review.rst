@@ -217,9 +217,11 @@ The review of the signed-off design and of the plan for duty-cycled operation ga
 R4.8. One reviewer who had no part in the plan then read the plan and the first cut of the
 enable cell against the specification and found D1 to D11. S2 is ``signoff sim
 signoff/vanlume.toml duty hold powerdown --schematic`` at the four corners (duty also at the
-nine crossings, nominal and under 10 samples). R3 and C2 are ``signoff run
-signoff/vanlume.toml`` and ``signoff run signoff/vanlume_core.toml`` in ``.ci/run`` on a
-clean clone of this design, on the extracted core.
+nine crossings, nominal and under 10 samples). S3 is the same three benches on the
+extraction of the drawn core, nominal at the four corners. C2 is ``signoff run
+signoff/vanlume_core.toml`` of the drawn core with its enable cell. The whole sign-off of
+this design (R3) has not been run yet: on the extraction the duty-cycled rows are missed
+(design notes, "On the drawn core"), and they stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -239,21 +241,24 @@ clean clone of this design, on the extracted core.
        vdd, XPD2 holds g2 low); M3 stops on an island b3 behind R3, which Ck moves by 0.42 of
        k's swing, so b3 returns to exactly vb3 at wake. The charge-sharing estimate is beside
        the devices in ip/output.spice and ip/reuse.spice.
-     - R3: duty_gain_loss at the four corners under 10 samples.
-     - fixed
+     - duty_gain_loss: met on the schematic (S2, 10 samples); 0.57 to 0.89 dB on the
+       extraction (S3).
+     - fixed on the schematic; open on the extraction
    * - R4.2
      - After power-down nothing charges the hold capacitors again.
      - serious
      - After pd falls the refresh ramp runs the references into the holds with the passes
        closed and the RF stages off, then an init of about 130 ns joins b3 to its hold.
-     - R3: powerdown_gain_loss (pd falls, one pulse 2 us later).
-     - fixed
+     - powerdown_gain_loss: met on the schematic (S2); 0.57 to 0.89 dB on the extraction (S3),
+       the same as duty, so the wake and not the recharge misses.
+     - fixed on the schematic; open on the extraction
    * - R4.3
      - Power-down left RSD's and the start-up's legs on.
      - serious
      - XQSD cuts RSD, XQS1 cuts MS1's source, XQN and XQP stop the core, XQC and XQB the Ic
        loop, the drain switches the references. The datasheet lists each leg.
-     - R3: powerdown_current_typ (2 uA) and powerdown_current (100 uA).
+     - powerdown_current_typ and powerdown_current: S3 0.057 uA at typ, at most 0.22 uA at
+       the four corners; ``make pdlegs``.
      - fixed
    * - R4.4
      - A 1 ns edge on M3's switch gate gives -20 dB of glitch at typ.
@@ -261,20 +266,23 @@ clean clone of this design, on the extracted core.
      - M3's current is shaped through k, Ck and b3: a ramp of about 1.5 ns from a g3 held
        about 0.5 V under vb3, then a finisher path. The driver's gate resistor went from 3.1
        to 6.4 kohm for margin at fast_cold and at the hot crossings.
-     - R3: wake_glitch at the four corners. S2 at the nine crossings: -21.2 dB or less.
-     - fixed
+     - wake_glitch: S2 at the four corners and nine crossings, -21.2 dB or less; S3 -19.0 dB
+       at typ and fast_cold.
+     - fixed on the schematic; open on the extraction
    * - R4.5
      - A window moved on one clock edge costs 163 pJ at 10 MHz.
      - serious
      - The benches use the half-cycle window, en high from 3.0 ns before the pulse's centre
        to 2.0 ns after. The sequencer comes with the next issue.
-     - R3: energy_10mhz (typ).
+     - energy_10mhz (typ): 140.0 pJ (S2), 144.4 pJ (S3).
      - fixed for the benches; the sequencer is pending
    * - R4.6
      - A common port-ground lead over 0.06 nH makes the amplifier unstable.
      - serious
      - Kept as the datasheet's integration limit; rerun after the RF stages changed.
-     - ``make ground_lead`` on the extraction at the four corners, after this change.
+     - ``make ground_lead`` on the extraction of the drawn core with its enable cell: every
+       figure holds to 0.06 nH at every corner (0.08 nH at typ); mu from 1 GHz 1.261 at
+       0.05 nH, fast_cold.
      - recorded
    * - R4.7
      - meas/*.py opened with usage and option summaries.
@@ -308,8 +316,8 @@ clean clone of this design, on the extracted core.
      - serious
      - The passes stay closed while SR3 is closed; the drain switches open a nanosecond after
        the passes (pass_cd).
-     - R3: hold_gain_loss and powerdown_gain_loss.
-     - fixed
+     - hold_gain_loss and powerdown_gain_loss (S2; open on the extraction, S3).
+     - fixed on the schematic
    * - D4
      - A refresh inside a long en could close the passes before the references settled.
      - serious
@@ -321,43 +329,44 @@ clean clone of this design, on the extracted core.
      - The wake glitch had under 1 dB of margin at fast_cold with low R and C.
      - serious
      - The driver's gate resistor at 6.4 kohm: -24.3 dB at fast_cold (S2).
-     - R3: wake_glitch; S2.
-     - fixed
+     - wake_glitch: S2 met; S3 -19.0 dB at fast_cold.
+     - fixed on the schematic; open on the extraction
    * - D6
      - Inverter delays spread about 2:1 over the corners, so the boost's width and SR3's
        timing move.
      - minor
      - The boost's width comes from an RC (5 kohm, 0.2 pF), and SR3's timing from ramps of
        the bias core's current.
-     - R3: duty_gain_loss at the four corners.
-     - answered
+     - duty_gain_loss at the four corners (S2, S3).
+     - answered on the schematic
    * - D7
      - The energy budget left out the transitions' charge.
      - minor
      - The duty bench measures the window's energy from the supply.
-     - R3: energy_10mhz.
+     - energy_10mhz (S2, S3).
      - answered
    * - D8
      - The drain switches could eat the references' headroom at ss, 1.08 V.
      - minor
      - XSW1 20 um and XSW3 40 um: 30 and 40 mV at the references' currents.
-     - R3: gain_loss rows at slow_hot and slow_cold.
+     - gain_loss rows at slow_hot and slow_cold (S2).
      - fixed
    * - D9
      - A MOS decoupling capacitor leaks at ff, 105 C.
      - minor
      - No MOS decoupling: it also spoiled mu above 1 GHz.
-     - R3: mu_high.
+     - mu_high: S2 on the schematic; not yet run on the extraction of this design.
      - fixed
    * - D10
      - The supply's droop at wake reaches the kick driver.
      - minor
      - The kick's charge leaves the supply as a ramp (gate resistor on the driver).
-     - R3: duty droop_mv, printed.
+     - duty droop_mv: 27 to 52 mV (S2), 20 to 42 mV (S3).
      - answered
    * - D11
      - The duty-cycled benches were slow enough to push CI past 30 minutes.
      - serious
-     - A long maximum step in standby; no step comb; one circuit run twice.
-     - The README's bench times; CI's printed wall time.
-     - fixed
+     - A long maximum step in standby; no step comb; one circuit run twice. On the drawn
+       core with its enable cell every extracted bench is about 2.5 times slower again.
+     - Design notes, "On the drawn core".
+     - open

@@ -334,3 +334,52 @@ under 10 samples (the row's samples):
   standby rows stay at the four corners of the specification's table.
 - glitch_db was -20.18 dB at fast_hot_low and -20.25 dB at sf_hot_high with the kick's gate
   resistor at 4.8 kohm. At 6.4 kohm every crossing reads -21.2 dB or less (note 56).
+
+### On the drawn core
+
+S3 is `signoff sim signoff/vanlume.toml duty hold powerdown --corner C --samples 0` on the
+extraction of the drawn core with its enable cell (0.0802 mm2, 534.8 x 150 um), one run
+each at the four corners.
+
+62. **The wake is late on the extraction, and the duty-cycled rows are missed there.** S3
+   gives gain_loss_db 0.771, 0.573, 0.793 and 0.891 dB (duty) at typ, slow_hot, slow_cold
+   and fast_cold, and the hold and powerdown benches give the same within 0.005 dB, against
+   0.005 to 0.28 dB on the schematic (S2). glitch_db is -19.0 dB at typ and fast_cold, and
+   the duty bench's standby current is 0.390 mA at slow_hot, since 20 ns of standby do not
+   let the stack's and M3's tails die out there (the hold bench reads 0.255 mA after 1 us).
+   Cause, from the typ run's nodes against the always-on run: k starts about 0.4 ns later
+   than on the schematic and approaches vdd with a time constant near 0.35 ns, so at the
+   pulse it is still 24 mV short. b3 follows at 0.42 of it (9 mV low) and g3 lags b3 through
+   R3 (17.5 mV low), while g2 stands 18 mV over vdd and s2 10 mV high from the stack's late
+   start. With en raised 8 ns before the pulse instead of 3 ns the loss falls to 0.29 dB
+   (scratch), so it is settling, not an offset. The drawn wires load the enable cell's
+   outputs: en carries 142 fF of wire from the left edge to the cell at the core's right
+   end, stack_n 144 fF, pass_n 145 fF, refs_n 162 fF, pd_i 214 fF, pd_b 175 fF and vp 293 fF.
+   Attempts, each at typ on the extraction: as drawn, 0.765 dB and -18.6 dB; with on's
+   buffer and the stack's pull-down four times stronger, 0.771 dB and -19.0 dB; with the
+   kick's gate resistor back at 4.8 kohm (scratch, on the extracted netlist), 0.756 dB and
+   -18.1 dB. Not mended: the kick must start earlier and settle faster while its di/dt stays
+   low, which asks for the enable cell beside M3 and the en pin, and a kick path whose
+   timing does not hang on long wires. The rows stay in signoff/pending.
+63. **The drawn enable cell makes every extracted bench slower.** The extraction now holds
+   724 devices and 1709 capacitors, against 418 and 383 for the signed-off core. At typ, run
+   alone on this machine, a pulse run takes 66 s against 26 s before. With six runs at a
+   time, sp took 25 s, p1db 111 s with its 7 plateaus, duty 38 s, hold 42 s and powerdown
+   68 s. The signed-off core's p1db run (14 plateaus) took 99 s here against the 92 s median
+   of the machine that timed R2, so this machine is as fast as that one. The whole sign-off
+   would need about 300 core-minutes, near 40 minutes on 8 cores here and twice that on the
+   slower machine, against CI's 30. Not mended yet.
+64. **Fingers merged into one device do not simulate as the fingers.** Merging the signed-off
+   core's extracted fingers into one device a group (w summed, ng the count, junctions
+   summed) cut a p1db run from 99 to 21 s, but its small-signal gain at typ read 18.16 dB
+   against 14.25 dB for Magic's split fingers and 17.13 dB for the schematic (scratch, p1db
+   at typ). The difference was not traced. It may lie in how the kit's model treats separate
+   fingers against one device of many, or in the merged junction figures, so the project
+   keeps Magic's netlist. Since the 3.4 dB that the README books to "extraction and leads"
+   may partly come from it, it deserves a look of its own.
+65. **The common port-ground lead after the RF stages changed.** `make ground_lead` on the
+   extraction of the drawn core with its enable cell (build/records/ground_lead.txt): every
+   figure holds up to 0.08 nH at typ, 0.1 nH at slow_hot and 0.06 nH at slow_cold and
+   fast_cold. At 0.07 nH S22 reaches -5.995 dB at slow_cold and mu falls to 0.862 at
+   fast_cold. At 0.05 nH, fast_cold gives S21 14.14 dB, S22 -8.05 dB and mu from 1 GHz 1.261.
+   The datasheet's limit of 0.05 nH stands.
