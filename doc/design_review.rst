@@ -216,8 +216,8 @@ Duty-cycled operation
 The review of the signed-off design and of the plan for duty-cycled operation gave R4.1 to
 R4.8. One reviewer who had no part in the plan then read the plan and the first cut of the
 enable cell against the specification and found D1 to D11. S2 is ``signoff sim
-signoff/vanlume.toml duty hold powerdown --schematic`` at the four corners (duty also at the
-nine crossings, nominal and under 10 samples). S3 is the same three benches on the
+signoff/vanlume.toml duty hold powerdown --schematic --samples 0`` at the four corners (duty
+also at the nine crossings). S3 is the same three benches on the
 extraction of the drawn core, nominal at the four corners. C2 is ``signoff run
 signoff/vanlume_core.toml`` of the drawn core with its enable cell. The whole sign-off of
 this design (R3) has not been run yet: on the extraction the duty-cycled rows are missed
@@ -241,7 +241,7 @@ this design (R3) has not been run yet: on the extraction the duty-cycled rows ar
        vdd, XPD2 holds g2 low); M3 stops on an island b3 behind R3, which Ck moves by 0.42 of
        k's swing, so b3 returns to exactly vb3 at wake. The charge-sharing estimate is beside
        the devices in ip/output.spice and ip/reuse.spice.
-     - duty_gain_loss: met on the schematic (S2, 10 samples); 0.57 to 0.89 dB on the
+     - duty_gain_loss: met on the schematic (S2); 0.57 to 0.89 dB on the
        extraction (S3).
      - fixed on the schematic; open on the extraction
    * - R4.2

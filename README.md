@@ -130,6 +130,42 @@ pulse peak at +0.131 dB (R2). Fault F2 (L3 entered ten times too small) makes 6 
 outputs miss. The datasheet's model section gives every parameter, the spectra and the
 linearity record.
 
+### Duty-cycled operation
+
+en and pd are CMOS inputs on the core's left edge and ports of `vanlume_core` and `vanlume`.
+Every bench drives en from the supply and pd from vss through 1 kohm, so every row above runs
+always on.
+
+| state | pd | en | what runs | leaving it |
+|---|---|---|---|---|
+| power-down | 1 | x | nothing | standby 2 us after pd falls, the holds charged again |
+| standby | 0 | 0 | the bias core and start-up; references off; vb1 and vb3 held | active when en rises 3.0 ns before the pulse's centre |
+| active | 0 | 1 | everything, as always on | standby after en falls |
+
+Three benches (benches/duty.spice, hold.spice and powerdown.spice, sharing window.spice)
+run the circuit duty cycled and then always on, in the same run and mismatch draw, and
+meas.duty compares the two pulses. S2 is `signoff sim signoff/vanlume.toml duty hold
+powerdown --schematic --samples 0` at the four corners (the duty bench also at the nine crossings);
+S3 is the same benches on the extraction of the drawn core, nominal.
+
+| row (project) | limit | typ, schematic (S2) | worst, schematic (S2) | typ, extracted (S3) | worst, extracted (S3) |
+|---|---|---|---|---|---|
+| duty_gain_loss | within 0.5 dB | +0.005 dB | +0.277 dB, slow_hot | +0.771 dB, missed | +0.891 dB, fast_cold, missed |
+| hold_gain_loss | within 0.5 dB | +0.005 dB | +0.277 dB, slow_hot | +0.774 dB, missed | +0.895 dB, fast_cold, missed |
+| powerdown_gain_loss | within 0.5 dB | +0.008 dB | +0.283 dB, slow_hot | +0.775 dB, missed | +0.893 dB, fast_cold, missed |
+| standby_current | at most 0.3 mA | 0.173 mA | 0.225 mA, slow_hot | 0.173 mA | 0.390 mA, slow_hot, missed |
+| wake_glitch | at most -20 dB | -24.2 dB | -21.2 dB, fast_hot_low crossing | -19.0 dB, missed | -19.0 dB, fast_cold, missed |
+| powerdown_current_typ | at most 2 uA | 0.056 uA | | 0.057 uA | |
+| powerdown_current | at most 100 uA | 0.056 uA | 0.219 uA, slow_hot | 0.057 uA | 0.220 uA, slow_hot |
+| energy_10mhz | at most 150 pJ | 140.0 pJ | | 144.4 pJ | |
+
+On the schematic every row is met at the four corners. On the extraction the wake is late
+and the gain-loss, glitch and duty standby rows are missed; they stand in signoff/pending
+with the three attempts of the design notes ("On the drawn core"). The drawn core with
+its enable cell passes DRC, LVS, its idle row (15.33 to 17.37 mA, en high) and fault F3
+(C2, `signoff run signoff/vanlume_core.toml`). The whole sign-off of this design on the
+extraction has not passed: see the pending list.
+
 ### Crossings
 
 The crossings of the specification's ranges are project corners in signoff/vanlume.toml,
@@ -232,6 +268,15 @@ the model (114 s a run in R1), which moved OP1dB by at most 0.04 dB over all 73 
 against R2). It still takes 1.4 times its budget, and the whole run stays within the total.
 In R2 the spec check took 1138 s and the faults 93 s; `.ci/run` took 1322 s in all, on a
 clean clone with an empty HOME (22 min 2 s on 8 cores).
+
+With the drawn enable cell the extraction holds 724 devices and 1709 capacitors (418 and 383
+before), and every extracted bench runs about 2.5 times longer: a pulse run takes 66 s at
+typ against 26 s, timed alone on an 8-core AMD EPYC machine at 2.45 GHz, where the
+signed-off core's p1db run took 99 s against R2's 92 s median. p1db now stops after 7
+plateaus of 2 ns, at -8 dBm available (`make p1db_plateaus` compares it with all 14). The
+duty, hold and powerdown benches take 38, 42 and 68 s a run on the extraction (six runs at a
+time). The whole sign-off is not yet within CI's 30 minutes (design notes, "On the drawn
+core").
 
 ## Set-up and use
 

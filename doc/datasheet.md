@@ -523,6 +523,14 @@ transistors' compression was measured at 6 GHz only.
 
 ## Not built or not met
 
+- Duty-cycled operation meets its rows on the schematic of the core only. On the extraction
+  of the drawn core the pulse after a wake comes out 0.57 to 0.89 dB weaker than always on
+  (limit 0.5 dB), the wake glitch reaches -19.0 dB (limit -20 dB) and the standby current
+  20 ns after en falls is 0.39 mA at slow_hot (limit 0.3 mA). Until this is mended, raise en
+  at least 8 ns before the pulse's centre, where the loss is 0.29 dB at typ on the
+  extraction (one scratch run), or keep the amplifier always on.
+- The enable sequencer and the model's en and pd are not built yet.
+
 - The seven inductors are not drawn, and no inductor layout has been simulated. The area with
   inductors is an estimate.
 - The stretch row for output compression (+3 dBm) is missed, at +0.64 dBm in the worst case (R2).
