@@ -164,7 +164,10 @@ and the gain-loss, glitch and duty standby rows are missed; they stand in signof
 with the three attempts of the design notes ("On the drawn core"). The drawn core with
 its enable cell passes DRC, LVS, its idle row (15.33 to 17.37 mA, en high) and fault F3
 (C2, `signoff run signoff/vanlume_core.toml`). The whole sign-off of this design on the
-extraction has not passed: see the pending list.
+extraction (R3, `.ci/run` on a clean clone, 39 min 46 s) meets every locked row of the
+amplifier but ends SIGNOFF FAIL: besides the pending rows, M1's headroom rows are missed at
+the low-R crossings and slow_hot, and the model's sp run found no operating point at
+slow_cold (design notes 66). This design has not landed.
 
 ### Crossings
 

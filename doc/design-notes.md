@@ -383,3 +383,17 @@ each at the four corners.
    fast_cold. At 0.07 nH S22 reaches -5.995 dB at slow_cold and mu falls to 0.862 at
    fast_cold. At 0.05 nH, fast_cold gives S21 14.14 dB, S22 -8.05 dB and mu from 1 GHz 1.261.
    The datasheet's limit of 0.05 nH stands.
+66. **The whole sign-off of this design (R3) finds two more misses.** `.ci/run` on a clean
+   clone of this design with an empty HOME took 39 min 46 s on this machine (284 core-minutes
+   of user time) and ended SIGNOFF FAIL. Every locked row of the amplifier is met on the
+   extraction (lowest S21 10.48 dB, flatness at most 1.62 dB, S22 at most -7.74 dB, OP1dB at
+   least +0.62 dBm, pulse gain at least 11.39 dB, mu from 1 GHz at least 1.267), and the core
+   signs off (C2). Besides the five pending rows, two things fail. M1's headroom rows are
+   missed: the stack current drops by 7.02% for 50 mV less supply at slow_hot_lowres
+   (limit 5.6%), 5.83% at slow_cold_lowres (5.2%) and 4.99% at slow_hot (4.9%). The likely
+   cause is the reference's drain switch XSW1, whose 30 mV takes headroom from MP3 and MP9
+   (D8), so the switch must grow or the headroom be found elsewhere. The model command's sp
+   run at slow_cold found no operating point by gmin or source stepping and fell back to a
+   transient one, which the model bench refuses, so model_agreement has no value there. The
+   enable cell's latches and ramps have no unique DC state, so the decks need a nodeset for
+   them, or the enable cell a defined state at DC.
