@@ -349,8 +349,9 @@ this design (R3) has not been run yet: on the extraction the duty-cycled rows ar
      - The drain switches could eat the references' headroom at ss, 1.08 V.
      - minor
      - XSW1 20 um and XSW3 40 um: 30 and 40 mV at the references' currents.
-     - gain_loss rows at slow_hot and slow_cold (S2).
-     - fixed
+     - R3: M1's headroom rows missed (7.02% against 5.6% at slow_hot_lowres), likely from
+       XSW1's drop.
+     - open
    * - D9
      - A MOS decoupling capacitor leaks at ff, 105 C.
      - minor
