@@ -392,7 +392,11 @@ each at the four corners.
    missed: the stack current drops by 7.02% for 50 mV less supply at slow_hot_lowres
    (limit 5.6%), 5.83% at slow_cold_lowres (5.2%) and 4.99% at slow_hot (4.9%). The likely
    cause is the reference's drain switch XSW1, whose 30 mV takes headroom from MP3 and MP9
-   (D8), so the switch must grow or the headroom be found elsewhere. The model command's sp
+   (D8). On the schematic (headroom, nominal) the drop at slow_hot_lowres is 6.94% with XSW1
+   at 20 um, 5.78% at 40 um and 5.51% at 80 um, where slow_cold_lowres reads 4.90% and
+   slow_hot 4.58%, all within their limits. An 80 um XSW1 does not fit the bias block's
+   present row plan (layout/bias.py stops on LU.b), so the switch stays at 20 um until the
+   rows are planned again. The model command's sp
    run at slow_cold found no operating point by gmin or source stepping and fell back to a
    transient one, which the model bench refuses, so model_agreement has no value there. The
    enable cell's latches and ramps have no unique DC state, so the decks need a nodeset for
