@@ -147,8 +147,7 @@ def plot_duty(path, on_path, out):
     _, en_rise, en_fall = duty.en_window(path, c)
 
     # move the always-on pulse onto the duty-cycled run's time
-    shift = duty.centre(path, "emf", c["time"], c["emf"]) - duty.centre(on_path, "emf", on["time"], on["emf"])
-    t, t_on = c["time"] * 1e9, (on["time"] + shift) * 1e9
+    t, t_on = c["time"] * 1e9, (on["time"] + duty.shift(path, c, on_path, on)) * 1e9
     fig, (top, mid, low) = plt.subplots(3, 1, figsize=(SIZE[0], 5.2), dpi=DPI, sharex=True,
                                        gridspec_kw={"height_ratios": [1, 2.2, 1.6]})
     top.plot(t, c["en"], color="k", lw=1.0)

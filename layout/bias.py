@@ -3,10 +3,8 @@
 import os
 import sys
 
-import pya
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from rows import Block, PlanError, STRAP, read_subckt  # noqa: E402
+from rows import Block, PlanError, STRAP, read_subckt, write_alone  # noqa: E402
 
 CELL = 'vanlume_bias'
 NETLIST = 'ip/bias.spice'
@@ -70,16 +68,5 @@ def draw(layout):
     return top
 
 
-def main():
-    layout = pya.Layout()
-    layout.technology_name = 'sg13g2'
-    layout.dbu = 0.001
-    top = draw(layout)
-    box = top.dbbox()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    layout.write(OUTPUT)
-    print('bias: wrote %s, %.2f x %.2f um' % (OUTPUT, box.width(), box.height()))
-
-
 if __name__ == '__main__':
-    main()
+    write_alone(draw, OUTPUT, 'bias')

@@ -3,11 +3,9 @@
 import os
 import sys
 
-import pya
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from parts import snap  # noqa: E402
-from rows import Block, PlanError, read_subckt  # noqa: E402
+from rows import Block, PlanError, read_subckt, write_alone  # noqa: E402
 
 CELL = 'vanlume_enable'
 NETLIST = 'ip/enable.spice'
@@ -114,16 +112,5 @@ def draw(layout):
     return block.top
 
 
-def main():
-    layout = pya.Layout()
-    layout.technology_name = 'sg13g2'
-    layout.dbu = 0.001
-    top = draw(layout)
-    box = top.dbbox()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    layout.write(OUTPUT)
-    print('enable: wrote %s, %.2f x %.2f um' % (OUTPUT, box.width(), box.height()))
-
-
 if __name__ == '__main__':
-    main()
+    write_alone(draw, OUTPUT, 'enable')

@@ -2,6 +2,7 @@
 
 import collections
 import math
+import os
 import re
 
 import pya
@@ -722,3 +723,15 @@ class Block:
         self.rect('tm1', x - island, y - island, x + island, y + island)
         self.rect('tm1', x - island, plate[3] - 3.0, x + island, y)
         return metal4, (x - island, y - island, x + island, y + island)
+
+
+def write_alone(draw, output, label):
+    """Draw one cell into a layout of its own and write it to output."""
+    layout = pya.Layout()
+    layout.technology_name = 'sg13g2'
+    layout.dbu = 0.001
+    top = draw(layout)
+    box = top.dbbox()
+    os.makedirs(os.path.dirname(output), exist_ok=True)
+    layout.write(output)
+    print('%s: wrote %s, %.2f x %.2f um' % (label, output, box.width(), box.height()))

@@ -57,21 +57,24 @@ def edges(path, name, t, x, vsup, patterns):
     raise RecordError(path, f"{name} {found}; the bench's {name} {need} (edges at half of vsup)")
 
 
-def extent(path, name, t, x, level=EDGE):
-    """First and last sample index where |x| reaches level of its refined peak."""
-    _, peak = waves.peak_abs(t, x)
+def crest(path, name, t, x):
+    """Time and value of the refined peak of |x|, which must not be zero."""
+    at, peak = waves.peak_abs(t, x)
     if peak <= 0:
         raise RecordError(path, f"{name} is zero throughout: no pulse")
+    return at, peak
+
+
+def extent(path, name, t, x, level=EDGE):
+    """First and last sample index where |x| reaches level of its refined peak."""
+    _, peak = crest(path, name, t, x)
     on = np.flatnonzero(np.abs(x) >= level * peak)
     return int(on[0]), int(on[-1])
 
 
-def centre(path, name, t, x):
-    """Time of the refined peak of |x|, the pulse's centre."""
-    at, peak = waves.peak_abs(t, x)
-    if peak <= 0:
-        raise RecordError(path, f"{name} is zero throughout: no pulse")
-    return at
+def shift(path, c, on_path, on):
+    """How much later the duty-cycled run's pulse is centred than the always-on run's."""
+    return crest(path, "emf", c["time"], c["emf"])[0] - crest(on_path, "emf", on["time"], on["emf"])[0]
 
 
 def check_steps(path, t, ta, tb, f):
@@ -81,12 +84,13 @@ def check_steps(path, t, ta, tb, f):
                                 f"({ta:.4g}..{tb:.4g} s): set the transient's maximum step")
 
 
-def pulse(path, c, on_path, on, f, en_rise, en_fall):
+def pulse(path, c, on_path, f, en_rise, en_fall):
     """Gain loss, the duty-cycled peak and the output's extent of the pulse in the en window.
 
     The always-on record is the same circuit's own run with its pulse at another time, so
     its output's extent moves onto the duty-cycled record by the distance between the two
     EMF centres."""
+    on = read_columns(on_path, ON_COLUMNS)
     t, t_on = c["time"], on["time"]
     e0, e1 = extent(path, "emf", t, c["emf"])
     if not en_rise <= t[e0] < t[e1] <= en_fall:
@@ -94,9 +98,9 @@ def pulse(path, c, on_path, on, f, en_rise, en_fall):
                                 f"en window ({en_rise:.4g}..{en_fall:.4g} s)")
 
     # place the always-on output's extent on the duty-cycled record
-    shift = centre(path, "emf", t, c["emf"]) - centre(on_path, "emf", t_on, on["emf"])
+    moved = shift(path, c, on_path, on)
     o0, o1 = extent(on_path, "rfout", t_on, on["rfout"])
-    ta, tb = t_on[o0] + shift, t_on[o1] + shift
+    ta, tb = t_on[o0] + moved, t_on[o1] + moved
     if not en_rise <= ta < tb <= en_fall:
         raise RecordError(on_path, f"the always-on output's pulse, placed on the duty-cycled record "
                                    f"({ta:.4g}..{tb:.4g} s), is not inside the en window "
@@ -108,7 +112,7 @@ def pulse(path, c, on_path, on, f, en_rise, en_fall):
     # ngspice's own step control lengthens the steps in the far tails, where they move no figure.
     s0, s1 = extent(path, "emf", t, c["emf"], STEPPED)
     n0, n1 = extent(on_path, "rfout", t_on, on["rfout"], STEPPED)
-    check_steps(path, t, min(t[s0], t_on[n0] + shift), max(t[s1], t_on[n1] + shift), f)
+    check_steps(path, t, min(t[s0], t_on[n0] + moved), max(t[s1], t_on[n1] + moved), f)
     check_steps(on_path, t_on, t_on[n0], t_on[n1], f)
 
     d0, d1 = int(np.searchsorted(t, ta)), int(np.searchsorted(t, tb, side="right")) - 1
@@ -157,10 +161,9 @@ def en_window(path, c, starts_low=False):
 
 def measure_duty(path, on_path, f=FREQ, asked=STANDBY["duty"]) -> dict[str, float]:
     c = read_columns(path, COLUMNS["duty"])
-    on = read_columns(on_path, ON_COLUMNS)
     t = c["time"]
     en_low, en_rise, en_fall = en_window(path, c)
-    loss, peak, span = pulse(path, c, on_path, on, f, en_rise, en_fall)
+    loss, peak, span = pulse(path, c, on_path, f, en_rise, en_fall)
     current, power = standby(path, c, en_rise, en_low, asked)
 
     # integrate the supply energy over the window
@@ -184,16 +187,14 @@ def measure_duty(path, on_path, f=FREQ, asked=STANDBY["duty"]) -> dict[str, floa
 
 def measure_hold(path, on_path, f=FREQ, asked=STANDBY["hold"]) -> dict[str, float]:
     c = read_columns(path, COLUMNS["hold"])
-    on = read_columns(on_path, ON_COLUMNS)
     en_low, en_rise, en_fall = en_window(path, c)
-    loss, _, _ = pulse(path, c, on_path, on, f, en_rise, en_fall)
+    loss, _, _ = pulse(path, c, on_path, f, en_rise, en_fall)
     current, _ = standby(path, c, en_rise, en_low, asked)
     return {"gain_loss_db": loss, "standby_ma": current * 1e3}
 
 
 def measure_powerdown(path, on_path, f=FREQ, asked=STANDBY["powerdown"]) -> dict[str, float]:
     c = read_columns(path, COLUMNS["powerdown"])
-    on = read_columns(on_path, ON_COLUMNS)
     t = c["time"]
 
     # find pd's fall and how long pd was high before it
@@ -213,7 +214,7 @@ def measure_powerdown(path, on_path, f=FREQ, asked=STANDBY["powerdown"]) -> dict
     if en_rise < pd_fall:
         raise RecordError(path, f"en rises at {en_rise:.4g} s, before pd falls at {pd_fall:.4g} s")
 
-    loss, _, _ = pulse(path, c, on_path, on, f, en_rise, en_fall)
+    loss, _, _ = pulse(path, c, on_path, f, en_rise, en_fall)
     current, _ = standby(path, c, en_rise, pd_fall, asked)
     return {"pd_ua": pd_current * 1e6, "standby_ma": current * 1e3, "gain_loss_db": loss}
 
