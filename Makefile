@@ -40,10 +40,20 @@ sim: layout
 	@echo
 	@cat build/signoff/vanlume.sim.sp/spec/table.md build/signoff/vanlume.sim.pulse/spec/table.md
 
-# draw the core
-layout:
-	mkdir -p build/gds
+# draw the core, extract it and merge each device's fingers into one instance
+# The merged netlist is the one signed off. Both netlists are removed first, so that a layout
+# that no longer matches its schematic leaves none behind: then the target ends without one,
+# and signoff's lvs and pex checks fail on it (fault F3 is caught that way). The extraction
+# runs with the configuration's merged netlist unset, since it does not exist yet.
+EXTRACTED := build/extracted/vanlume_core.spice
+MERGED := build/merged/vanlume_core.spice
+layout: setup
+	mkdir -p build/gds build/merged
+	rm -f $(EXTRACTED) $(MERGED)
 	$(KLAYOUT) -r layout/core.py
+	signoff extract -D merged= signoff/vanlume_core.toml vanlume_core || \
+	  echo "layout: no sign-off netlist, since the drawn core does not match its schematic"
+	if [ -f $(EXTRACTED) ]; then $(PYTHON) layout/merge.py $(EXTRACTED) $(MERGED); fi
 
 # draw the bias and enable cells alone, for their own DRC and LVS
 cells:

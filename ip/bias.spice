@@ -19,18 +19,18 @@ XMN2b vp vn ns  vss sg13_lv_nmos w=12u l=5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=
 XMN2c vp vn ns  vss sg13_lv_nmos w=12u l=5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u           $ unit 3 of 4
 XMN2d vp vn ns  vss sg13_lv_nmos w=12u l=5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u           $ unit 4 of 4
 XRS   ns vss vss rppd w=1u l=10u b=0                                                             $ 2.6k: I0 = 2(1-1/sqrt4)^2/(beta RS^2), ~56 uA at typ
-XMP1  vp vp vdd vdd sg13_lv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u           $ diode; 10u unit fingers at I0/8: low Vov keeps MN2 saturated at ss, 105 C, 1.08 V
-XMP2  vn vp vdd vdd sg13_lv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u           $ 1:1 with MP1, feeds MN1
+XMP1  vp vp vdd vdd sg13_lv_pmos w=10u l=1u ng=1 m=8 as=2.275p ad=1.9p ps=12.95u pd=10.38u       $ diode; 10u unit fingers at I0/8: low Vov keeps MN2 saturated at ss, 105 C, 1.08 V; m = fingers, as ng = 8 would carry one finger's gate fringe
+XMP2  vn vp vdd vdd sg13_lv_pmos w=10u l=1u ng=1 m=8 as=2.275p ad=1.9p ps=12.95u pd=10.38u       $ 1:1 with MP1, feeds MN1
 XRPD  vn vss vss rppd w=0.5u l=120u b=0                                                          $ 62k holds the zero state at 105 C; 50k-90k hold and run at every corner
 
 * start-up
 XMS1  vn su s1 vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u              $ start-up device: feeds vn while su is low; W/L 2 lifts vn past RPD at slow_cold
-XMS2  su vp vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u             $ I0/4 lifts su once the core runs, turning MS1 off
+XMS2  su vp vdd vdd sg13_lv_pmos w=10u l=1u ng=1 m=2 as=3.4p ad=1.9p ps=20.68u pd=10.38u         $ I0/4 lifts su once the core runs, turning MS1 off
 XMS3  su vdd vss vss sg13_lv_nmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u        $ 2-7 uA pull-down of su: outweighs MS2's leakage during the ramp at 105 C
 
 * M1 reference (vb1)
-XMP3  ir1 vp vdd vdd sg13_lv_pmos w=190u l=1u ng=19 as=37.6p ad=37.6p ps=207.5u pd=207.5u        $ I0 share: 19/8 x I0
-XMP9  ir1 pc vdd vdd sg13_lv_pmos w=210u l=1u ng=21 as=41.4p ad=41.4p ps=228.3u pd=228.3u        $ Ic share: 7 x Ic; the mix of the two flattens M1 over process and temperature
+XMP3  ir1 vp vdd vdd sg13_lv_pmos w=10u l=1u ng=1 m=19 as=1.979p ad=1.979p ps=10.92u pd=10.92u   $ I0 share: 19/8 x I0
+XMP9  ir1 pc vdd vdd sg13_lv_pmos w=10u l=1u ng=1 m=21 as=1.971p ad=1.971p ps=10.87u pd=10.87u   $ Ic share: 7 x Ic; the mix of the two flattens M1 over process and temperature
 XMR1a vr1 vr1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ one finger of M1 each (54:4): four draws for a smaller spread
 XMR1b vr1 vr1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMR1c vr1 vr1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -38,9 +38,9 @@ XMR1d vr1 vr1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XC1   vb1 vss cap_cmim w=64u l=64u                                                               $ 6.1 pF: under 7 ohm at 4 GHz, RF ground for R1
 
 * M3 reference (vb3)
-XMP4  ir3 vp vdd vdd sg13_lv_pmos w=390u l=1u ng=39 as=75.6p ad=75.6p ps=415.1u pd=415.1u        $ I0 share: 39/8 x I0
-XMP5  ir3 pc vdd vdd sg13_lv_pmos w=630u l=1u ng=63 as=121.2p ad=121.2p ps=664.2u pd=664.2u      $ Ic share: 21 x Ic
-XMSS  vr3 nd vss vss sg13_lv_nmos w=64u l=2u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u       $ supply share: 16 x MSD taken from MR3; l=2u for a steady ratio at Vds = vb3
+XMP4  ir3 vp vdd vdd sg13_lv_pmos w=10u l=1u ng=1 m=39 as=1.938p ad=1.938p ps=10.64u pd=10.64u   $ I0 share: 39/8 x I0
+XMP5  ir3 pc vdd vdd sg13_lv_pmos w=10u l=1u ng=1 m=63 as=1.924p ad=1.924p ps=10.54u pd=10.54u   $ Ic share: 21 x Ic
+XMSS  vr3 nd vss vss sg13_lv_nmos w=4u l=2u ng=1 m=16 as=0.835p ad=0.76p ps=4.918u pd=4.38u      $ supply share: 16 x MSD taken from MR3; l=2u for a steady ratio at Vds = vb3
 XMR3a vr3 vr3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ one finger of M3 each (68:4): four draws for a smaller spread
 XMR3b vr3 vr3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMR3c vr3 vr3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -50,13 +50,13 @@ XMSD  nd nd vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 XRSD  sd nd vss rppd w=0.5u l=103u b=0                                                          $ 53k sets the supply share; also pulls vb3 down while the core is off
 
 * Ic = Vgs(MV)/RC, a loop slaved to the core
-XMP6  sb vp vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u             $ I0/4 for MV: low gm(MV), so the loop needs less compensation
-XMV   sb a vss vss sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u             $ wide, near weak inversion: its Vgs follows Vth rather than I0
+XMP6  sb vp vdd vdd sg13_lv_pmos w=10u l=1u ng=1 m=2 as=3.4p ad=1.9p ps=20.68u pd=10.38u         $ I0/4 for MV: low gm(MV), so the loop needs less compensation
+XMV   sb a vss vss sg13_lv_nmos w=10u l=1u ng=1 m=4 as=2.65p ad=1.9p ps=15.53u pd=10.38u         $ wide, near weak inversion: its Vgs follows Vth rather than I0
 XMZ   sb vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u       $ weak pull-down (<1 uA): holds the loop off while the core is off
 XCB   sb vss cap_cmim w=52u l=52u                                                                $ 4 pF: dominant pole of the loop (0.6 pF oscillated at typ and fast_cold)
 XMF   pc sb vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u              $ loop driver; its high Vov lowers the loop gain
-XMP7  pc pc vdd vdd sg13_lv_pmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u             $ diode of the Ic mirror, 10u unit fingers
-XMP8  a pc vdd vdd sg13_lv_pmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u              $ 1:1 with MP7, into RC
+XMP7  pc pc vdd vdd sg13_lv_pmos w=10u l=1u ng=1 m=3 as=2.4p ad=2.4p ps=13.81u pd=13.81u         $ diode of the Ic mirror, 10u unit fingers
+XMP8  a pc vdd vdd sg13_lv_pmos w=10u l=1u ng=1 m=3 as=2.4p ad=2.4p ps=13.81u pd=13.81u          $ 1:1 with MP7, into RC
 XRC   a vss vss rppd w=1u l=28u b=0                                                              $ 7.2k: Ic ~ 30 uA at typ
 
 
@@ -64,10 +64,10 @@ XRC   a vss vss rppd w=1u l=28u b=0                                             
 * The references are switched at their PMOS drains, where a switch needs only headroom, and
 * their diodes are parted from the hold capacitors by PMOS passes, since an NMOS pass would
 * not reach 0.83 V from a 1.08 V gate at ss, -40 C.
-XSW1  vr1 refs_n ir1 vdd sg13_lv_pmos w=20u l=0.13u ng=10 as=4.4p ad=4p ps=28.8u pd=24u        $ 0.34 mA for 30 mV
-XSW3  vr3 refs_n ir3 vdd sg13_lv_pmos w=40u l=0.13u ng=20 as=8.4p ad=8p ps=56.8u pd=48u        $ 0.9 mA for 40 mV
-XP1   vb1 pass_n vr1 vdd sg13_lv_pmos w=10u l=0.13u ng=5 as=2.2p ad=2p ps=14.4u pd=12u          $ about 600 ohm; a wider pass puts more charge on the hold as it opens
-XP3   vb3 pass_n vr3 vdd sg13_lv_pmos w=10u l=0.13u ng=5 as=2.2p ad=2p ps=14.4u pd=12u          $ about 600 ohm
+XSW1  vr1 refs_n ir1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=10 as=0.44p ad=0.4p ps=2.88u pd=2.4u $ 0.34 mA for 30 mV
+XSW3  vr3 refs_n ir3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=20 as=0.42p ad=0.4p ps=2.84u pd=2.4u $ 0.9 mA for 40 mV
+XP1   vb1 pass_n vr1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=5 as=0.44p ad=0.4p ps=2.88u pd=2.4u   $ about 600 ohm; a wider pass puts more charge on the hold as it opens
+XP3   vb3 pass_n vr3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=5 as=0.44p ad=0.4p ps=2.88u pd=2.4u   $ about 600 ohm
 
 * power-down
 XQS1  s1 pd_i vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       $ cuts MS1, which su low would leave on against XQN

@@ -14,11 +14,11 @@ XNa2 na1 pd_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XPa1 on_n en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPa2 on_n pd_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNo  on on_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ on drives eight gates and the stack's pull-down
-XPo  on on_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.88p ad=0.8p ps=5.76u pd=4.8u
+XPo  on on_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=2 as=0.44p ad=0.4p ps=2.88u pd=2.4u        $ m = fingers, as ng = 2 would carry one finger's gate fringe
 
 * on delayed by about 1 ns
 XNd1 dn on vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ strong, so that the resistor sets the delay
-XPd1 dn on vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.88p ad=0.8p ps=5.76u pd=4.8u
+XPd1 dn on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=2 as=0.44p ad=0.4p ps=2.88u pd=2.4u
 XRd  dn dr vss rppd w=0.5u l=9.6u b=0                                                                 $ 5 kohm
 XCd  dr vss cap_cmim w=11.5u l=11.5u                                                                  $ 0.2 pF: RC 1 ns
 XNd2 dly dr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -155,20 +155,20 @@ XPf6 refs_n fo vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 * kick: high while en and not pd, or SR3 closed
 * k falls only once SR3 has opened, so that none of the kick reaches the hold. The gate
 * takes en from the pin and drives the kick driver itself, one stage in all.
-XNk1 kh_n en nk1 vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.6p ad=1.6p ps=6.4u pd=6.4u
-XNk2 nk1 pd_b vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.6p ad=1.6p ps=6.4u pd=6.4u
+XNk1 kh_n en nk1 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=4 as=0.4p ad=0.4p ps=1.6u pd=1.6u
+XNk2 nk1 pd_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=4 as=0.4p ad=0.4p ps=1.6u pd=1.6u
 XNk6 kh_n sr3c vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPk1 pk1 en vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.6p ad=1.6p ps=6.4u pd=6.4u
-XPk2 pk1 pd_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.6p ad=1.6p ps=6.4u pd=6.4u
-XPk6 kh_n sr3c pk1 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.6p ad=1.6p ps=6.4u pd=6.4u
+XPk1 pk1 en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=4 as=0.4p ad=0.4p ps=1.6u pd=1.6u
+XPk2 pk1 pd_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=4 as=0.4p ad=0.4p ps=1.6u pd=1.6u
+XPk6 kh_n sr3c pk1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=4 as=0.4p ad=0.4p ps=1.6u pd=1.6u
 
 * kick driver and its shaper
-XNk3 kf kh_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.88p ad=0.8p ps=5.76u pd=4.8u             $ the fall goes through Rkf
+XNk3 kf kh_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=2 as=0.44p ad=0.4p ps=2.88u pd=2.4u         $ the fall goes through Rkf
 XRkf kd kf vss rppd w=1u l=4.6u b=0                                                                   $ 1.26 kohm: M3 stops over about 2 ns
 * The driver's gate comes through Rgk, so that it opens over a few hundred ps and the kick's
 * charge leaves the supply as a ramp, not a step.
 XRgk kh_n khg vss rppd w=0.5u l=12u b=0                                                                $ 6.4 kohm into the driver's 0.1 pF gate: 3.1 kohm left 0.02 dB of glitch margin at fast_cold
-XPk3 kd khg vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24 as=9.6p ad=9.6p ps=38.4u pd=38.4u           $ strong once open, so that the resistors set the rise
+XPk3 kd khg vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=24 as=0.4p ad=0.4p ps=1.6u pd=1.6u          $ strong once open, so that the resistors set the rise
 XRk1 kd k1 vss rppd w=2u l=0.79u b=0                                                                 $ 135 ohm
 XCk1 k1 vss cap_cmim w=14.1u l=14.1u                                                                $ 0.3 pF
 XRk2 k1 k vss rppd w=6u l=0.81u b=0                                                                  $ 46 ohm into k's 2 pF: with Rk1, M3 wakes over about 1 ns
@@ -178,7 +178,7 @@ XNfa fa_n on nfa vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XNfb nfa dly vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPfa fa_n on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPfb fa_n dly vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPfc kg fa_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.6p ad=1.6p ps=6.4u pd=6.4u
+XPfc kg fa_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=4 as=0.4p ad=0.4p ps=1.6u pd=1.6u
 XRfc kg k1 vss rppd w=4u l=0.86u b=0                                                                  $ 72 ohm
 * Once k is under its middle, M3 is nearly off and k1 may fall fast, so that M3's leakage
 * settles within the standby time.

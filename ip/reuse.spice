@@ -4,8 +4,8 @@
 * drain signal to M2's gate, which R2 feeds from vdd, so s2 settles at vdd - Vgs2.
 * Junctions: 2 um fingers, 0.4 um diffusion strips; perimeters leave out the gate edge.
 .subckt vanlume_reuse g1 d1 s2 x g2 d2 vdd vss stack_n boost_n
-XM1 d1 g1 vss vss sg13_lv_nmos w=108u l=0.13u ng=54 ad=21.6p as=22.4p pd=21.6u ps=26.4u   $ 4.2 mA at typ; wide for a low Vdsat under s2
-XM2 d2 g2 s2 vss sg13_lv_nmos w=160u l=0.13u ng=80 ad=32p as=32.8p pd=32u ps=36.8u        $ low Vgs2, so that s2 leaves M1 headroom
+XM1 d1 g1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=54 as=0.4148p ad=0.4p ps=0.4889u pd=0.4u $ 4.2 mA at typ; wide for a low Vdsat under s2; m = fingers, as ng = 54 would carry one finger's gate fringe
+XM2 d2 g2 s2 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=80 as=0.41p ad=0.4p ps=0.46u pd=0.4u    $ low Vgs2, so that s2 leaves M1 headroom
 XC2 s2 s2c cap_cmim w=73u l=73u                 $ 8 pF bypass of s2 (3.3 ohm at 6 GHz)
 XRc2 s2c vss vss rppd w=9u l=0.5u b=0 m=1       $ 22 ohm in series with C2, see below
 XCc d1 xc cap_cmim w=25.6u l=25.6u              $ 0.98 pF from d1, in series with L3 into Cgs2
@@ -22,5 +22,5 @@ XRd2 d2 vdd vss rppd w=2u l=0.91u b=0 m=1       $ 150 ohm across L4; rppd, so ga
 * (Cgs2, Cc's plate through L3, about 1.4 pF) is fed from vdd, not from a hold.
 XSR2 r2 stack_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ cuts R2 from vdd while g2 is held low
 XPD2 g2 stack_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ holds M2 off
-XBST g2 boost_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 as=1.6p ad=1.6p ps=6.4u pd=6.4u           $ lifts g2's 1.4 pF at wake, then R2 holds it
+XBST g2 boost_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=4 as=0.4p ad=0.4p ps=1.6u pd=1.6u     $ lifts g2's 1.4 pF at wake, then R2 holds it
 .ends vanlume_reuse

@@ -83,11 +83,13 @@ def read_subckt(path, name):
             model, nets = positional[-1], tuple(positional[:-1])
             if model not in MODELS:
                 raise PlanError('%s: %s is a %s, which no row can draw' % (path, words[0], model))
-            if params.get('m', '1') != '1':
-                raise PlanError('%s: %s has m=%s; draw its copies as separate instances'
+            # a MOS written as one finger with m = N is drawn as one device of N fingers
+            fingers = int(params.get('m', '1'))
+            if fingers != 1 and (model not in ('sg13_lv_nmos', 'sg13_lv_pmos') or params.get('ng', '1') != '1'):
+                raise PlanError('%s: %s has m=%s; only a one-finger MOS may carry m'
                                 % (path, words[0], params['m']))
-            devices.append(Device(words[0][1:], MODELS[model], length(params['w']), length(params['l']),
-                                  int(params.get('ng', 1)), nets))
+            devices.append(Device(words[0][1:], MODELS[model], length(params['w']) * fingers, length(params['l']),
+                                  int(params.get('ng', 1)) * fingers, nets))
     if ports is None:
         raise PlanError('%s has no subcircuit %s' % (path, name))
     return ports, devices
