@@ -9,6 +9,7 @@ SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg]?)", re.I)
 JUNCTIONS = ("ad", "pd", "as", "ps")
 AREAS = ("ad", "as")
+SWAPPED = {"ad": "as", "pd": "ps", "as": "ad", "ps": "pd"}
 SIZES = ("w", "l")
 
 
@@ -38,7 +39,7 @@ def joined(lines):
 
 def parse_mos(words, where):
     """Name, nets (d g s b), model and parameters of a MOS instance line."""
-    if len(words) < 6 or any("=" in w for w in words[1:6]):
+    if len(words) < 6 or any("=" in w for w in words[1:6]) or not MOS.match(words[5]):
         raise MergeError(f"{where}: a MOS instance needs four nets and a model")
     params = {}
     for word in words[6:]:
@@ -77,13 +78,14 @@ def merge(text, source="netlist"):
     for line_number, line in joined(text.splitlines()):
         where = f"{source}, line {line_number}"
         words = line.split()
-        if not words or words[0].startswith("*"):
+        # pass comments and the subcircuit's lines through
+        if not words or words[0].startswith("*") or words[0].lower() in (".subckt", ".ends", ".end"):
             out.append(line)
             continue
-        if words[0].lower() in (".subckt", ".ends", ".end"):
-            out.append(line)
-            continue
-        if words[0][0].lower() == "x" and len(words) > 5 and MOS.match(words[5]):
+
+        # group each MOS finger with the device it belongs to
+        first = next((k for k, w in enumerate(words) if "=" in w), len(words))
+        if words[0][0].lower() == "x" and MOS.match(words[first - 1]):
             name, (drain, gate, source_net, bulk), model, params = parse_mos(words, where)
             others = tuple(sorted((k, v) for k, v in params.items() if k not in JUNCTIONS + ("m",)))
             key = (model, frozenset((drain, source_net)), gate, bulk, others)
@@ -94,18 +96,17 @@ def merge(text, source="netlist"):
                          "params": params, "m": 0, "sums": dict.fromkeys(JUNCTIONS, 0.0)}
                 groups[key] = group
                 out.append(group)
-            # Take the junctions of a finger drawn the other way round from its source side.
-            same = drain == group["nets"][0]
-            pairs = (("ad", "ad"), ("pd", "pd"), ("as", "as"), ("ps", "ps")) if same else \
-                (("ad", "as"), ("pd", "ps"), ("as", "ad"), ("ps", "pd"))
-            for target, taken in pairs:
-                group["sums"][target] += count * number(params[taken], where)
+            # take the junctions of a finger drawn the other way round from its other side
+            flipped = drain != group["nets"][0]
+            for key in JUNCTIONS:
+                group["sums"][key] += count * number(params[SWAPPED[key] if flipped else key], where)
             group["m"] += count
             fingers += count
             continue
         check_other(words, where)
         out.append(line)
 
+    # write each device once, where its first finger stood
     lines = []
     for item in out:
         if isinstance(item, str):
