@@ -20,7 +20,7 @@ SPEC_LIMITS := --limit "s21_min_db>=9" --limit "flatness_db<=3" --limit "s11_max
 LEADS := 0 0.01n 0.02n 0.03n 0.04n 0.05n 0.06n 0.07n 0.08n 0.09n 0.1n 0.15n 0.2n
 PAIRS := k13 k35 k24 k46 k57 k67
 
-.PHONY: setup sim layout cells op pdlegs dr2 ground_lead kick coupling ramps crossings p1db_long p1db_plateaus plots duty_plot picture \
+.PHONY: setup sim layout cells op pdlegs dr2 ground_lead kick coupling ramps crossings merged_check p1db_long p1db_plateaus plots duty_plot picture \
         model_typ model_reference spectra linearity test pytest signoff pending clean
 
 # install the Python packages in a virtual environment
@@ -120,6 +120,22 @@ ramps: layout
 crossings: layout
 	mkdir -p $(RECORDS)
 	signoff sim benches/grid.toml sp p1db headroom --samples 10 | tee $(RECORDS)/crossings.txt
+
+# run sp and p1db on the merged netlist and on Magic's own, one device a finger, at two corners
+MERGE_CORNERS := typ slow_hot
+merged_check: layout
+	mkdir -p $(RECORDS)
+	{ for c in $(MERGE_CORNERS); do \
+	    echo "== $$c, merged netlist"; start=$$(date +%s); \
+	    $(SIM) sp p1db --corner $$c --samples 0 -j 1 --out build/compare/merged_$$c || exit 1; \
+	    echo "sp and p1db took $$(( $$(date +%s) - start )) s"; \
+	    echo "== $$c, Magic's netlist"; start=$$(date +%s); \
+	    $(SIM) -D merged= sp p1db --corner $$c --samples 0 -j 1 --out build/compare/split_$$c || exit 1; \
+	    echo "sp and p1db took $$(( $$(date +%s) - start )) s"; \
+	    echo "== $$c, merged against Magic's, 0.1-20 GHz"; \
+	    $(PYTHON) -m meas.sparams build/compare/merged_$$c/spec/sp/$$c/sp.s2p \
+	      --against build/compare/split_$$c/spec/sp/$$c/sp.s2p || exit 1; \
+	  done; } 2>&1 | tee $(RECORDS)/merged_check.txt
 
 # run p1db at slow_hot with plateaus four times longer
 p1db_long: layout

@@ -164,6 +164,15 @@ def measure(path, band=BAND, min_points=MIN_POINTS, span=SPAN, mu_from=MU_FROM) 
     return figures(net.f, net.s, path, band, min_points, span, mu_from)
 
 
+def difference(path, other) -> dict[str, float]:
+    """Largest differences between two files on one frequency grid."""
+    a, b = read_s2p(path), read_s2p(other)
+    if a.s.shape != b.s.shape or not np.allclose(a.f, b.f, rtol=1e-12, atol=0):
+        raise RecordError(other, f"its grid differs from {path}'s")
+    return {"s_diff_max": float(np.abs(a.s - b.s).max()),
+            "s21_diff_db_max": float(np.abs(db(a.s[:, 1, 0]) - db(b.s[:, 1, 0])).max())}
+
+
 EPILOG = """\
 The deck writes FILE with ngspice wrs2p, a 2-port Touchstone v1 file (# Hz S RI R 50)
 with one frequency a line in the order f S11 S21 S12 S22. The band is inclusive.
@@ -173,6 +182,10 @@ with one frequency a line in the order f S11 S21 S12 S22. The band is inclusive.
   s11_max_db    highest |S11| in the band, dB (s22_max_db and s12_max_db likewise)
   mu_min        lowest Edwards-Sinsky factor over the whole file, which must cover --span
   mu_high_min   lowest mu from --mu-from to the file's end
+
+With --against OTHER it prints instead s_diff_max, the largest |S - S'| over every
+frequency and S-parameter of FILE and OTHER, and s21_diff_db_max, the largest difference
+of |S21| in dB; both files must hold the same grid.
 
 mu = (1 - |S11|^2) / (|S22 - conj(S11) Delta| + |S12 S21|) with Delta = S11 S22 - S12 S21,
 and mu > 1 means unconditionally stable. Below 1 GHz mu tends to 1/|S22| on near-lossless
@@ -190,8 +203,11 @@ def main(argv=None) -> int:
     ap.add_argument("--span", nargs=2, type=float, default=SPAN, metavar=("FLO", "FHI"),
                     help="range the file must cover, Hz (default 0.1e9 20e9)")
     ap.add_argument("--mu-from", type=float, default=MU_FROM, help="start of mu_high_min, Hz (default 1e9)")
+    ap.add_argument("--against", metavar="OTHER", help="print the largest differences from this file instead")
     a = ap.parse_args(argv)
     path = resolve(a.file)
+    if a.against:
+        return run("meas.sparams", path, lambda: difference(path, resolve(a.against)))
     return run("meas.sparams", path,
                lambda: measure(path, tuple(a.band), a.min_points, tuple(a.span), a.mu_from))
 

@@ -249,3 +249,39 @@ def test_wrong_suffix_is_refused(tmp_path):
     bad = tmp_path / "pi.txt"
     shutil.copy(CASES / "garbled.s2p", bad)
     assert_refused(run_cli("meas.sparams", bad), bad)
+
+
+# ---- two files against each other ----
+
+def write_s2p(path, f, s):
+    rows = [f"{x:.9e} " + " ".join(f"{v.real:.9e} {v.imag:.9e}" for v in (m[0, 0], m[1, 0], m[0, 1], m[1, 1]))
+            for x, m in zip(f, s)]
+    path.write_text("# Hz S RI R 50\n" + "\n".join(rows) + "\n")
+
+
+def test_against_gives_the_largest_difference_either_way(tmp_path):
+    """A known S21 step at one frequency, read with the files in both orders."""
+    f = np.linspace(0.1e9, 20e9, 1991)
+    s = np.repeat(two_port(*CASES_MU["stable"])[None], len(f), axis=0)
+    other = s.copy()
+    other[700, 1, 0] *= 0.5
+    write_s2p(tmp_path / "a.s2p", f, s)
+    write_s2p(tmp_path / "b.s2p", f, other)
+    for first, second in (("a.s2p", "b.s2p"), ("b.s2p", "a.s2p")):
+        proc = run_cli("meas.sparams", tmp_path / first, "--against", tmp_path / second)
+        assert proc.returncode == 0, proc.stderr
+        figs = figures_of(proc.stdout)
+        assert figs["s_diff_max"] == pytest.approx(0.5 * abs(s[700, 1, 0]), rel=1e-6)
+        assert figs["s21_diff_db_max"] == pytest.approx(20 * np.log10(2), rel=1e-6)
+
+
+def test_against_refuses_another_grid_or_a_missing_file(tmp_path):
+    f = np.linspace(0.1e9, 20e9, 1991)
+    s = np.repeat(two_port(*CASES_MU["stable"])[None], len(f), axis=0)
+    write_s2p(tmp_path / "a.s2p", f, s)
+    write_s2p(tmp_path / "b.s2p", f * 1.001, s)
+    proc = run_cli("meas.sparams", tmp_path / "a.s2p", "--against", tmp_path / "b.s2p")
+    assert_refused(proc, "b.s2p")
+    assert "grid differs" in proc.stderr
+    proc = run_cli("meas.sparams", tmp_path / "a.s2p", "--against", tmp_path / "none.s2p")
+    assert_refused(proc, "none.s2p")
