@@ -141,10 +141,10 @@ def plot_compression(records, out, values):
 
 def plot_duty(path, on_path, out):
     print(f"plot_datasheet: reading {path} and {on_path}")
-    figures = duty.measure_duty(path, on_path)
-    c = read_columns(path, duty.COLUMNS["duty"])
+    figures = duty.measure(path, on_path)
     on = read_columns(on_path, duty.ON_COLUMNS)
-    _, en_rise, en_fall = duty.en_window(path, c)
+    windows, _ = duty.stretches(path, read_columns(path, duty.COLUMNS))
+    c, (_, en_rise, en_fall) = windows[0]
 
     # move the always-on pulse onto the duty-cycled run's time
     t, t_on = c["time"] * 1e9, (on["time"] + duty.shift(path, c, on_path, on)) * 1e9
@@ -179,7 +179,7 @@ def main():
     parser.add_argument("--p1db", nargs="+", metavar="CORNER=FILE")
     parser.add_argument("--pulse", metavar="FILE")
     parser.add_argument("--duty", nargs=2, metavar=("FILE", "ON_FILE"),
-                        help="the duty bench's duty-cycled and always-on records")
+                        help="the duty bench's duty-cycled and always-on records, plotted at the first window")
     args = parser.parse_args()
     out = Path(args.out)
     if not (args.sp or args.p1db or args.pulse or args.duty):

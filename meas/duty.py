@@ -1,4 +1,4 @@
-"""Gain loss, standby current and pulse energy of the duty-cycled benches."""
+"""Gain loss, standby current and pulse energy of the duty-cycled bench."""
 
 from __future__ import annotations
 
@@ -14,9 +14,9 @@ FREQ = 6e9
 EDGE = 1e-3              # pulse = where |x| reaches EDGE of its peak
 MIN_PER_CYCLE = 8        # time steps a carrier cycle, at least, where the pulse reaches STEPPED
 STEPPED = 1e-2           # of its peak
-STANDBY_WINDOW = 10e-9   # standby current over this stretch before en rises
+STANDBY_WINDOW = 10e-9   # standby current over this time before en rises
 TAIL = 5e-9              # the window's energy runs this long past en falling
-PD_WINDOW = 100e-9       # power-down current over this stretch before pd falls
+PD_WINDOW = 100e-9       # power-down current over this time before pd falls
 PD_HIGH = 1e-6           # pd high this long, at least, before it falls
 PERIODS = {"50mhz": 20e-9, "10mhz": 100e-9, "1mhz": 1e-6}
 
@@ -25,13 +25,10 @@ PERIODS = {"50mhz": 20e-9, "10mhz": 100e-9, "1mhz": 1e-6}
 # can measure a hair short.
 SLACK = 0.01
 
-COLUMNS = {
-    "duty": ("time", "emf", "rfout", "en", "isup", "vsup", "vcore"),
-    "hold": ("time", "emf", "rfout", "en", "isup", "vsup", "vcore"),
-    "powerdown": ("time", "emf", "rfout", "en", "pd", "isup", "vsup", "vcore"),
-}
+COLUMNS = ("time", "emf", "rfout", "en", "pd", "isup", "vsup", "vcore")
 ON_COLUMNS = ("time", "emf", "rfout")
 STANDBY = {"duty": 20e-9, "hold": 1e-6, "powerdown": 2e-6}
+AFTER = 8e-9             # a stretch runs this long past its window's en fall
 
 
 def crossings(t, x, vsup):
@@ -52,7 +49,7 @@ def edges(path, name, t, x, vsup, patterns):
             return list(times)
     words = lambda start, senses: (f"starts {'high' if start else 'low'} and "
                                    + (", ".join("rises" if s else "falls" for s in senses) or "never crosses"))
-    found = words(starts_high, rising) if len(rising) <= 6 else f"crosses {len(rising)} times"
+    found = words(starts_high, rising) if len(rising) <= 8 else f"crosses {len(rising)} times"
     need = " or ".join(words(*p) for p in patterns)
     raise RecordError(path, f"{name} {found}; the bench's {name} {need} (edges at half of vsup)")
 
@@ -84,13 +81,12 @@ def check_steps(path, t, ta, tb, f):
                                 f"({ta:.4g}..{tb:.4g} s): set the transient's maximum step")
 
 
-def pulse(path, c, on_path, f, en_rise, en_fall):
+def pulse(path, c, on_path, on, f, en_rise, en_fall):
     """Gain loss, the duty-cycled peak and the output's extent of the pulse in the en window.
 
     The always-on record is the same circuit's own run with its pulse at another time, so
     its output's extent moves onto the duty-cycled record by the distance between the two
     EMF centres."""
-    on = read_columns(on_path, ON_COLUMNS)
     t, t_on = c["time"], on["time"]
     e0, e1 = extent(path, "emf", t, c["emf"])
     if not en_rise <= t[e0] < t[e1] <= en_fall:
@@ -151,29 +147,41 @@ def glitch(path, t, out, peak, span):
     return 20 * np.log10(largest / peak)
 
 
-def en_window(path, c, starts_low=False):
-    """Times of en's last fall before the window (None when en starts low), rise and fall."""
-    t, en, vsup = c["time"], c["en"], c["vsup"]
-    patterns = [(True, (False, True, False))] + ([(False, (True, False))] if starts_low else [])
-    times = edges(path, "en", t, en, vsup, patterns)
-    return ([None] + times)[-3:]
+def stretches(path, c):
+    """The record cut into its duty, hold and powerdown stretches, as (columns, en window)
+    pairs with the window's (en's fall before it, rise, fall), and pd's rise and fall."""
+    t, vsup = c["time"], c["vsup"]
+    en = edges(path, "en", t, c["en"], vsup, [(True, (False, True, False, True, False, True, False))])
+    pd = edges(path, "pd", t, c["pd"], vsup, [(False, (True, False))])
+    windows = [tuple(en[k:k + 3]) for k in range(0, len(en) - 1, 2)]
+
+    # end each stretch AFTER past its en fall, or halfway to the next rise when that is sooner
+    cuts = [t[0]]
+    for (_, _, fall), (_, rise, _) in zip(windows[:-1], windows[1:]):
+        cuts.append(min(fall + AFTER, 0.5 * (fall + rise)))
+    cuts.append(t[-1])
+
+    parts = []
+    for ta, tb in zip(cuts[:-1], cuts[1:]):
+        i, j = int(np.searchsorted(t, ta)), int(np.searchsorted(t, tb, side="right"))
+        parts.append({name: x[i:j] for name, x in c.items()})
+    return list(zip(parts, windows)), tuple(pd)
 
 
-def measure_duty(path, on_path, f=FREQ, asked=STANDBY["duty"]) -> dict[str, float]:
-    c = read_columns(path, COLUMNS["duty"])
+def measure_duty(path, c, on_path, on, f, window, asked=STANDBY["duty"]) -> dict[str, float]:
     t = c["time"]
-    en_low, en_rise, en_fall = en_window(path, c)
-    loss, peak, span = pulse(path, c, on_path, f, en_rise, en_fall)
+    en_low, en_rise, en_fall = window
+    loss, peak, span = pulse(path, c, on_path, on, f, en_rise, en_fall)
     current, power = standby(path, c, en_rise, en_low, asked)
 
     # integrate the supply energy over the window
     end = en_fall + TAIL
     if end > t[-1]:
-        raise RecordError(path, f"the record ends at {t[-1]:.4g} s, before the window's end at {end:.4g} s "
+        raise RecordError(path, f"the stretch ends at {t[-1]:.4g} s, before the window's end at {end:.4g} s "
                                 f"({TAIL:.3g} s after en falls)")
     energy = (waves.mean(t, c["vsup"] * c["isup"], en_rise, end) - power) * (end - en_rise)
 
-    # measure the droop from en rising to the record's end
+    # measure the droop from en rising to the stretch's end
     rest = waves.mean(t, c["vcore"], en_rise - STANDBY_WINDOW, en_rise)
     _, vcore = waves.window(t, c["vcore"], en_rise, t[-1])
 
@@ -185,94 +193,106 @@ def measure_duty(path, on_path, f=FREQ, asked=STANDBY["duty"]) -> dict[str, floa
     return figures
 
 
-def measure_hold(path, on_path, f=FREQ, asked=STANDBY["hold"]) -> dict[str, float]:
-    c = read_columns(path, COLUMNS["hold"])
-    en_low, en_rise, en_fall = en_window(path, c)
-    loss, _, _ = pulse(path, c, on_path, f, en_rise, en_fall)
+def measure_hold(path, c, on_path, on, f, window, asked=STANDBY["hold"]) -> dict[str, float]:
+    en_low, en_rise, en_fall = window
+    loss, _, _ = pulse(path, c, on_path, on, f, en_rise, en_fall)
     current, _ = standby(path, c, en_rise, en_low, asked)
     return {"gain_loss_db": loss, "standby_ma": current * 1e3}
 
 
-def measure_powerdown(path, on_path, f=FREQ, asked=STANDBY["powerdown"]) -> dict[str, float]:
-    c = read_columns(path, COLUMNS["powerdown"])
-    t = c["time"]
+def measure_powerdown(path, c, on_path, on, f, window, pd_edges, asked=STANDBY["powerdown"]) -> dict[str, float]:
+    en_low, en_rise, en_fall = window
+    pd_rise, pd_fall = pd_edges
 
-    # find pd's fall and how long pd was high before it
-    pd_times = edges(path, "pd", t, c["pd"], c["vsup"], [(False, (True, False)), (True, (False,))])
-    pd_rise = pd_times[0] if len(pd_times) == 2 else t[0]
-    pd_fall = pd_times[-1]
+    # require pd high long enough, with en low throughout
     if pd_fall - pd_rise < (1 - SLACK) * PD_HIGH:
         raise RecordError(path, f"pd is high for {pd_fall - pd_rise:.4g} s before it falls, "
                                 f"under the bench's {PD_HIGH:.3g} s")
-    pd_current = waves.mean(t, c["isup"], pd_fall - PD_WINDOW, pd_fall)
-
-    # require en low when pd falls
-    en_low, en_rise, en_fall = en_window(path, c, starts_low=True)
-    if en_low is not None and en_low > pd_fall:
-        raise RecordError(path, f"en is still high when pd falls at {pd_fall:.4g} s "
+    if en_low > pd_rise:
+        raise RecordError(path, f"en is still high when pd rises at {pd_rise:.4g} s "
                                 f"(en falls at {en_low:.4g} s)")
     if en_rise < pd_fall:
         raise RecordError(path, f"en rises at {en_rise:.4g} s, before pd falls at {pd_fall:.4g} s")
+    pd_current = waves.mean(c["time"], c["isup"], pd_fall - PD_WINDOW, pd_fall)
 
-    loss, _, _ = pulse(path, c, on_path, f, en_rise, en_fall)
+    loss, _, _ = pulse(path, c, on_path, on, f, en_rise, en_fall)
     current, _ = standby(path, c, en_rise, pd_fall, asked)
     return {"pd_ua": pd_current * 1e6, "standby_ma": current * 1e3, "gain_loss_db": loss}
 
 
-MEASURES = {"duty": measure_duty, "hold": measure_hold, "powerdown": measure_powerdown}
+def named(window, measure, path, *args):
+    """A stretch's figures, with any refusal of the duty-cycled record naming its window."""
+    try:
+        return measure(path, *args)
+    except RecordError as e:
+        if e.path != str(path):
+            raise
+        raise RecordError(path, f"{window} window: {e.message}") from e
 
-HELP = {
-    "duty": ("20 ns of standby, then one pulse in the en window",
-             "gain_loss_db, standby_ma, window_pj, energy_50mhz_pj, energy_10mhz_pj, energy_1mhz_pj, glitch_db, droop_mv"),
-    "hold": ("1 us of standby, then one pulse in the en window", "gain_loss_db, standby_ma"),
-    "powerdown": ("pd high for 1 us, 2 us of standby, then one pulse in the en window",
-                  "pd_ua, standby_ma, gain_loss_db"),
-}
+
+def measure(path, on_path, f=FREQ) -> dict[str, float]:
+    c = read_columns(path, COLUMNS)
+    on = read_columns(on_path, ON_COLUMNS)
+    ((duty, duty_window), (hold, hold_window), (down, down_window)), pd_edges = stretches(path, c)
+
+    figures = named("duty", measure_duty, path, duty, on_path, on, f, duty_window)
+    held = named("hold", measure_hold, path, hold, on_path, on, f, hold_window)
+    figures["hold_gain_loss_db"] = held["gain_loss_db"]
+    figures["hold_standby_ma"] = held["standby_ma"]
+    powered = named("powerdown", measure_powerdown, path, down, on_path, on, f, down_window, pd_edges)
+    figures["pd_ua"] = powered["pd_ua"]
+    figures["powerdown_standby_ma"] = powered["standby_ma"]
+    figures["powerdown_gain_loss_db"] = powered["gain_loss_db"]
+    return figures
+
 
 EPILOG = """\
-Each bench writes two ngspice wrdata records (wr_singlescale, wr_vecnames) of one
-circuit: the duty-cycled run, and the always-on run that the deck makes after it with en
-high and pd low throughout and its pulse at another time. emf is the source EMF behind
-50 ohm and rfout the output on 50 ohm. In the duty-cycled record isup is the supply
-current drawn (positive), vsup the source's voltage and vcore vdd at the core's pin. An
-edge of en or pd is where it crosses half of vsup. The pulse's extent on the output is
-where the always-on |rfout| reaches 1e-3 of its peak, moved onto the duty-cycled record by
-the distance between the two EMF centres. Peaks are refined by a parabola through the top
-sample and its neighbours.
+The bench writes two ngspice wrdata records (wr_singlescale, wr_vecnames) of one circuit:
+the duty-cycled run, and the always-on run that the deck makes after it with en high and
+pd low throughout and its pulse at another time. The duty-cycled run starts always on,
+then makes three windows of en, each around one pulse: after 20 ns of standby (duty),
+after 1 us of standby (hold), and 2 us after pd has been high for 1.1 us (powerdown). Each
+stretch of the record ends 8 ns after its window's en fall, or halfway to the next window
+when that is sooner, and is measured alone.
 
-  gain_loss_db     20 log10(always-on peak |rfout| / duty-cycled peak |rfout|)
-  standby_ma       mean isup over the 10 ns before en rises, mA
-  window_pj        supply energy from en rising to 5 ns after en falls, less standby, pJ
-  energy_50mhz_pj  window_pj plus the standby power over 20 ns, pJ
-  energy_10mhz_pj  window_pj plus the standby power over 100 ns, pJ
-  energy_1mhz_pj   window_pj plus the standby power over 1 us, pJ
-  glitch_db        largest |rfout| outside the pulse, in dB of its peak
-  droop_mv         largest fall of vcore below its standby mean, from en rising on, mV
-  pd_ua            mean isup over the 100 ns before pd falls, after 1 us high, uA
+emf is the source EMF behind 50 ohm and rfout the output on 50 ohm. In the duty-cycled
+record isup is the supply current drawn (positive), vsup the source's voltage and vcore
+vdd at the core's pin. An edge of en or pd is where it crosses half of vsup. The pulse's
+extent on the output is where the always-on |rfout| reaches 1e-3 of its peak, moved onto
+the duty-cycled record by the distance between the two EMF centres. Peaks are refined by
+a parabola through the top sample and its neighbours.
+
+  gain_loss_db            20 log10(always-on peak |rfout| / duty-cycled peak |rfout|), duty
+  standby_ma              mean isup over the 10 ns before en rises, duty, mA
+  window_pj               supply energy from en rising to 5 ns after en falls, less standby, pJ
+  energy_50mhz_pj         window_pj plus the standby power over 20 ns, pJ
+  energy_10mhz_pj         window_pj plus the standby power over 100 ns, pJ
+  energy_1mhz_pj          window_pj plus the standby power over 1 us, pJ
+  glitch_db               largest |rfout| in the duty stretch outside the pulse, in dB of its peak
+  droop_mv                largest fall of vcore below its standby mean, from en rising on, mV
+  hold_gain_loss_db       gain_loss_db of the hold window
+  hold_standby_ma         standby_ma before the hold window
+  pd_ua                   mean isup over the 100 ns before pd falls, uA
+  powerdown_standby_ma    standby_ma before the powerdown window
+  powerdown_gain_loss_db  gain_loss_db of the powerdown window
 
 A record is refused, with no figure printed, when it lacks a column, when en or pd does
-not make the bench's edges, when the standby is shorter than --standby or en is not low
-throughout it, when the pulse leaves the en window, when the standby current is not
-positive, or when the time steps are longer than an eighth of a carrier cycle anywhere
-the pulse reaches 1e-2 of its peak."""
+not make the bench's edges, when pd is high for under 1 us or while en is high, when a
+standby is shorter than the bench's or en is not low throughout it, when a pulse leaves
+its en window, when the standby current is not positive, or when the time steps are
+longer than an eighth of a carrier cycle anywhere a pulse reaches 1e-2 of its peak."""
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="meas.duty", description=__doc__, epilog=EPILOG,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    benches = ap.add_subparsers(dest="bench", required=True, metavar="BENCH")
-    for bench, (what, prints) in HELP.items():
-        sub = benches.add_parser(bench, help=what, description=f"{what}. Prints {prints}.")
-        sub.add_argument("file", help=f"duty-cycled record: {' '.join(COLUMNS[bench])} "
-                                      "(relative: in $SIGNOFF_DIR when set)")
-        sub.add_argument("on", help=f"always-on record: {' '.join(ON_COLUMNS)}")
-        sub.add_argument("--freq", type=float, default=FREQ,
-                         help="carrier, Hz, for the time-step check (default 6e9)")
-        sub.add_argument("--standby", type=float, default=STANDBY[bench],
-                         help=f"shortest standby before en rises, s (default {STANDBY[bench]:g})")
+    ap.add_argument("file", help=f"duty-cycled record: {' '.join(COLUMNS)} (relative: in $SIGNOFF_DIR when set)")
+    ap.add_argument("on", help=f"always-on record: {' '.join(ON_COLUMNS)}")
+    ap.add_argument("--freq", type=float, default=FREQ,
+                    help="carrier, Hz, for the time-step check (default 6e9)")
     a = ap.parse_args(argv)
     path, on_path = resolve(a.file), resolve(a.on)
-    return run(f"meas.duty {a.bench}", path, lambda: MEASURES[a.bench](path, on_path, a.freq, a.standby))
+    return run("meas.duty", path, lambda: measure(path, on_path, a.freq))
 
 
 if __name__ == "__main__":

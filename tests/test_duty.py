@@ -1,5 +1,6 @@
-"""meas.duty: records of known answer from the duty, hold and powerdown benches, and the records
-each bench must refuse."""
+"""meas.duty: records of known answer from the duty-cycled bench, and the records it must refuse."""
+
+import re
 
 import numpy as np
 import pytest
@@ -12,7 +13,7 @@ F0 = synth.F0
 SIGMA = synth.SIGMA
 V_SUP = 1.2
 I_ACTIVE = 17e-3
-I_STANDBY = 0.25e-3
+I_STANDBY = (0.25e-3, 0.21e-3, 0.23e-3)   # before the duty, hold and powerdown windows
 I_POWERDOWN = 1.5e-6
 I_RECHARGE = 0.35e-3      # references charging the hold capacitors after pd falls
 RECHARGE_TAU = 100e-9
@@ -22,13 +23,17 @@ DELAY = 0.37e-9
 LAG = 15e-12              # the duty-cycled copy's extra delay
 LEAD, HOLD = 3.0e-9, 2.0e-9
 EN_EDGE = 100e-12
+EN_OFF = 2e-9
 RISE, FALL = 1.5e-9, 0.5e-9          # raised-cosine ramps of the supply current
 WAKE_CHARGE, WAKE_SIGMA, WAKE_AT = 5e-12, 50e-12, 0.3e-9
 R_FEED = 0.1
 DIP, DIP_AT, DIP_SIGMA = 60e-3, 2.0e-9, 0.4e-9
 COARSE = (0.2e-9, 0.5e-9)
-DUTY_FIGURES = {"gain_loss_db", "standby_ma", "window_pj", "energy_50mhz_pj", "energy_10mhz_pj", "energy_1mhz_pj",
-                "glitch_db", "droop_mv"}
+LOSSES = (20 * np.log10(2), 0.3, 1.1)    # duty, hold, powerdown
+WINDOWS = ("duty", "hold", "powerdown")
+FIGURES = ["gain_loss_db", "standby_ma", "window_pj", "energy_50mhz_pj", "energy_10mhz_pj", "energy_1mhz_pj",
+           "glitch_db", "droop_mv", "hold_gain_loss_db", "hold_standby_ma", "pd_ua", "powerdown_standby_ma",
+           "powerdown_gain_loss_db"]
 
 
 def fine_and_coarse(t_end, fine, seed):
@@ -36,7 +41,8 @@ def fine_and_coarse(t_end, fine, seed):
     as ngspice takes them around a long standby."""
     rng = np.random.default_rng(seed)
     period = 1 / F0
-    cuts = sorted({0.0, t_end, *(x for span in fine for x in span)})
+    # merge bounds that differ only by rounding, which would leave a zero step
+    cuts = np.unique(np.round([0.0, t_end, *(x for span in fine for x in span if 0 < x < t_end)], 15))
     pieces = []
     for a, b in zip(cuts[:-1], cuts[1:]):
         inside = any(lo <= a and b <= hi for lo, hi in fine)
@@ -76,104 +82,92 @@ def pulse_columns(t, tc, loss_db):
     return {"emf": emf, "rfout": out, "rfout_on": on}
 
 
-def wake_current(t, tc, en_rise, en_fall):
-    """Supply current of one en window over standby, and its charge above standby."""
-    delta = I_ACTIVE - I_STANDBY
-    i = delta * (ramp(t, en_rise, RISE) - ramp(t, en_fall, FALL))
+def window_current(t, tc, en_rise, en_fall, before, after):
+    """Supply current of one en window, from the standby current before it to the one after."""
+    i = (I_ACTIVE - before) * ramp(t, en_rise, RISE) - (I_ACTIVE - after) * ramp(t, en_fall, FALL)
     i += WAKE_CHARGE / (np.sqrt(2 * np.pi) * WAKE_SIGMA) * gauss(t, en_rise + WAKE_AT, WAKE_SIGMA)
     i += 0.2 * I_ACTIVE * gauss(t, tc + DELAY, SIGMA)
-    charge = (delta * ((en_fall - en_rise) - RISE / 2 + FALL / 2) + WAKE_CHARGE
-              + 0.2 * I_ACTIVE * np.sqrt(2 * np.pi) * SIGMA)
-    return i, charge
+    return i
 
 
-def finish(rec, t, clean, seed):
-    """Write isup as the clean current with a seeded 0.05 % ripple, vsup, and vcore as vsup less
-    the feed's drop."""
+def timeline(standby=(20e-9, 1e-6), pd_after=10e-9, pd_high=1.1e-6, wait=2e-6, leads=(LEAD,) * 3, tail=8e-9):
+    """The bench's times: en falls at EN_OFF, then a window after standby[0] (duty), one after
+    standby[1] (hold), pd rising pd_after the hold window's en fall and high for pd_high, and a
+    window wait after pd falls (powerdown). A window's en rises leads[k] before its pulse's centre
+    and falls HOLD after it."""
+    rises, centres, falls = [], [], []
+    start = EN_OFF
+    for k, lead in enumerate(leads):
+        if k == 2:
+            pd_rise = falls[-1] + pd_after
+            pd_fall = pd_rise + pd_high
+            rises.append(pd_fall + wait)
+        else:
+            rises.append(start + standby[k])
+        centres.append(rises[-1] + lead)
+        falls.append(centres[-1] + HOLD)
+        start = falls[-1]
+    return {"rises": rises, "centres": centres, "falls": falls, "pd": (pd_rise, pd_fall), "end": falls[-1] + tail}
+
+
+def bench_record(losses=LOSSES, currents=I_STANDBY, glitches=(), pd_falls=True, regrid=None, seed=5, **times):
+    """The bench's duty-cycled record of the given timeline, with each window's output losses[k]
+    below the always-on one and the standby currents before the three windows. glitches are (time
+    after the duty pulse's centre, amplitude) pairs added to rfout. Returns the record and the
+    figures it must give."""
+    when = timeline(**times)
+    rises, centres, falls, t_end = when["rises"], when["centres"], when["falls"], when["end"]
+    pd_rise, pd_fall = when["pd"]
+    fine = [(0, falls[0] + 12e-9), (rises[1] - 12e-9, falls[1] + 12e-9), (pd_rise - 2e-9, pd_rise + 2e-9),
+            (pd_fall - 5e-9, pd_fall + 5e-9), (rises[2] - 12e-9, t_end)]
+    t = fine_and_coarse(t_end, fine, seed)
+    if regrid:
+        t = regrid(t)
+
+    # one pulse a window
+    rec = {"time": t, "emf": 0.0, "rfout": 0.0}
+    for tc, loss in zip(centres, losses):
+        cols = pulse_columns(t, tc, loss)
+        rec["emf"] = rec["emf"] + cols["emf"]
+        rec["rfout"] = rec["rfout"] + cols["rfout"]
+    for at, amp in glitches:
+        tg = centres[0] + at
+        rec["rfout"] += amp * gauss(t, tg, 0.15e-9) * np.cos(2 * np.pi * 1.5e9 * (t - tg))
+    rec["en"] = level(t, True, [EN_OFF] + [x for pair in zip(rises, falls) for x in pair])
+    rec["pd"] = level(t, False, [pd_rise, pd_fall] if pd_falls else [pd_rise])
+
+    # supply current through the windows and power-down
+    after = list(currents[1:]) + [currents[-1]]
+    clean = currents[0] + (I_ACTIVE - currents[0]) * (1 - ramp(t, EN_OFF, FALL))
+    for k in range(3):
+        clean = clean + window_current(t, centres[k], rises[k], falls[k], currents[k], after[k])
+    clean -= (currents[2] - I_POWERDOWN) * ramp(t, pd_rise, FALL)
+    if pd_falls:
+        clean += (currents[2] - I_POWERDOWN) * ramp(t, pd_fall, FALL)
+        clean += I_RECHARGE * ramp(t, pd_fall, FALL) * np.exp(-np.clip(t - pd_fall, 0, None) / RECHARGE_TAU)
+
+    # dip after en rises, overshoot after it, and a larger dip at en's first fall that droop_mv must not see
+    rise = rises[0]
+    dips = (-DIP * gauss(t, rise + DIP_AT, DIP_SIGMA) + DIP / 2 * gauss(t, rise + 4.5e-9, DIP_SIGMA)
+            - 2.5 * DIP * gauss(t, EN_OFF + 1e-9, DIP_SIGMA))
     rng = np.random.default_rng(seed + 1)
     rec["isup"] = clean * (1 + 5e-4 * rng.standard_normal(len(t)))
     rec["vsup"] = np.full_like(t, V_SUP)
-    rec["vcore"] = rec.pop("vcore", 0.0) + V_SUP - R_FEED * clean
-    return rec
+    rec["vcore"] = V_SUP - R_FEED * clean + dips
 
-
-def duty_record(loss_db=20 * np.log10(2), standby=20e-9, lead=LEAD, hold=HOLD, glitches=(), seed=5,
-                tail=8e-9, t_grid=None):
-    """The duty bench: en high, falling at 2 ns, low for standby, then one window around one pulse.
-    glitches are (time after the pulse's centre, amplitude) pairs added to rfout."""
-    en_off = 2e-9
-    en_rise = en_off + standby
-    tc = en_rise + lead
-    en_fall = tc + hold
-    t_end = en_fall + tail
-    t = synth.time_grid(t_end, seed) if t_grid is None else t_grid(t_end)
-    rec = {"time": t, **pulse_columns(t, tc, loss_db), "en": level(t, True, [en_off, en_rise, en_fall])}
-    for at, amp in glitches:
-        rec["rfout"] += amp * gauss(t, tc + at, 0.15e-9) * np.cos(2 * np.pi * 1.5e9 * (t - tc - at))
-
-    wake, charge = wake_current(t, tc, en_rise, en_fall)
-    clean = I_STANDBY + (I_ACTIVE - I_STANDBY) * (1 - ramp(t, en_off, FALL)) + wake
-
-    # dip after en rises, overshoot after it, and a larger dip at en's first fall that droop_mv must not see
-    rec["vcore"] = (-DIP * gauss(t, en_rise + DIP_AT, DIP_SIGMA) + DIP / 2 * gauss(t, en_rise + 4.5e-9, DIP_SIGMA)
-                    - 2.5 * DIP * gauss(t, en_off + 1e-9, DIP_SIGMA))
-    rec = finish(rec, t, clean, seed)
-    answer = {"window_pj": V_SUP * charge * 1e12, "standby_ma": I_STANDBY * 1e3,
-              "droop_mv": (R_FEED * (I_ACTIVE - I_STANDBY) + DIP) * 1e3, "tc": tc}
+    # work out the duty window's charge above standby, to 5 ns after en falls
+    end = falls[0] + duty.TAIL
+    charge = ((I_ACTIVE - currents[0]) * (end - rise - RISE / 2) - (I_ACTIVE - currents[1]) * (duty.TAIL - FALL / 2)
+              + WAKE_CHARGE + 0.2 * I_ACTIVE * np.sqrt(2 * np.pi) * SIGMA)
+    window = V_SUP * charge
+    standby_power = V_SUP * currents[0]
+    answer = {"gain_loss_db": losses[0], "standby_ma": currents[0] * 1e3, "window_pj": window * 1e12}
+    for name, period in (("50mhz", 20e-9), ("10mhz", 100e-9), ("1mhz", 1e-6)):
+        answer[f"energy_{name}_pj"] = (window + standby_power * period) * 1e12
+    answer["droop_mv"] = (R_FEED * (I_ACTIVE - currents[0]) + DIP) * 1e3
+    answer.update(hold_gain_loss_db=losses[1], hold_standby_ma=currents[1] * 1e3, pd_ua=I_POWERDOWN * 1e6,
+                  powerdown_standby_ma=currents[2] * 1e3, powerdown_gain_loss_db=losses[2])
     return rec, answer
-
-
-def hold_record(loss_db=0.3, standby=1e-6, seed=9):
-    """The hold bench: the duty bench's window after a microsecond of standby on coarse steps."""
-    en_off = 2e-9
-    en_rise = en_off + standby
-    tc = en_rise + LEAD
-    en_fall = tc + HOLD
-    t_end = en_fall + 8e-9
-    t = fine_and_coarse(t_end, [(0, en_off + 2e-9), (en_rise - 12e-9, t_end)], seed)
-    rec = {"time": t, **pulse_columns(t, tc, loss_db), "en": level(t, True, [en_off, en_rise, en_fall])}
-    wake, _ = wake_current(t, tc, en_rise, en_fall)
-    clean = I_STANDBY + (I_ACTIVE - I_STANDBY) * (1 - ramp(t, en_off, FALL)) + wake
-    return finish(rec, t, clean, seed)
-
-
-def powerdown_record(loss_db=0.2, pd_rise=2e-9, pd_fall=1002e-9, wait=2e-6, en_off=1e-9, seed=13,
-                     pd_falls=True):
-    """The powerdown bench: en falls, pd high for a microsecond, then one window around one pulse
-    wait after pd falls."""
-    tc = pd_fall + wait
-    en_rise, en_fall = tc - LEAD, tc + HOLD
-    t_end = en_fall + 8e-9
-    fine = [(0, 5e-9), (en_off - 2e-9, en_off + 2e-9), (pd_rise - 2e-9, pd_rise + 2e-9),
-            (pd_fall - 5e-9, pd_fall + 5e-9), (en_rise - 12e-9, t_end)]
-    t = fine_and_coarse(t_end, [(max(a, 0), b) for a, b in fine], seed)
-    pd_edges = [pd_rise, pd_fall] if pd_falls else [pd_rise]
-    rec = {"time": t, **pulse_columns(t, tc, loss_db), "en": level(t, True, [en_off, en_rise, en_fall]),
-           "pd": level(t, False, pd_edges)}
-    wake, _ = wake_current(t, tc, en_rise, en_fall)
-    clean = (I_ACTIVE - (I_ACTIVE - I_STANDBY) * ramp(t, en_off, FALL)
-             - (I_STANDBY - I_POWERDOWN) * ramp(t, pd_rise, FALL) + wake)
-    if pd_falls:
-        clean += (I_STANDBY - I_POWERDOWN) * ramp(t, pd_fall, FALL)
-        clean += np.where(t > pd_fall, I_RECHARGE * np.exp(-(t - pd_fall) / RECHARGE_TAU), 0.0)
-    return finish(rec, t, clean, seed)
-
-
-def on_of(path):
-    return path.with_name(path.stem + "_on" + path.suffix)
-
-
-def write(tmp_path, name, rec, on=None):
-    """Write the duty-cycled record as name and the always-on one beside it as name_on:
-    by default the same run's rfout_on on the same steps, else the given record."""
-    path = tmp_path / name
-    rec = dict(rec)
-    rfout_on = rec.pop("rfout_on")
-    synth.write_record(path, rec)
-    if on is None:
-        on = {"time": rec["time"], "emf": rec["emf"], "rfout": rfout_on}
-    synth.write_record(on_of(path), on)
-    return path
 
 
 def always_on_record(tc=8e-9, t_end=14e-9, seed=3):
@@ -183,206 +177,236 @@ def always_on_record(tc=8e-9, t_end=14e-9, seed=3):
     return {"time": t, "emf": cols["emf"], "rfout": cols["rfout_on"]}
 
 
-def figures(bench, path):
-    proc = run_cli("meas.duty", bench, path, on_of(path))
+def on_of(path):
+    return path.with_name(path.stem + "_on" + path.suffix)
+
+
+def write(tmp_path, name, rec, on=None):
+    """Write the duty-cycled record as name and the always-on one beside it as name_on."""
+    path = tmp_path / name
+    synth.write_record(path, rec)
+    synth.write_record(on_of(path), always_on_record() if on is None else on)
+    return path
+
+
+def figures(path):
+    proc = run_cli("meas.duty", path, on_of(path))
     assert proc.returncode == 0, proc.stderr
     fig = figures_of(proc.stdout)
-    print(f"{bench} {path.name}: " + ", ".join(f"{k} {v:.6g}" for k, v in fig.items()))
+    print(f"{path.name}: " + ", ".join(f"{k} {v:.6g}" for k, v in fig.items()))
     return fig
 
 
-def refused(bench, path, *words, named=None):
-    proc = run_cli("meas.duty", bench, path, on_of(path))
+def refused(path, *words, named=None):
+    proc = run_cli("meas.duty", path, on_of(path))
     assert_refused(proc, named or path)
     for word in words:
         assert word in proc.stderr, proc.stderr
-    print(f"{bench} {path.name} refused: {proc.stderr.strip()}")
+    print(f"{path.name} refused: {proc.stderr.strip()}")
+    return proc.stderr
 
 
-# ---- duty ----
+def coarse_over(k):
+    """A regrid with steps of a sixth of a carrier cycle over window k's pulse."""
+    tc = timeline()["centres"][k]
 
-def test_duty_known_answer(tmp_path):
-    rec, answer = duty_record()
-    fig = figures("duty", write(tmp_path, "duty.txt", rec))
-    assert set(fig) == DUTY_FIGURES
-    assert fig["gain_loss_db"] == pytest.approx(6.0206, abs=0.005)
-    assert fig["standby_ma"] == pytest.approx(answer["standby_ma"], rel=2e-4)
-    assert fig["window_pj"] == pytest.approx(answer["window_pj"], rel=2e-4)
-    standby_pw = V_SUP * I_STANDBY
-    assert fig["energy_50mhz_pj"] == pytest.approx(answer["window_pj"] + standby_pw * 20e-9 * 1e12, rel=2e-4)
-    assert fig["energy_10mhz_pj"] == pytest.approx(answer["window_pj"] + standby_pw * 100e-9 * 1e12, rel=2e-4)
-    assert fig["energy_1mhz_pj"] == pytest.approx(answer["window_pj"] + standby_pw * 1e-6 * 1e12, rel=2e-4)
-    assert fig["droop_mv"] == pytest.approx(answer["droop_mv"], abs=0.005)
+    def regrid(t):
+        around = (t > tc - 1.5e-9) & (t < tc + 1.5e-9)
+        return np.sort(np.concatenate([t[~around], np.arange(tc - 1.5e-9, tc + 1.5e-9, 1 / F0 / 6)]))
+    return regrid
+
+
+# ---- known answers ----
+
+def test_known_answer(tmp_path):
+    rec, answer = bench_record()
+    fig = figures(write(tmp_path, "duty.txt", rec))
+    assert list(fig) == FIGURES
+    for name, value in answer.items():
+        if name.endswith("gain_loss_db"):
+            assert fig[name] == pytest.approx(value, abs=0.005), name
+        elif name == "droop_mv":
+            assert fig[name] == pytest.approx(value, abs=0.005), name
+        else:
+            assert fig[name] == pytest.approx(value, rel=2e-4), name
     # the duty-cycled pulse's own tail, 15 ps later than the always-on one's extent
     assert fig["glitch_db"] < -50
 
 
-@pytest.mark.parametrize("loss_db", [0.0, 0.3, 3.0])
-def test_duty_gain_loss_other_values(tmp_path, loss_db):
-    rec, _ = duty_record(loss_db=loss_db, seed=21)
-    path = write(tmp_path, "d.txt", rec)
-    assert duty.measure_duty(path, on_of(path))["gain_loss_db"] == pytest.approx(loss_db, abs=0.005)
+@pytest.mark.parametrize("losses", [(0.0, 0.3, 3.0), (3.0, 0.0, 0.3), (0.3, 3.0, 0.0)])
+def test_each_window_gives_its_own_gain_loss(tmp_path, losses):
+    rec, _ = bench_record(losses=losses, seed=21)
+    fig = duty.measure(write(tmp_path, "d.txt", rec), on_of(tmp_path / "d.txt"))
+    found = (fig["gain_loss_db"], fig["hold_gain_loss_db"], fig["powerdown_gain_loss_db"])
+    assert found == pytest.approx(losses, abs=0.005)
 
 
-@pytest.mark.parametrize("before_db, after_db", [(-22.0, -28.0), (-28.0, -22.0), (-25.0, -25.5)])
-def test_duty_larger_glitch_either_side(tmp_path, before_db, after_db):
-    """A wake glitch 2.2 ns before the pulse's centre and a sleep glitch 2.3 ns after it, of either
-    sign; the larger sets glitch_db whichever comes first."""
-    peak = 2 * synth.gain_to_av(GAIN_DB) * E_PEAK / 2 / 2
-    glitches = [(-2.2e-9, peak * 10 ** (before_db / 20)), (2.3e-9, -peak * 10 ** (after_db / 20))]
-    rec, _ = duty_record(glitches=glitches, seed=31)
-    fig = figures("duty", write(tmp_path, "glitch.txt", rec))
-    assert fig["glitch_db"] == pytest.approx(max(before_db, after_db), abs=0.01)
-    assert fig["gain_loss_db"] == pytest.approx(6.0206, abs=0.005)
-
-
-def test_duty_energy_is_a_time_integral(tmp_path):
-    """Steps eight times denser over the wake spike must not weigh it more."""
-    rec, answer = duty_record(seed=41)
-    t = rec["time"]
-    tr = answer["tc"] - LEAD
-    near = (t > tr) & (t < tr + 0.6e-9)
-    extra = np.concatenate([t[:-1][near[:-1]] + (k / 8) * np.diff(t)[near[:-1]] for k in range(1, 8)])
-    t2 = np.sort(np.concatenate([t, extra]))
-    rec2, _ = duty_record(seed=41, t_grid=lambda t_end: t2)
-    path = write(tmp_path, "crowded.txt", rec2)
-    fig = duty.measure_duty(path, on_of(path))
+def test_each_stretch_gives_its_own_standby(tmp_path):
+    """Twice the hold stretch's standby current moves hold_standby_ma alone."""
+    currents = (I_STANDBY[0], 2 * I_STANDBY[1], I_STANDBY[2])
+    rec, answer = bench_record(currents=currents, seed=23)
+    path = write(tmp_path, "doubled.txt", rec)
+    fig = duty.measure(path, on_of(path))
+    assert fig["hold_standby_ma"] == pytest.approx(2 * I_STANDBY[1] * 1e3, rel=2e-4)
+    assert fig["standby_ma"] == pytest.approx(I_STANDBY[0] * 1e3, rel=2e-4)
+    assert fig["powerdown_standby_ma"] == pytest.approx(I_STANDBY[2] * 1e3, rel=2e-4)
     assert fig["window_pj"] == pytest.approx(answer["window_pj"], rel=2e-4)
 
 
-def test_duty_swapped_en_is_refused(tmp_path):
-    rec, _ = duty_record()
+@pytest.mark.parametrize("before_db, after_db", [(-22.0, -28.0), (-28.0, -22.0), (-25.0, -25.5)])
+def test_larger_glitch_either_side(tmp_path, before_db, after_db):
+    """A wake glitch 2.2 ns before the duty pulse's centre and a sleep glitch 2.3 ns after it, of
+    either sign; the larger sets glitch_db whichever comes first."""
+    peak = 2 * synth.gain_to_av(GAIN_DB) * E_PEAK / 2 / 2
+    glitches = [(-2.2e-9, peak * 10 ** (before_db / 20)), (2.3e-9, -peak * 10 ** (after_db / 20))]
+    rec, _ = bench_record(glitches=glitches, seed=31)
+    fig = figures(write(tmp_path, "glitch.txt", rec))
+    assert fig["glitch_db"] == pytest.approx(max(before_db, after_db), abs=0.01)
+    assert fig["gain_loss_db"] == pytest.approx(LOSSES[0], abs=0.005)
+
+
+def test_energy_is_a_time_integral(tmp_path):
+    """Steps eight times denser over the wake spike must not weigh it more."""
+    tr = timeline()["rises"][0]
+
+    def crowd(t):
+        near = (t[:-1] > tr) & (t[:-1] < tr + 0.6e-9)
+        extra = np.concatenate([t[:-1][near] + (k / 8) * np.diff(t)[near] for k in range(1, 8)])
+        return np.sort(np.concatenate([t, extra]))
+
+    rec, answer = bench_record(seed=41, regrid=crowd)
+    path = write(tmp_path, "crowded.txt", rec)
+    assert duty.measure(path, on_of(path))["window_pj"] == pytest.approx(answer["window_pj"], rel=2e-4)
+
+
+def test_always_on_run_on_the_same_steps(tmp_path):
+    """An always-on record on the duty-cycled record's own steps and time gives the same."""
+    rec, answer = bench_record(seed=43)
+    t = rec["time"][rec["time"] < 40e-9]
+    cols = pulse_columns(t, timeline()["centres"][0], 0.0)
+    path = write(tmp_path, "same_steps.txt", rec, on={"time": t, "emf": cols["emf"], "rfout": cols["rfout_on"]})
+    fig = duty.measure(path, on_of(path))
+    assert fig["gain_loss_db"] == pytest.approx(answer["gain_loss_db"], abs=0.005)
+    assert fig["powerdown_gain_loss_db"] == pytest.approx(answer["powerdown_gain_loss_db"], abs=0.005)
+
+
+# ---- edges and order ----
+
+def test_swapped_en_is_refused(tmp_path):
+    rec, _ = bench_record()
     rec["en"] = V_SUP - rec["en"]
-    refused("duty", write(tmp_path, "en_swapped.txt", rec), "en")
+    refused(write(tmp_path, "en_swapped.txt", rec), "en")
 
 
-def test_duty_en_that_never_moves_is_refused(tmp_path):
-    rec, _ = duty_record()
+def test_en_that_never_moves_is_refused(tmp_path):
+    rec, _ = bench_record()
     rec["en"] = np.full_like(rec["en"], V_SUP)
-    refused("duty", write(tmp_path, "en_high.txt", rec), "en", "never crosses")
+    refused(write(tmp_path, "en_high.txt", rec), "en", "never crosses")
 
 
-def test_duty_short_standby_is_refused(tmp_path):
-    rec, _ = duty_record(standby=15e-9)
-    refused("duty", write(tmp_path, "short_standby.txt", rec), "standby")
+def test_two_windows_are_refused(tmp_path):
+    """A record of the old duty bench alone: one window, and pd low throughout."""
+    rec, _ = bench_record()
+    keep = rec["time"] < timeline()["falls"][0] + 8e-9
+    rec = {name: x[keep] for name, x in rec.items()}
+    rec["pd"] = np.zeros_like(rec["pd"])
+    refused(write(tmp_path, "one_window.txt", rec), "en starts high and falls, rises, falls;")
 
 
-def test_duty_pulse_outside_the_window_is_refused(tmp_path):
-    rec, _ = duty_record(lead=0.5e-9)
-    refused("duty", write(tmp_path, "late_en.txt", rec), "not inside the en window")
+def test_short_duty_standby_is_refused(tmp_path):
+    rec, _ = bench_record(standby=(15e-9, 1e-6))
+    refused(write(tmp_path, "short_standby.txt", rec), "duty window", "standby", "shorter")
 
 
-def test_duty_record_ending_before_the_window_is_refused(tmp_path):
-    rec, _ = duty_record(tail=3e-9)
-    refused("duty", write(tmp_path, "short_tail.txt", rec), "window's end")
+def test_short_hold_standby_is_refused(tmp_path):
+    rec, _ = bench_record(standby=(20e-9, 0.5e-6))
+    refused(write(tmp_path, "short_hold.txt", rec), "hold window", "standby", "shorter", "1e-06 s")
 
 
-def test_duty_negative_standby_current_is_refused(tmp_path):
-    rec, _ = duty_record()
+def test_hold_window_too_close_is_refused(tmp_path):
+    """A hold window 6 ns after the duty window cuts the duty stretch before its energy's end."""
+    rec, _ = bench_record(standby=(20e-9, 6e-9))
+    refused(write(tmp_path, "close.txt", rec), "duty window", "window's end")
+
+
+@pytest.mark.parametrize("k", [0, 1, 2])
+def test_pulse_outside_its_window_is_refused(tmp_path, k):
+    leads = [LEAD] * 3
+    leads[k] = 0.5e-9
+    rec, _ = bench_record(leads=tuple(leads))
+    refused(write(tmp_path, f"late_en_{k}.txt", rec), f"{WINDOWS[k]} window", "not inside the en window")
+
+
+def test_negative_standby_current_is_refused(tmp_path):
+    rec, _ = bench_record()
     rec["isup"] = -rec["isup"]
-    refused("duty", write(tmp_path, "sign.txt", rec), "not positive")
+    refused(write(tmp_path, "sign.txt", rec), "not positive")
 
 
-def test_duty_coarse_steps_over_the_pulse_are_refused(tmp_path):
-    period = 1 / F0
+@pytest.mark.parametrize("k", [0, 1, 2])
+def test_coarse_steps_over_a_pulse_are_refused(tmp_path, k):
+    rec, _ = bench_record(regrid=coarse_over(k))
+    path = write(tmp_path, f"coarse_{k}.txt", rec)
+    message = refused(path, f"{WINDOWS[k]} window", "time steps")
 
-    def grid(t_end):
-        t = synth.time_grid(t_end, 5)
-        tc = 2e-9 + 20e-9 + LEAD
-        around = (t > tc - 1.5e-9) & (t < tc + 1.5e-9)
-        return np.sort(np.concatenate([t[~around], np.arange(tc - 1.5e-9, tc + 1.5e-9, period / 6)]))
-
-    rec, _ = duty_record(t_grid=grid)
-    refused("duty", write(tmp_path, "coarse.txt", rec), "time steps")
+    # name the span of this window's pulse
+    ta, tb = map(float, re.search(r"in the pulse \(([-+.e\d]+)\.\.([-+.e\d]+) s\)", message).groups())
+    assert ta < timeline()["centres"][k] < tb
 
 
-@pytest.mark.parametrize("bench, column", [("duty", "vcore"), ("powerdown", "pd")])
-def test_missing_column_is_refused(tmp_path, bench, column):
-    rec = powerdown_record() if bench == "powerdown" else duty_record()[0]
+# ---- power-down ----
+
+def test_short_pd_is_refused(tmp_path):
+    refused(write(tmp_path, "short_pd.txt", bench_record(pd_high=0.5e-6)[0]), "powerdown window", "pd is high")
+
+
+def test_pd_that_never_falls_is_refused(tmp_path):
+    refused(write(tmp_path, "pd_stuck.txt", bench_record(pd_falls=False)[0]), "pd")
+
+
+def test_pd_rising_in_the_hold_window_is_refused(tmp_path):
+    refused(write(tmp_path, "pd_early.txt", bench_record(pd_after=-1e-9)[0]), "en is still high")
+
+
+def test_short_wait_after_pd_is_refused(tmp_path):
+    refused(write(tmp_path, "short_wait.txt", bench_record(wait=1e-6)[0]), "powerdown window", "standby", "2e-06 s")
+
+
+# ---- missing and garbled input ----
+
+@pytest.mark.parametrize("column", ["emf", "rfout", "en", "pd", "isup", "vsup", "vcore"])
+def test_missing_column_is_refused(tmp_path, column):
+    rec, _ = bench_record()
     del rec[column]
-    refused(bench, write(tmp_path, f"no_{column}.txt", rec), column)
+    refused(write(tmp_path, f"no_{column}.txt", rec), column)
 
 
 def test_always_on_record_without_rfout_is_refused(tmp_path):
     on = always_on_record()
     del on["rfout"]
-    path = write(tmp_path, "no_rfout.txt", hold_record(), on=on)
-    refused("hold", path, "rfout", named=on_of(path))
+    path = write(tmp_path, "no_rfout.txt", bench_record()[0], on=on)
+    refused(path, "rfout", named=on_of(path))
 
 
-@pytest.mark.parametrize("bench", ["duty", "hold", "powerdown"])
-def test_missing_record_is_refused(tmp_path, bench):
-    refused(bench, tmp_path / "absent.txt", "no such file")
+def test_missing_record_is_refused(tmp_path):
+    refused(tmp_path / "absent.txt", "no such file")
 
 
 def test_missing_always_on_record_is_refused(tmp_path):
-    path = write(tmp_path, "alone.txt", duty_record()[0])
+    path = write(tmp_path, "alone.txt", bench_record()[0])
     on_of(path).unlink()
-    refused("duty", path, "no such file", named=on_of(path))
-
-
-@pytest.mark.parametrize("bench", ["duty", "hold", "powerdown"])
-def test_always_on_run_at_another_time(tmp_path, bench):
-    """The always-on run's pulse at 8 ns on steps of its own, as the benches make it."""
-    loss = 0.3
-    rec = {"duty": lambda: duty_record(loss_db=loss)[0], "hold": lambda: hold_record(loss_db=loss),
-           "powerdown": lambda: powerdown_record(loss_db=loss)}[bench]()
-    fig = figures(bench, write(tmp_path, f"{bench}.txt", rec, on=always_on_record()))
-    assert fig["gain_loss_db"] == pytest.approx(loss, abs=0.005)
+    refused(path, "no such file", named=on_of(path))
 
 
 def test_always_on_pulse_cut_by_its_record_is_refused(tmp_path):
-    path = write(tmp_path, "cut.txt", duty_record()[0], on=always_on_record(tc=0.2e-9))
-    refused("duty", path, "edge", named=on_of(path))
+    path = write(tmp_path, "cut.txt", bench_record()[0], on=always_on_record(tc=0.2e-9))
+    refused(path, "edge", named=on_of(path))
 
 
-@pytest.mark.parametrize("bench", ["duty", "hold", "powerdown"])
-def test_garbled_record_is_refused(tmp_path, bench):
+def test_garbled_record_is_refused(tmp_path):
     """Line 15 cut inside a number and run into the next line."""
-    rec = powerdown_record() if bench == "powerdown" else duty_record()[0]
-    path = write(tmp_path, "garbled.txt", rec)
+    path = write(tmp_path, "garbled.txt", bench_record()[0])
     lines = path.read_text().splitlines(keepends=True)
     lines[14] = lines[14][:40]
     path.write_text("".join(lines))
-    refused(bench, path, "line 15")
-
-
-# ---- hold ----
-
-def test_hold_known_answer(tmp_path):
-    fig = figures("hold", write(tmp_path, "hold.txt", hold_record(loss_db=0.3)))
-    assert set(fig) == {"gain_loss_db", "standby_ma"}
-    assert fig["gain_loss_db"] == pytest.approx(0.3, abs=0.005)
-    assert fig["standby_ma"] == pytest.approx(I_STANDBY * 1e3, rel=2e-4)
-
-
-def test_hold_short_standby_is_refused(tmp_path):
-    """The duty bench's 20 ns of standby is too short for hold."""
-    rec, _ = duty_record()
-    refused("hold", write(tmp_path, "duty_as_hold.txt", rec), "standby", "shorter")
-
-
-# ---- powerdown ----
-
-def test_powerdown_known_answer(tmp_path):
-    fig = figures("powerdown", write(tmp_path, "powerdown.txt", powerdown_record(loss_db=0.2)))
-    assert set(fig) == {"pd_ua", "standby_ma", "gain_loss_db"}
-    assert fig["pd_ua"] == pytest.approx(I_POWERDOWN * 1e6, rel=2e-4)
-    assert fig["standby_ma"] == pytest.approx(I_STANDBY * 1e3, rel=2e-4)
-    assert fig["gain_loss_db"] == pytest.approx(0.2, abs=0.005)
-
-
-def test_powerdown_short_pd_is_refused(tmp_path):
-    refused("powerdown", write(tmp_path, "short_pd.txt", powerdown_record(pd_rise=502e-9)), "pd is high")
-
-
-def test_powerdown_pd_that_never_falls_is_refused(tmp_path):
-    refused("powerdown", write(tmp_path, "pd_stuck.txt", powerdown_record(pd_falls=False)), "pd")
-
-
-def test_powerdown_en_high_at_pd_fall_is_refused(tmp_path):
-    refused("powerdown", write(tmp_path, "en_late.txt", powerdown_record(en_off=1.5e-6)), "en is still high")
-
-
-def test_powerdown_short_wait_is_refused(tmp_path):
-    refused("powerdown", write(tmp_path, "short_wait.txt", powerdown_record(wait=1e-6)), "standby")
+    refused(path, "line 15")
