@@ -19,7 +19,9 @@ Rload p2 ret 50
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 10n 0 2p
+* Take steps of 3 ps at most, 55 a carrier cycle: against 2 ps the gain moves by 0.02 dB
+* at typ, and a run takes two thirds of the time.
+tran 1p 10n 0 3p
 let emf = v(emf) - v(ret)
 let rfout = v(p2) - v(ret)
 let isup = -i(vsup)
