@@ -18,26 +18,29 @@ CORE_DRAWN = ('C1', 'C3')
 # resistor in N serial segments; dummy:NAME is one finger of NAME tied off; fill takes
 # up the width that the widest row leaves.
 # Each vp row is symmetric about its middle, where the odd finger of MP4 or MP3 sits, so
-# MP1 to MP4 share one centroid. An ntap at each third keeps every pmos within LU.a's 20 um.
+# MP1 to MP4 share one centroid. Each pmos row carries a quarter of SW1 at its left end,
+# which moves every middle alike. An ntap at each third keeps every pmos within LU.a's 20 um.
 ROWS = [
     ['ptap', 'dummy:MN1', 'MN2a', 'MN2b', 'MN1', 'MN2c', 'MN2d', 'dummy:MN1', 'ptap', 'QN', 'RPD:12',
      'fill', 'RS:1', 'MV:4', 'QB', 'ptap'],
     ['ptap', 'RC:3', 'RSD:10', 'ptap', 'ntap', 'QSD', 'fill', 'MZ', 'MS3', 'ptap', 'Q3a', 'Q3b',
      'ntap', 'SW3', 'P3', 'ntap'],
-    ['ptap', 'Q1b', 'Q1a', 'MR1a', 'MR1b', 'MR1c', 'MR1d', 'ptap', 'ntap', 'P1', 'SW1', 'ntap', 'MF', 'fill',
+    ['ptap', 'Q1b', 'Q1a', 'MR1a', 'MR1b', 'MR1c', 'MR1d', 'ptap', 'ntap', 'P1', 'ntap', 'MF', 'fill',
      'MSS:8', 'MSD', 'MSS:8', 'ptap', 'MR3a', 'MR3b', 'MR3c', 'MR3d', 'ptap'],
-    ['ntap', 'QP', 'dummy:MP1', 'MS2:1', 'MP4:9', 'MP3:5', 'ntap', 'MP1:2', 'MP2:2', 'MP4:1',
+    ['ntap', 'SW1:8', 'QP', 'dummy:MP1', 'MS2:1', 'MP4:9', 'MP3:5', 'ntap', 'MP1:2', 'MP2:2', 'MP4:1',
      'MP2:2', 'MP1:2', 'ntap', 'MP3:5', 'MP4:9', 'MS2:1', 'dummy:MP1', 'QC', 'ntap'],
-    ['ntap', 'QS1', 'MS1', 'dummy:MP1', 'MP6:1', 'MP4:10', 'MP3:4', 'ntap', 'MP2:2', 'MP1:2',
+    ['ntap', 'SW1:8', 'QS1', 'MS1', 'dummy:MP1', 'MP6:1', 'MP4:10', 'MP3:4', 'ntap', 'MP2:2', 'MP1:2',
      'MP3:1', 'MP1:2', 'MP2:2', 'ntap', 'MP3:4', 'MP4:10', 'MP6:1', 'dummy:MP1', 'ntap'],
-    ['ntap', 'dummy:MP5', 'MP5:16', 'ntap', 'MP9:5', 'MP8:1', 'MP7:1', 'MP8:1', 'MP9:5',
+    ['ntap', 'SW1:8', 'dummy:MP5', 'MP5:16', 'ntap', 'MP9:5', 'MP8:1', 'MP7:1', 'MP8:1', 'MP9:5',
      'ntap', 'MP5:16', 'dummy:MP5', 'ntap'],
-    ['ntap', 'dummy:MP5', 'MP5:15', 'ntap', 'MP9:5', 'MP7:1', 'MP8:1', 'MP7:1',
+    ['ntap', 'SW1:8', 'dummy:MP5', 'MP5:15', 'ntap', 'MP9:5', 'MP7:1', 'MP8:1', 'MP7:1',
      'MP9:6', 'ntap', 'MP5:16', 'dummy:MP5', 'ntap'],
 ]
 
 # signal ports: the cell edge that each one leaves by
-PORTS = {'vb1': 'left', 'vn': 'left', 'pd_i': 'left', 'pd_b': 'left', 'refs_n': 'left', 'pass_n': 'left',
+# The core takes the left ports up beside its vss channel, which they meet only below the vss
+# rail, so refs_n leaves by row 3's gates and not by SW1's upper quarters.
+PORTS = {'vb1': 'left', 'vn': 'left', 'pd_i': 'left', 'pd_b': 'left', 'refs_n': 'left:3', 'pass_n': 'left',
          'vb3': 'right', 'vp': 'right'}
 
 

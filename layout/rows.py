@@ -462,11 +462,14 @@ class Block:
     def route(self, ports, wide=None, landings=()):
         """Route every net; ports maps a signal port to the edge it leaves by.
 
+        An edge may name a row, as in 'left:3': the port then leaves by the band of that
+        row's gates, where the block's neighbour expects it.
+
         wide gives nets a track width where they carry current. landings lists (net, x)
         places where a net that has no trunk must still reach Metal3, on the one band it has.
         """
         wide = wide or {}
-        self.ports = ports
+        self.ports = {net: spec.partition(':')[0] for net, spec in ports.items()}
         self.make_bands()
         count, top_band = len(self.rows), len(self.bands) - 1
 
@@ -517,10 +520,16 @@ class Block:
             else:
                 raise PlanError('no Metal3 lane left for ' + net)
 
-        # Take each signal port out of the band whose terminals lie nearest its edge
+        # Take each signal port out of its named row's gate band, else the band nearest its edge
         self.exits = {}
-        for net, edge in ports.items():
-            if edge == 'left':
+        for net, spec in ports.items():
+            edge, _, row = spec.partition(':')
+            if row:
+                band = self.band_of[2 * int(row) + self.upside_down[int(row)]]
+                if band not in reach[net]:
+                    raise PlanError('port %s has no terminal in the gate band of row %s' % (net, row))
+                self.exits[net] = band
+            elif edge == 'left':
                 self.exits[net] = min(reach[net], key=lambda b: (min(reach[net][b]), b))
             else:
                 self.exits[net] = min(reach[net], key=lambda b: (-max(reach[net][b]), b))
@@ -541,7 +550,7 @@ class Block:
                 else:
                     lo, hi = min(xs) - END + TRACK / 2, max(xs) + END - TRACK / 2
                 if self.exits.get(net) == b:
-                    lo, hi = (0.0, hi) if ports[net] == 'left' else (lo, self.width)
+                    lo, hi = (0.0, hi) if self.ports[net] == 'left' else (lo, self.width)
                 spans[net] = (max(0.0, lo), min(self.width, hi))
             self.tracks.append(self.pack(b, spans, below[b], above[b], top_band))
 
