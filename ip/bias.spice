@@ -64,7 +64,7 @@ XRC   a vss vss rppd w=1u l=28u b=0                                             
 * The references are switched at their PMOS drains, where a switch needs only headroom, and
 * their diodes are parted from the hold capacitors by PMOS passes, since an NMOS pass would
 * not reach 0.83 V from a 1.08 V gate at ss, -40 C.
-XSW1  vr1 refs_n ir1 vdd sg13_lv_pmos w=10u l=0.13u ng=1 m=32 as=2.275p ad=1.9p ps=12.95u pd=10.38u $ four units of 8 in the pmos rows. Its source sits at vr1, so even 320 um drops 10 mV, which keeps MP3 and MP9 75 mV above Vdsat at ss, 105 C, bcs and 1.03 V
+XSW1  vr1 refs_n ir1 vdd sg13_lv_pmos w=10u l=0.13u ng=1 m=32 as=2.275p ad=1.9p ps=12.95u pd=10.38u $ 320 um: with its source at vr1 it still drops 10 mV, so MP3 and MP9 keep 75 mV over Vdsat at ss, 105 C, 1.03 V
 XSW3  vr3 refs_n ir3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=20 as=0.42p ad=0.4p ps=2.84u pd=2.4u $ 0.9 mA for about 100 mV, its source being at vr3
 XP1   vb1 pass_n vr1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=5 as=0.44p ad=0.4p ps=2.88u pd=2.4u   $ about 600 ohm; a wider pass puts more charge on the hold as it opens
 XP3   vb3 pass_n vr3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=5 as=0.44p ad=0.4p ps=2.88u pd=2.4u   $ about 600 ohm

@@ -318,9 +318,13 @@ switches sit in the blocks that they switch.
 60. **B sources and the operating point.** The Gaussian's exp(-7200) at t = 0 stalled the
    operating point, and the two-copy deck needed noopiter. Fix: the exponent is clipped at
    400, and the decks keep noopiter.
-61. **m= on a kit MOS subcircuit was ignored**, so a device drawn as m=4 simulated as one.
-   Fix: fingers (ng) or separate instances; the project puts no m= on a subcircuit of its
-   own. An rppd's ends add about 65 ohm um / W, which the resistor comments include.
+61. **m= on a kit MOS was taken to be ignored.** This note first said that a device drawn as
+   m=4 simulated as one. That was wrong: m= on the kit's sg13_lv_nmos and sg13_lv_pmos
+   multiplies the device (m=4 draws 4.0 times the current of m=1 at the same bias, scratch
+   op at typ), and the merged sign-off netlist rests on it (note 69). What stands is the
+   project's own rule: no m= on a subcircuit of the project's own, and matched devices as
+   separate instances, since copies made with m= share one mismatch draw. An rppd's ends add
+   about 65 ohm um / W, which the resistor comments include.
 
 ### Left open at the crossings
 
@@ -401,3 +405,72 @@ each at the four corners.
    transient one, which the model bench refuses, so model_agreement has no value there. The
    enable cell's latches and ramps have no unique DC state, so the decks need a nodeset for
    them, or the enable cell a defined state at DC.
+
+## The finger form and the sign-off within CI's time
+
+The runs named here are on the extraction of the drawn core with its enable cell, unless a
+note says schematic. S1 is `signoff sim signoff/vanlume.toml sp p1db pulse headroom
+--schematic --corner typ --samples 0` and `startup pulse --schematic --corner typ` (10
+samples). `make merged_check` compares the merged and the split netlists.
+
+67. **The schematic's multi-finger devices carried one finger's gate fringe.** The kit's lv
+   MOS parameters divide the gate fringe capacitance by the finger count (cfrw = 2e-16/ng
+   for the nmos, 1e-16/ng for the pmos), and the model multiplies it back by ng, so an
+   instance with ng = N carries one finger's fringe in all. Magic writes each drawn finger as
+   a device of its own, with its own two gate edges. M3 alone at its typ bias (drain 1.13 V,
+   gate 0.754 V, 11.4 mA, scratch ac at 1 GHz) has 172 fF of gate capacitance and 83 fF from
+   drain to gate as one ng = 68 instance, and 225 and 112 fF as one finger with m = 68. So the
+   schematic read 16.73 dB of lowest S21 at typ where the extraction read 13.31 dB, and the
+   3.4 dB that the README booked to extraction and leads was mostly the card's grouping. Fix:
+   every multi-finger MOS in ip/ is one finger with m = N (w the finger's width, ng = 1, the
+   junctions of the old instance divided by N). The drawn layout is the same to the last
+   shape (rows.py draws an m = N device as one PCell of N fingers), and LVS merges the
+   fingers (216 devices match). S1 now reads 13.12 dB at 6 GHz and 12.67 dB at the band's
+   lowest, 0.89 and 0.42 dB under the extraction (14.01 and 13.08 dB). Taking every wiring
+   capacitor out of the extraction raises S21 at 6 GHz to 15.98 dB (scratch sp at typ on a
+   copy of the run without its Cw lines): the wiring costs about 2 dB.
+68. **With the finger form the schematic still meets the duty-cycled rows that the extraction
+   misses.** `signoff sim signoff/vanlume.toml duty hold powerdown --schematic --samples 0`
+   (S2, separate benches then) reads gain_loss_db -0.004, +0.162, +0.192 and -0.058 dB at typ,
+   slow_hot, slow_cold and fast_cold, and glitch_db -20.38 dB at worst (fast_cold), against
+   0.57 to 0.89 dB and -19.0 dB on the extraction. The rest of the gap is the enable cell's
+   wires (140 to 290 fF on its outputs), which the schematic has no estimate of. It is left
+   to the redesign of the wake.
+69. **The sign-off netlist merges each device's fingers with m = N.** Magic's netlist of the
+   drawn core holds 725 devices (649 of them MOS fingers) and made p1db run 89 to 114 s
+   where the schematic ran in a fifth of that. layout/merge.py, run by `make layout` after
+   `signoff extract`, writes each group of fingers with the same four nets (drain and source
+   either way round), model, w, l and pre_layout as one instance with m = N and the fingers'
+   mean junctions: 170 MOS and 246 devices in all. signoff/vanlume.toml and
+   signoff/vanlume_core.toml sign off on it through the cell's extracted key. `make
+   merged_check` gave:
+
+   | corner | netlist | largest difference in S, 0.1-20 GHz | OP1dB | small-signal gain (p1db) | sp and p1db, one after the other |
+   |---|---|---|---|---|---|
+   | typ | merged | 1e-6, the file's last digit | +2.7326 dBm | 13.973 dB | 45 s |
+   | typ | Magic's | | +2.7276 dBm | 13.973 dB | 89 s |
+   | slow_hot | merged | 1e-6 | +0.7044 dBm | 11.793 dB | 44 s |
+   | slow_hot | Magic's | | +0.7044 dBm | 11.793 dB | 114 s |
+
+   Merged as one instance with ng = N instead (note 64), the same fingers carry one finger's
+   fringe and read 4 dB too much gain.
+70. **signoff extract refused the configuration that names the merged netlist.** With the
+   cell's extracted key set, `signoff extract` stops because the merged file does not exist
+   before the extraction that makes it. Fix: the key reads a variable, and `make layout`
+   extracts with `-D merged=` (unset).
+71. **Fault F3's build failed instead of failing LVS.** With the via from s2 to C2 left out,
+   `signoff extract` refuses the mismatched layout and writes no netlist, so `make layout`
+   stopped and signoff counted the fault's build as a crash, which is no catch. Fix: `make
+   layout` removes both netlists first and ends without one when the layout does not match,
+   printing why. signoff's lvs and pex checks then fail on the copy, and the sign-off of
+   the project itself cannot take an old netlist.
+72. **The duty-cycled benches cost 132 runs a sign-off.** duty, hold and powerdown each
+   started from always on and ran their own reference. Fix: one deck (benches/duty.spice)
+   runs the three windows in one transient, 20 ns, 1 us and, after 1.1 us of power-down,
+   2 us of standby before each, then one always-on reference. meas.duty cuts the record
+   into its three stretches. At typ the figures moved by at most 0.002 dB of gain loss and
+   0.5% of pd_ua, at slow_hot by at most 0.0005 dB, and a run takes 27 to 29 s against 41 to
+   52 s for the three benches together.
+73. **The pulse bench's 2 ps steps.** pulse ran 26.5 s at typ (alone). At 3 ps, 55 steps a
+   carrier cycle, it runs 18.4 s and its gain moves from 13.741 to 13.723 dB; at 4 ps it ran
+   13.3 s and moved to 13.693 dB (scratch, the same run folder). The bench takes 3 ps.
