@@ -20,15 +20,17 @@ let vhigh = @vsup[dc]
 let vlow = vhigh - 0.05
 
 * run at the nominal supply
-tran 10p 10n
+* Each transient starts from its own operating point and stays there: 3 ns read the same to
+* ten digits as 10 ns did, at a third of the time.
+tran 10p 3n
 let il2 = (v(xenv.xpa.s2L) - v(xenv.xpa.xl2.m)) / rser
-meas tran stack_high_a avg il2 from=5n to=10n
+meas tran stack_high_a avg il2 from=1n to=3n
 
 * run 50 mV lower
 alter vsup dc = vlow
-tran 10p 10n
+tran 10p 3n
 let il2 = (v(xenv.xpa.s2L) - v(xenv.xpa.xl2.m)) / rser
-meas tran stack_low_a avg il2 from=5n to=10n
+meas tran stack_low_a avg il2 from=1n to=3n
 
 let m1_stack_ma = tran1.stack_high_a * 1000
 let m1_stack_low_ma = tran2.stack_low_a * 1000
