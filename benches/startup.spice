@@ -2,7 +2,8 @@ Vanlume start-up
 * vdd rises from 0 to {vdd} in {ramp} (10 us for the row) from rest, every node at 0 V (uic),
 * and with ramp=0 it is at {vdd} from t = 0. idd_ma is the least supply current over the
 * microsecond that ends 2 us after the ramp, or 0 where that window's mean is off the
-* operating point's current by over 3% or ripples by over 2%.
+* operating point's current by over 3% or ripples by over 2%, or where the operating point
+* draws under 1 mA.
 .include env.spice
 .include ../ip/vanlume.spice
 .include ../ip/core.spice
@@ -48,6 +49,11 @@ if off_op > 0.03
   let idd_ma = 0
 end
 if ripple > 0.02
+  let idd_ma = 0
+end
+* An operating point under 1 mA is a failed one or the zero state, so nothing it is compared
+* with can pass: at slow_cold one mismatch sample's failed point read -33 pA.
+if op1.iop < 1e-3
   let idd_ma = 0
 end
 print iop_ma off_op ripple idd_ma
