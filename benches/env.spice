@@ -11,9 +11,8 @@ Cpad p2 ret 80f
 Rbond vsup vb 0.1
 Lbond vb vddc 1n
 Lgnd ret 0 {lgnd}
-.ends vanlume_env
 
-* start near the running state
-* The bias has a zero state and a threshold point that are DC solutions too. vn and vp are
-* core ports, so this holds on the extraction; the startup deck shows that a ramp lands here.
-.nodeset v(xenv.xpa.vn)=0.45 v(xenv.xpa.vp)={vdd-0.55}
+* start the operating point
+* start.spice names its nets below xpa, so it is read inside this subcircuit.
+.include start.spice
+.ends vanlume_env

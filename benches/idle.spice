@@ -5,7 +5,8 @@ Vanlume core idle current
 .include ../ip/core.spice
 .include ../ip/ind_q12.spice
 
-.nodeset v(xpa.vn)=0.45 v(xpa.vp)={vdd-0.55}
+* start the operating point beside xpa
+.include start.spice
 
 Xpa p1 p2 vdd 0 en pd vanlume
 Ren en vdd 1k
