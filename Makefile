@@ -159,7 +159,7 @@ plots: layout picture
 	  cp build/signoff/vanlume.sim.sp/spec/sp/$$c/sp.s2p build/plots/sp_$$c.s2p || exit 1; done
 	for c in $(CORNERS); do \
 	  $(SIM) p1db --corner $$c --samples 0 --at plateaus=14 && \
-	  cp build/signoff/vanlume.sim.p1db/spec/p1db/$$c/p1db.txt build/plots/p1db_$$c.txt || exit 1; done
+	  cp build/signoff/vanlume.sim.p1db/spec/p1db/$${c}_plateaus_*/p1db.txt build/plots/p1db_$$c.txt || exit 1; done
 	$(SIM) pulse --corner typ --samples 0
 	cp build/signoff/vanlume.sim.pulse/spec/pulse/typ/pulse.txt build/plots/pulse_typ.txt
 	PYTHONPATH=. $(PYTHON) doc/plot_datasheet.py --out doc $(if $(VALUES),--values $(VALUES)) \

@@ -348,10 +348,10 @@ this design (R3) has not been run yet: on the extraction the duty-cycled rows ar
    * - D8
      - The drain switches could eat the references' headroom at ss, 1.08 V.
      - minor
-     - XSW1 20 um and XSW3 40 um: 30 and 40 mV at the references' currents.
-     - R3: M1's headroom rows missed (7.02% against 5.6% at slow_hot_lowres), likely from
-       XSW1's drop.
-     - open
+     - XSW1 20 um and XSW3 40 um, taken for 30 and 40 mV. With their sources at vr1 and vr3
+       they dropped about 114 and 100 mV, so XSW1 is now 320 um, about 10 mV (R5.5).
+     - R3: M1's headroom rows missed (7.02% against 5.6% at slow_hot_lowres). R4: met.
+     - fixed (R5.5)
    * - D9
      - A MOS decoupling capacitor leaks at ff, 105 C.
      - minor
@@ -368,6 +368,125 @@ this design (R3) has not been run yet: on the extraction the duty-cycled rows ar
      - The duty-cycled benches were slow enough to push CI past 30 minutes.
      - serious
      - A long maximum step in standby; no step comb; one circuit run twice. On the drawn
-       core with its enable cell every extracted bench is about 2.5 times slower again.
-     - Design notes, "On the drawn core".
+       core with its enable cell every extracted bench was about 2.5 times slower again, so
+       the sign-off now runs on the merged netlist and the three windows share one deck
+       (R5.2).
+     - Design notes 69 and 72; R4 and the README's bench-time table.
+     - fixed (R5.2)
+
+The duty-cycled core as landed, and the plan that follows it
+------------------------------------------------------------
+
+The review of the duty-cycled core as landed, and of the plan that moves the enable cell's
+slow timing to the sequencer, gave R5.1 to R5.13. R4 is ``.ci/run`` of the finger-form
+design on a clean clone (``signoff run`` on both configurations, with the merged sign-off
+netlist). S1 is ``signoff sim signoff/vanlume.toml sp p1db pulse headroom --schematic
+--corner typ --samples 0`` of the finger-form schematic, with startup and pulse under 10
+samples. The rows that stay open are taken by the next issue, "The wake on the drawn core",
+or by the sequencer's after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 22 8
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - run or test
+     - status
+   * - R5.1
+     - The kit's card gives an ng = N instance one finger's gate fringe in all, so the
+       schematic read 16.95 dB at 6 GHz where the drawn devices read 14.01 dB.
+     - serious
+     - Every multi-finger MOS in ip/ is one finger with m = N (w the finger's width, one
+       finger's junctions); the layout scripts draw it as one PCell of N fingers, and LVS
+       merges the fingers. Design note 61 corrected: m= on a kit MOS multiplies it.
+     - S1: 13.12 dB at 6 GHz and 12.67 dB lowest, against 14.01 and 13.08 dB on the
+       extraction; design notes 67 and 68.
+     - fixed
+   * - R5.2
+     - CI took 339 core-minutes, about 170 minutes on 2 cores.
+     - serious
+     - Sign-off on Magic's extraction with each device's fingers merged (layout/merge.py in
+       ``make layout``, the cell's extracted key in both configurations); one deck for the
+       duty-cycled windows; pulse at 3 ps and headroom on 3 ns transients; 10 samples only
+       where a project row's margin is thin.
+     - ``make merged_check`` (typ and slow_hot: S equal within 1e-6 from 0.1 to 20 GHz, OP1dB
+       +2.7326 against +2.7276 dBm); tests/test_merge.py; R4 and the README's bench-time
+       table.
+     - fixed
+   * - R5.3
+     - The enable cell has no unique DC state: the model's sp run at slow_cold found no
+       operating point.
+     - serious
+     - Stand-in until the cell is static: benches/start.spice guesses the four ramps of the
+       always-on state for every deck. The static cell comes with the next issue.
+     - R4: model_agreement with a value at the four corners; no run there fell back to a
+       transient operating point.
+     - answered for the model row; the static cell is open
+   * - R5.4
+     - The wake is about 1 ns late on the extraction; gain loss 0.54 to 0.91 dB, glitch
+       -19.0 dB.
+     - serious
+     - Taken by the next issue: the stack's gates beside M2, the kick's beside M3, the wake
+       redesigned on the finger-form schematic.
+     - R4: the duty-cycled rows, in signoff/pending.
      - open
+   * - R5.5
+     - XSW1 took M1's headroom: 7.02% at slow_hot_lowres against 5.6%.
+     - serious
+     - XSW1 320 um, four units of 8 fingers in the bias block's pmos rows: 10 mV at its
+       current, since its source sits at vr1. A near-ideal switch would read 5.35%, so the
+       rest is the bias's own supply sensitivity.
+     - R4: every m1_headroom row met at its corners and samples.
+     - fixed
+   * - R5.6
+     - layout/rows.py is a general row placer and channel router.
+     - minor
+     - Taken by the next issue: short scripts that place and wire their own devices.
+     - Reading.
+     - open
+   * - R5.7
+     - doc/layout.png showed the core without the enable cell.
+     - minor
+     - Redrawn by ``make picture`` from the drawn core.
+     - Reading.
+     - fixed
+   * - R5.8
+     - No refresh fits between windows at 10 MHz and above.
+     - serious
+     - Taken by the next issue (ref may span windows) and by the sequencer's.
+     - The sequencer's bench and the in-the-loop deck, to come.
+     - open
+   * - R5.9
+     - The island b3 leaks and was charged only at the init.
+     - serious
+     - Taken by the next issue: join in every refresh, the kick following en or join.
+     - hold with a refresh in its standby, to come.
+     - open
+   * - R5.10
+     - The sequencer's own current was left out of the standby and energy rows.
+     - serious
+     - Taken by the sequencer's issue.
+     - To come.
+     - open
+   * - R5.11
+     - The whole circuit with its logic ran only at typ.
+     - serious
+     - Taken by the sequencer's issue: the in-the-loop deck at the four corners.
+     - To come.
+     - open
+   * - R5.12
+     - A configuration of kind block for the sequencer was asked for.
+     - declined
+     - The logic gets command benches with no_corners, as the sign-off rules give it.
+     - None.
+     - declined
+   * - R5.13
+     - A stopped clock leaves pd unknown; floating control inputs; the budget's samples.
+     - minor
+     - The budget is counted with the locked samples (README's bench-time table). The weak
+       pulls come with the next issue, pd's asynchronous set with the sequencer's.
+     - R4 for the budget.
+     - answered for the budget; open for the rest

@@ -60,8 +60,9 @@ The bias has two other DC solutions besides the running one: a zero state and a 
 only the threshold-referenced share conducts. On silicon the start-up circuit leaves them
 during the supply ramp, and the startup rows show this at every corner (below). In your own
 simulations, note that ngspice's operating point can land on either of them. Start a
-transient from a supply ramp, or set the nodeset that benches/env.spice uses
-(vn at 0.45 V and vp at vdd - 0.55 V), and take the idle current from a transient.
+transient from a supply ramp, or set the nodesets that benches/start.spice gives (vn at
+0.45 V and vp at vdd - 0.55 V, and the enable cell's four ramps in their always-on state),
+and take the idle current from a transient.
 
 To simulate the IP on its own, run one of the project's benches, for example
 `signoff sim signoff/vanlume.toml sp --corner typ`, which uses the extracted core. The
@@ -109,13 +110,14 @@ higher than the figures below.
 
 The duty bench gives the supply energy of one window, from en rising to 5 ns after en falls,
 less standby, and adds the standby power over the rest of the pulse period. At typ on the
-schematic of the core (S2):
+schematic of the core in finger form (S2 of the README), and on the extraction (R4, the span
+of 10 samples at 10 MHz):
 
-| pulse rate | energy per pulse | always on |
-|---|---|---|
-| 50 MHz | 123.5 pJ | 0.41 nJ |
-| 10 MHz | 140.1 pJ | 2.04 nJ |
-| 1 MHz | 326.8 pJ | 20.4 nJ |
+| pulse rate | energy per pulse, schematic | energy per pulse, extracted | always on |
+|---|---|---|---|
+| 50 MHz | 124.1 pJ | | 0.41 nJ |
+| 10 MHz | 140.5 pJ | 140.8 to 148.5 pJ | 2.04 nJ |
+| 1 MHz | 324.4 pJ | | 20.4 nJ |
 
 ### Power-down legs
 
@@ -186,18 +188,20 @@ A kick of 0.5 mA for 20 ps into d2 or g3 at fast_cold rings down at every node
 
 ## Results
 
-Four runs give the figures of this page, all from the same circuit.
+These runs give the figures of this page.
 
-- R1: `signoff run signoff/vanlume.toml`, every row with the extracted core (capacitance
-  only) and the lumped inductors, each binding row at the four corners with 10 fixed-seed
-  mismatch samples, and the project's crossing corners.
-- C1: `signoff run signoff/vanlume_core.toml`, the core's DRC, LVS, extraction, area and
-  idle current.
-- S1: `signoff sim signoff/vanlume.toml sp p1db pulse startup headroom --schematic`, the same
-  rows on the schematic of the core, with no wire load.
-- R2: `signoff run signoff/vanlume.toml` again, after the model was added and p1db's largest
-  time step went from 2 to 4 ps. It gives the model rows, and repeats R1's other figures
-  (see the README for what moved).
+- R4: `signoff run signoff/vanlume.toml` in `.ci/run` of this design, every row with the
+  extracted core (capacitance only, each device's fingers merged into one instance) and the
+  lumped inductors, each binding row at the four corners with 10 fixed-seed mismatch samples,
+  and the project's crossing corners.
+- C3: `signoff run signoff/vanlume_core.toml` in the same run, the core's DRC, LVS,
+  extraction, area and idle current.
+- S1: `signoff sim signoff/vanlume.toml sp p1db pulse headroom --schematic --corner typ`, the
+  same rows on the schematic of the core, with no wire load, every multi-finger device
+  written as one finger with m = N.
+- R1, C1 and R2: the same runs on the earlier signed-off core, before the enable cell was
+  drawn beside it and the references' drain switch widened. The sections that give their
+  figures say so; the README tells what has moved since.
 
 The four corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 105 C, high-R and high-C
 passives), slow_cold (ss, 1.08 V, -40 C, high-R and high-C) and fast_cold (ff, 1.32 V, -40 C,
@@ -207,54 +211,56 @@ each) for most rows, and the margin is its distance from the specification's lim
 figure comes from the transistors, except the two model rows, which compare the model with
 them.
 
-| row | specification's limit | typ, schematic (S1) | typ, extracted (R1) | worst, extracted (R1) | where | margin |
+| row | specification's limit | typ, schematic (S1) | typ, extracted (R4) | worst, extracted (R4) | where | margin |
 |---|---|---|---|---|---|---|
-| lowest S21, 4.0 to 8.0 GHz | at least 9 dB | 16.73 dB | 13.31 dB | 10.72 dB | slow_hot, sample 8 | 1.72 dB |
-| gain flatness, peak to peak, 4.0 to 8.0 GHz | at most 3 dB | 1.48 dB | 1.02 dB | 1.71 dB | slow_cold, sample 6 | 1.29 dB |
-| highest S11, 4.0 to 8.0 GHz | at most -5 dB | -10.89 dB | -13.32 dB | -12.79 dB | fast_cold, sample 6 | 7.79 dB |
-| highest S22, 4.0 to 8.0 GHz | at most -6 dB | -7.98 dB | -9.16 dB | -7.61 dB | slow_hot, sample 8 | 1.61 dB |
-| output 1 dB compression at 6 GHz | at least 0 dBm | +3.66 dBm | +2.83 dBm (R2) | +0.90 dBm (R2) | slow_hot, sample 8 | 0.90 dB |
+| lowest S21, 4.0 to 8.0 GHz | at least 9 dB | 12.72 dB | 13.14 dB | 10.44 dB | slow_hot, sample 2 | 1.44 dB |
+| gain flatness, peak to peak, 4.0 to 8.0 GHz | at most 3 dB | 1.00 dB | 0.97 dB | 1.64 dB | slow_cold, sample 7 | 1.36 dB |
+| highest S11, 4.0 to 8.0 GHz | at most -5 dB | -13.22 dB | -13.62 dB | -13.02 dB | slow_hot, sample 2 | 8.02 dB |
+| highest S22, 4.0 to 8.0 GHz | at most -6 dB | -10.16 dB | -9.30 dB | -7.71 dB | slow_hot, sample 8 | 1.71 dB |
+| output 1 dB compression at 6 GHz | at least 0 dBm | +2.44 dBm | +2.74 dBm | +0.66 dBm | slow_hot, sample 1 | 0.66 dB |
 | lowest stability factor mu, 0.1 to 20 GHz | above 1 | 1.0008 | 1.0008 | 1.0006 | fast_cold, sample 1 | 0.0006 |
-| pulse gain at typ (peak output over peak available input) | at least 9 dB | 16.83 dB | 14.00 dB | | typ only | 5.00 dB |
-| pulse gain at every corner | at least 9 dB | 16.83 dB | 14.00 dB | 11.69 dB | slow_hot, sample 8 | 2.69 dB |
-| idle power at 1.2 V, 27 C, typical process | at most 35 mW | 20.55 mW | 20.44 mW | 21.11 mW | typ, sample 3 | 13.89 mW |
-| start-up: least current after a 10 us supply ramp | at least 4 mA | 16.35 to 17.52 mA over 10 samples | 16.51 to 17.59 mA over 10 samples | 15.30 mA | slow_cold, sample 8 | 11.30 mA |
-| stretch: highest S12, 4.0 to 8.0 GHz | at most -40 dB | -47.57 dB | -44.83 dB | -42.92 dB | fast_hot_low_highres | 2.92 dB |
-| stretch: output 1 dB compression at 6 GHz | at least +3 dBm | +3.66 dBm | +2.83 dBm (R2) | +0.64 dBm (R2) | fast_hot_low_highres | missed by 2.36 dB |
-| model's pulse peak against the transistors' | within 1 dB | | 0.131 dB (R2) | 0.155 dB (R2) | fast_cold | 0.845 dB |
-| model bench outputs more than 0.5 dB from its table | 0 | | 0 (R2) | | typ only | |
+| pulse gain at typ (peak output over peak available input) | at least 9 dB | 13.06 dB | 13.78 dB | | typ only | 4.78 dB |
+| pulse gain at every corner | at least 9 dB | 12.80 to 13.24 dB over 10 samples | 13.42 to 14.30 dB over 10 samples | 11.33 dB | slow_hot, sample 2 | 2.33 dB |
+| idle power at 1.2 V, 27 C, typical process | at most 35 mW | 20.46 mW | 20.35 mW | 20.82 mW | typ, sample 7 | 14.18 mW |
+| start-up: least current after a 10 us supply ramp | at least 4 mA | 16.74 to 17.46 mA over 10 samples | 16.51 to 17.35 mA over 10 samples | 15.00 mA | slow_cold, sample 4 | 11.00 mA |
+| stretch: highest S12, 4.0 to 8.0 GHz | at most -40 dB | -42.15 dB | -44.94 dB | -43.08 dB | fast_hot_low_highres | 3.08 dB |
+| stretch: output 1 dB compression at 6 GHz | at least +3 dBm | +2.44 dBm | +2.74 dBm | +0.49 dBm | slow_hot_lowres | missed by 2.51 dB |
+| model's pulse peak against the transistors' | within 1 dB | | 0.129 dB | 0.146 dB | fast_cold | 0.854 dB |
+| model bench outputs more than 0.5 dB from its table | 0 | | 0 | | typ only | |
 
 Every binding row is met on the extraction at every corner and sample. The stretch row for
-compression is missed at 10 of its 13 corners, typ among them. Its lowest figure is +0.64 dBm
-at ff, 1.08 V, 105 C with high-R passives, where M3 runs on 8.7 mA. The two stretch rows run
+compression is missed at 10 of its 13 corners, typ among them. Its lowest figure is +0.49 dBm
+at ss, 1.08 V, 105 C with low-R passives. The two stretch rows run
 without mismatch at the four corners and the nine crossings below, so their worst is at a
 crossing. The start-up row runs only under mismatch, so its typ columns give the range of the 10
 samples. The locked mu row is decided at 0.1 GHz, where both ports see nearly lossless
-reactances and mu tends to 1/|S22|. From 1 GHz up, mu is at least 1.283 (fast_cold,
-sample 3, R1).
+reactances and mu tends to 1/|S22|. From 1 GHz up, mu is at least 1.265 (fast_cold,
+sample 10, R4).
 
-The core's idle current, loaded by the top level's inductors, is 17.04 mA at typ and 15.78
-to 17.46 mA over the four corners (C1, without mismatch), within the project's 12 to 20 mA.
+The core's idle current, loaded by the top level's inductors, is 16.97 mA at typ and 15.40
+to 17.41 mA over the four corners (C3, without mismatch), within the project's 12 to 20 mA.
 
 ### The whole supply and temperature range
 
 The four corners do not cover every combination that the ranges allow, so the project runs
 nine more corners, the crossings. They are ss at 1.08 V with low-R passives, hot and cold,
 ff at 1.08 V and 105 C with low- and high-R passives, ff at 1.32 V and -40 C with high-R
-passives, and sf and fs at 1.08 V and -40 C and at 1.32 V and 105 C. In R1 they run without
-mismatch, except OP1dB at ff, 1.08 V and 105 C. The recorded `make crossings` runs the sp
-and p1db decks at all 13 corners with 10 samples each.
+passives, and sf and fs at 1.08 V and -40 C and at 1.32 V and 105 C. In R4 they run without
+mismatch, except OP1dB at ss, 1.08 V, 105 C with low-R passives and at ff, 1.08 V, 105 C,
+where its margin is under 1 dB. The recorded `make crossings` runs the sp and p1db decks at
+all 13 corners with 10 samples each; it last ran on the earlier signed-off core (R1's
+circuit).
 
-| figure | specification's limit | worst at the crossings, extracted (R1) | worst of 13 corners and 10 samples, extracted (`make crossings`) | where |
+| figure | specification's limit | worst at the crossings, extracted (R4) | worst of 13 corners and 10 samples, extracted (`make crossings`, earlier core) | where (R4) |
 |---|---|---|---|---|
-| lowest S21, 4.0 to 8.0 GHz | at least 9 dB | 10.35 dB | 10.06 dB | ff, 1.08 V, 105 C, high-R |
-| gain flatness | at most 3 dB | 1.27 dB | 1.71 dB | slow_cold |
-| highest S11 | at most -5 dB | -12.29 dB | -12.17 dB | ss, 1.08 V, 105 C, low-R |
-| highest S22 | at most -6 dB | -7.45 dB | -7.18 dB | ff, 1.32 V, -40 C, high-R |
-| highest S12 (stretch) | at most -40 dB | -42.92 dB | -42.64 dB | ff, 1.08 V, 105 C, high-R |
+| lowest S21, 4.0 to 8.0 GHz | at least 9 dB | 10.18 dB | 10.06 dB | ff, 1.08 V, 105 C, high-R |
+| gain flatness | at most 3 dB | 1.25 dB | 1.71 dB | ff, 1.32 V, -40 C, high-R |
+| highest S11 | at most -5 dB | -12.67 dB | -12.17 dB | ss, 1.08 V, 105 C, low-R |
+| highest S22 | at most -6 dB | -7.59 dB | -7.18 dB | ff, 1.32 V, -40 C, high-R |
+| highest S12 (stretch) | at most -40 dB | -43.08 dB | -42.64 dB | ff, 1.08 V, 105 C, high-R |
 | lowest mu, 0.1 to 20 GHz | above 1 | 1.0006 | 1.0006 | several |
-| lowest mu, 1 to 20 GHz | | 1.277 | 1.274 | ss, 1.08 V, -40 C, low-R |
-| output 1 dB compression | at least 0 dBm | +0.55 dBm (R2) | +0.58 dBm (2 ps step) | ff, 1.08 V, 105 C, high-R, sample 8 |
+| lowest mu, 1 to 20 GHz | | 1.271 | 1.274 | ss, 1.08 V, -40 C, low-R |
+| output 1 dB compression | at least 0 dBm | +0.45 dBm (sample 2) | +0.58 dBm (2 ps step) | ss, 1.08 V, 105 C, low-R |
 
 Every figure stays within the specification's limits across the whole range. The pulse,
 power and start-up rows were not run at the crossings.
@@ -269,95 +275,102 @@ Figures are in dB, from the runs without mismatch.
 
 At 6 GHz, against the budget:
 
-| step | budget | typ, schematic (S1) | typ (R1) | slow_hot (R1) | slow_cold (R1) | fast_cold (R1) |
+| step | budget | typ, schematic (S1) | typ (R4) | slow_hot (R4) | slow_cold (R4) | fast_cold (R4) |
 |---|---|---|---|---|---|---|
-| source to g1 | +2.5 | +1.27 | +1.34 | +1.64 | +1.64 | +1.04 |
-| g1 to g2 | +4 | +9.20 | +6.28 | +5.02 | +5.49 | +7.17 |
-| g2 to d2 | +6.5 | +3.50 | +4.04 | +3.44 | +4.29 | +4.50 |
-| d2 to g3 | -1 | -4.33 | -5.06 | -4.20 | -4.50 | -5.97 |
-| g3 to d3 | +6.5 | +7.85 | +8.06 | +6.68 | +8.39 | +8.81 |
-| d3 to rfout | -3.5 | -0.30 | -0.37 | -0.38 | -0.38 | -0.37 |
-| sum, S21 of the ac run | +15 | +17.19 | +14.28 | +12.21 | +14.91 | +15.19 |
-| S21 of the .sp run | | | +14.32 | +12.25 | +14.94 | +15.22 |
+| source to g1 | +2.5 | +1.45 | +1.38 | +1.68 | +1.68 | +1.09 |
+| g1 to g2 | +4 | +5.63 | +6.09 | +4.83 | +5.31 | +6.98 |
+| g2 to d2 | +6.5 | +3.89 | +3.99 | +3.37 | +4.22 | +4.48 |
+| d2 to g3 | -1 | -5.39 | -5.09 | -4.21 | -4.52 | -6.01 |
+| g3 to d3 | +6.5 | +7.90 | +8.12 | +6.66 | +8.34 | +8.89 |
+| d3 to rfout | -3.5 | -0.30 | -0.42 | -0.42 | -0.42 | -0.43 |
+| sum, S21 of the ac run | +15 | +13.18 | +14.07 | +11.91 | +14.60 | +15.00 |
+| S21 of the .sp run |  | +13.23 | +14.11 | +11.95 | +14.63 | +15.03 |
 
 At 4 GHz:
 
-| step | typ, schematic (S1) | typ (R1) | slow_hot (R1) | slow_cold (R1) | fast_cold (R1) |
+| step | typ, schematic (S1) | typ (R4) | slow_hot (R4) | slow_cold (R4) | fast_cold (R4) |
 |---|---|---|---|---|---|
-| source to g1 | +0.98 | +0.76 | +1.24 | +1.03 | +0.21 |
-| g1 to g2 | +17.22 | +13.72 | +12.16 | +12.96 | +14.91 |
-| g2 to d2 | -2.12 | -1.52 | -2.46 | -1.58 | -0.67 |
-| d2 to g3 | -5.80 | -6.71 | -5.80 | -6.22 | -7.66 |
-| g3 to d3 | +8.08 | +8.24 | +6.71 | +8.41 | +9.20 |
-| d3 to rfout | -0.50 | -0.57 | -0.48 | -0.47 | -0.69 |
-| sum, S21 of the ac run | +17.86 | +13.93 | +11.36 | +14.14 | +15.30 |
-| S21 of the .sp run | | +14.06 | +11.52 | +14.24 | +15.42 |
+| source to g1 | +0.56 | +0.76 | +1.24 | +1.05 | +0.23 |
+| g1 to g2 | +14.17 | +13.48 | +11.91 | +12.68 | +14.67 |
+| g2 to d2 | -1.75 | -1.45 | -2.43 | -1.56 | -0.61 |
+| d2 to g3 | -7.12 | -6.74 | -5.82 | -6.23 | -7.69 |
+| g3 to d3 | +8.22 | +8.32 | +6.72 | +8.38 | +9.27 |
+| d3 to rfout | -0.51 | -0.61 | -0.52 | -0.51 | -0.73 |
+| sum, S21 of the ac run | +13.58 | +13.76 | +11.11 | +13.82 | +15.13 |
+| S21 of the .sp run | +13.72 | +13.88 | +11.26 | +13.92 | +15.23 |
 
 At 8 GHz:
 
-| step | typ, schematic (S1) | typ (R1) | slow_hot (R1) | slow_cold (R1) | fast_cold (R1) |
+| step | typ, schematic (S1) | typ (R4) | slow_hot (R4) | slow_cold (R4) | fast_cold (R4) |
 |---|---|---|---|---|---|
-| source to g1 | +1.51 | +1.14 | +1.47 | +1.36 | +0.84 |
-| g1 to g2 | +6.65 | +6.30 | +5.02 | +5.97 | +7.10 |
-| g2 to d2 | +2.98 | +0.39 | -0.58 | -0.66 | +1.49 |
-| d2 to g3 | -2.04 | -2.33 | -1.44 | -1.51 | -3.37 |
-| g3 to d3 | +8.24 | +8.51 | +7.19 | +8.89 | +9.19 |
-| d3 to rfout | -0.63 | -0.70 | -0.74 | -0.74 | -0.66 |
-| sum, S21 of the ac run | +16.71 | +13.30 | +10.91 | +13.31 | +14.59 |
-| S21 of the .sp run | | +13.31 | +10.92 | +13.32 | +14.60 |
+| source to g1 | +1.23 | +1.20 | +1.53 | +1.43 | +0.90 |
+| g1 to g2 | +5.51 | +6.16 | +4.86 | +5.81 | +6.97 |
+| g2 to d2 | +0.80 | +0.31 | -0.65 | -0.72 | +1.42 |
+| d2 to g3 | -2.52 | -2.35 | -1.45 | -1.52 | -3.39 |
+| g3 to d3 | +8.31 | +8.57 | +7.17 | +8.84 | +9.26 |
+| d3 to rfout | -0.63 | -0.75 | -0.79 | -0.79 | -0.72 |
+| sum, S21 of the ac run | +12.70 | +13.13 | +10.68 | +13.07 | +14.43 |
+| S21 of the .sp run | +12.72 | +13.14 | +10.69 | +13.07 | +14.44 |
 
-S1's Touchstone files were not kept, so its .sp row is empty. The ac sum and the .sp
-analysis agree within 0.17 dB. Across the band the budget asked for a minimum of at least
-13.5 dB with at most 2 dB peak to peak at typ. The schematic gives 16.73 dB and 1.48 dB, and
-the extraction 13.31 dB and 1.02 dB, 0.19 dB under the budget's minimum.
+The ac sum and the .sp analysis agree within 0.15 dB. Across the band the budget asked for a
+minimum of at least 13.5 dB with at most 2 dB peak to peak at typ. The schematic gives
+12.72 dB and 1.00 dB, and the extraction 13.14 dB and 0.97 dB, 0.36 dB under the budget's
+minimum.
 
 The tuned design splits the gain differently from the budget. The Cc-L3 series resonance
 steps M2's gate voltage up, so g1 to g2 gives far more than planned, most of all at 4 GHz.
 The interstage loses 2 to 7 dB at typ into M3's gate capacitance and R3. The output match is
 a shunt inductor and a series capacitor and inductor, so d3 to rfout is near 0 dB instead of
-the planned 100 to 50 ohm step. Extraction costs most in g1 to g2 (3 dB at 6 GHz), because
-the wiring capacitance at d1, s2 and g2 moves the Cc-L3 resonance. At the 1 dB compression
-point, g3 swings 0.19 V at typ, under the 0.25 V that the budget allows for M3's gate.
+the planned 100 to 50 ohm step. Against the schematic, the extraction moves g1 to g2 most
+(+0.5 dB at 6 GHz, -0.7 dB at 4 GHz), because the wiring capacitance at d1, s2 and g2 moves
+the Cc-L3 resonance. At the 1 dB compression point, g3 swings 0.19 V at typ, under the 0.25 V
+that the budget allows for M3's gate.
 
 The budget's allowances were estimates. Measured on the band's lowest S21:
 
 | allowance | budget | measured | from |
 |---|---|---|---|
-| extraction and leads, typ | -1 dB | -3.4 dB | S1 16.73 dB against R1 13.31 dB |
-| corners, without mismatch | -1 dB | -2.4 dB at slow_hot, +1.3 dB at fast_cold | R1 10.92 and 14.60 dB against 13.31 dB |
-| worst of 10 samples | -0.7 dB | -0.2 dB at slow_hot, -0.23 dB at typ | R1 10.72 against 10.92 dB, 13.08 against 13.31 dB |
-| left at the worst corner | 10.8 dB | 10.72 dB | R1 |
+| extraction and leads, typ | -1 dB | +0.42 dB (+0.89 dB at 6 GHz) | S1 12.72 dB against R4 13.14 dB |
+| the wiring's capacitance alone, typ | | -2.0 dB at 6 GHz | the extraction with and without its wiring capacitors |
+| corners, without mismatch | -1 dB | -2.5 dB at slow_hot, +1.3 dB at fast_cold | R4 10.69 and 14.44 dB against 13.14 dB |
+| worst of 10 samples | -0.7 dB | -0.25 dB at slow_hot, -0.38 dB at typ | R4 10.44 against 10.69 dB, 12.76 against 13.14 dB |
+| left at the worst corner | 10.8 dB | 10.44 dB | R4 |
+
+The schematic once read 3.4 dB more than the extraction, because each multi-finger device was
+written with ng = N, which the kit's card gives one finger's gate fringe in all. Written as
+one finger with m = N, as now, it reads a little under the extraction.
 
 The current budget changed while sizing. M3 needs at least 9.5 mA at its lowest-current
 corner for OP1dB, so its typical current was raised from the budget's 9 mA to 11.2 mA, within
 the 12 mA cap that the budget allowed. The bias draws 1.41 mA instead of 0.6 mA, because M1's
 and M3's mirror references are four separate devices each for matching. M1's current was
-lowered from 5.1 to 4.2 mA to pay for it. The whole amplifier draws 20.44 mW at typ, over the
+lowered from 5.1 to 4.2 mA to pay for it. The whole amplifier draws 20.35 mW at typ, over the
 budget's planned 17.5 mW and within its 21 mW cap.
 
-| share | budget | typ, schematic (`make op`) | typ, extracted |
+| share | budget | typ, schematic (S1) | typ, extracted |
 |---|---|---|---|
-| M1 and M2 stack | 5 mA | 4.18 mA | 4.15 mA (R1, current in L2) |
-| M3 | 9 mA, at most 12 mA | 11.54 mA drain, 11.22 mA in L6 (S1) | 11.17 mA in L6 (R1) |
-| bias, and Rd3 across L6 | 0.6 mA | 1.41 mA | 1.72 mA (the rest of C1's 17.04 mA) |
-| whole amplifier | 14.6 mA, 17.5 mW (at most 21 mW) | 17.12 mA, 20.55 mW (S1) | 17.04 mA (C1), 20.44 mW (R1) |
+| M1 and M2 stack | 5 mA | 4.17 mA (current in L2) | 4.15 mA (R4, current in L2) |
+| M3 | 9 mA, at most 12 mA | 11.17 mA in L6 | 11.11 mA in L6 (R4) |
+| bias, and Rd3 across L6 | 0.6 mA | 1.40 mA (bias_dc, without Rd3) | 1.71 mA (the rest of C3's 16.97 mA) |
+| whole amplifier | 14.6 mA, 17.5 mW (at most 21 mW) | 20.46 mW | 16.97 mA (C3), 20.35 mW (R4) |
 
 Over the four corners, without mismatch, the currents on the extraction are:
 
-| corner | M1 and M2 stack (R1) | M3, in L6 (R1) | whole amplifier (C1) | supply power |
+| corner | M1 and M2 stack (N1) | M3, in L6 (R4) | whole amplifier (C3) | supply power |
 |---|---|---|---|---|
-| typ, 1.2 V | 4.15 mA | 11.17 mA | 17.04 mA | 20.4 mW |
-| slow_hot, 1.08 V | 3.80 mA | 11.04 mA | 16.49 mA | 17.8 mW |
-| slow_cold, 1.08 V | 3.38 mA | 10.85 mA | 15.78 mA | 17.0 mW |
-| fast_cold, 1.32 V | 4.58 mA | 11.08 mA | 17.46 mA | 23.0 mW |
+| typ, 1.2 V | 4.15 mA | 11.11 mA | 16.97 mA | 20.4 mW |
+| slow_hot, 1.08 V | 3.80 mA | 10.73 mA | 16.16 mA | 17.4 mW |
+| slow_cold, 1.08 V | 3.37 mA | 10.50 mA | 15.40 mA | 16.6 mW |
+| fast_cold, 1.32 V | 4.58 mA | 11.05 mA | 17.41 mA | 23.0 mW |
 
-The supply power at the corners is C1's current times the supply voltage.
+The supply power at the corners is C3's current times the supply voltage. N1 is the headroom
+deck without mismatch at every corner on this design's extraction (see the README).
 
 ## Area
 
-The drawn core measures 431.5 by 150 um, 64,719 um2 (vanlume_core.area_um2, C1). That is
-0.0647 mm2, 29% over the 0.05 mm2 that the plan aimed at. Its MIM capacitors alone take
-0.033 mm2.
+The drawn core measures 534.8 by 150 um, 80,214 um2 (vanlume_core.area_um2, C3). That is
+0.0802 mm2, 60% over the 0.05 mm2 that the plan aimed at. Its MIM capacitors alone take
+0.033 mm2, and the enable cell with its wiring adds 0.0155 mm2.
 
 The inductors are not drawn, so the amplifier's area is an estimate. The floor plan that sets
 the lead lengths in ip/vanlume.spice places 150 um inductors on a 180 um pitch, 20 um off the
@@ -366,10 +379,10 @@ beside rfout on the right.
 
 | part | size | area | basis |
 |---|---|---|---|
-| drawn core | 431.5 x 150 um | 0.0647 mm2 | C1 |
+| drawn core | 534.8 x 150 um | 0.0802 mm2 | C3 |
 | seven inductors | 150 x 150 um each | 0.158 mm2 | estimate |
-| core and inductors | | 0.222 mm2 | sum of the footprints |
-| floor-plan rectangle | about 600 x 490 um | 0.29 mm2 | estimate, with rows of three inductors 510 um long and the core with L7 about 600 um wide |
+| core and inductors | | 0.238 mm2 | sum of the footprints |
+| floor-plan rectangle | about 705 x 490 um | 0.35 mm2 | estimate, with rows of three inductors 510 um long and the core with L7 about 705 um wide |
 
 The estimate leaves out the pads and any keep-out that a drawn inductor may need.
 
@@ -377,21 +390,21 @@ The estimate leaves out the pads and any keep-out that a drawn inductor may need
 
 The S-parameters at the four corners, from the sp deck on the extracted core without mismatch
 (`make plots`), are shown below. The black lines are the specification's limits in the band,
-and the dashed grey lines are R2's worst over the four corners and 10 samples (equal to R1's). The dashed
+and the dashed grey lines are R4's worst over the four corners and 10 samples. The dashed
 line of the mu plot is the project's 1.2 from 1 GHz up.
 
 ![S-parameters at the four corners](sparams.png)
 
 The Gaussian pulse at typ, from the pulse deck on the extracted core (`make plots`), is shown
-below against the available input voltage (half the source's EMF). Its peak gain is 14.00 dB.
+below against the available input voltage (half the source's EMF). Its peak gain is 13.78 dB.
 
 ![Gaussian pulse in and out at typ](pulse.png)
 
 The compression curves at 6 GHz come from the p1db deck on the extracted core at the four
 corners, without mismatch (`make plots`). Each point is one settled plateau of the stepped
 tone, the dotted lines extend the small-signal gain, and the squares mark the 1 dB
-compression points. The dashed grey line is R2's worst OP1dB over the four corners and 10
-samples, +0.90 dBm.
+compression points. The dashed grey line is R4's worst OP1dB over the four corners and 10
+samples, +0.66 dBm.
 
 ![Output power against available input power at 6 GHz](compression.png)
 
@@ -402,7 +415,7 @@ The drawn core, as KLayout shows the GDS with the kit's layer colours, is shown 
 `make plots` draws every plot. It runs the sp and p1db decks at the four corners and the
 pulse deck at typ on the extraction, copies their records to build/plots/, and draws
 doc/sparams.png, doc/pulse.png and doc/compression.png with doc/plot_datasheet.py, which
-reads R2's spec/values.csv for the worst-case lines. It also redraws doc/layout.png
+reads the last sign-off's spec/values.csv (R4's) for the worst-case lines. It also redraws doc/layout.png
 (`make picture`).
 
 ## Comparison with a published design
@@ -413,18 +426,18 @@ It also pairs a current-reused first stage with a common-source output stage. It
 simulated before and after layout, and Vanlume's are simulated on the extracted core with
 lumped inductors, so neither column is measured silicon.
 
-| figure | Vanlume, typ (R1) | Vanlume, worst (R1) | reference design |
+| figure | Vanlume, typ (R4) | Vanlume, worst (R4) | reference design |
 |---|---|---|---|
 | process | IHP SG13G2, MOS devices only | | 130 nm CMOS |
 | band | 4.0 to 8.0 GHz | | 3.8 to 8.4 GHz |
-| gain | 13.8 +/- 0.5 dB | at least 10.72 dB, 1.71 dB peak to peak | 12.7 +/- 0.5 dB |
-| S11 | at most -13.3 dB | at most -12.8 dB | under -5 dB |
-| S22 | at most -9.2 dB | at most -7.6 dB | under -6.6 dB |
-| S12 | at most -44.8 dB | at most -42.9 dB | under -67 dB |
-| supply power | 20.4 mW at 1.2 V | 21.1 mW at 1.2 V | 24.8 mW at 1.2 V |
-| output 1 dB compression at 6 GHz | +2.83 dBm (R2) | +0.90 dBm (R2) | not compared |
-| power-added efficiency at 6 GHz | 13.1% at most, at +5.6 dBm output (the stepped tone of `modelbench`, transistors, R2) | | 20.6% |
-| area | 0.065 mm2 drawn core, about 0.22 to 0.29 mm2 with inductors (estimate) | | 0.40 mm2 |
+| gain | 13.6 +/- 0.5 dB | at least 10.44 dB, 1.64 dB peak to peak | 12.7 +/- 0.5 dB |
+| S11 | at most -13.6 dB | at most -13.0 dB | under -5 dB |
+| S22 | at most -9.3 dB | at most -7.7 dB | under -6.6 dB |
+| S12 | at most -44.9 dB | at most -43.1 dB | under -67 dB |
+| supply power | 20.4 mW at 1.2 V | 20.8 mW at 1.2 V | 24.8 mW at 1.2 V |
+| output 1 dB compression at 6 GHz | +2.74 dBm | +0.66 dBm | not compared |
+| power-added efficiency at 6 GHz | 13.1% at most, at +5.6 dBm output (the stepped tone of `modelbench`, transistors, R2, the earlier core) | | 20.6% |
+| area | 0.080 mm2 drawn core, about 0.24 to 0.35 mm2 with inductors (estimate) | | 0.40 mm2 |
 
 ## Real-number model
 
@@ -524,19 +537,20 @@ transistors' compression was measured at 6 GHz only.
 ## Not built or not met
 
 - Duty-cycled operation meets its rows on the schematic of the core only. On the extraction
-  of the drawn core the pulse after a wake comes out 0.57 to 0.89 dB weaker than always on
-  (limit 0.5 dB), the wake glitch reaches -19.0 dB (limit -20 dB) and the standby current
-  20 ns after en falls is 0.39 mA at slow_hot (limit 0.3 mA). Until this is mended, raise en
+  of the drawn core the pulse after a wake comes out 0.50 to 0.97 dB weaker than always on
+  over the four corners and 10 samples (limit 0.5 dB), the wake glitch reaches -17.9 dB
+  (limit -20 dB) and the standby current 20 ns after en falls is up to 0.41 mA at slow_hot
+  (limit 0.3 mA, all R4). Until this is mended, raise en
   at least 8 ns before the pulse's centre, where the loss is 0.29 dB at typ on the
   extraction (one scratch run), or keep the amplifier always on.
 - The enable sequencer and the model's en and pd are not built yet.
 
 - The seven inductors are not drawn, and no inductor layout has been simulated. The area with
   inductors is an estimate.
-- The stretch row for output compression (+3 dBm) is missed, at +0.64 dBm in the worst case (R2).
+- The stretch row for output compression (+3 dBm) is missed, at +0.49 dBm in the worst case (R4).
 - Power-added efficiency comes from the model command's stepped tone at typ only, not from a
   row. The tone's plateaus are 3 dB apart, so its peak may lie between them.
 - The model has no AM-PM term, and its compression was fitted at 6 GHz only.
 - No noise figure is claimed.
-- The bias draws 1.41 mA against the budget's 0.6 mA, and the core is 0.0647 mm2 against the
+- The bias draws 1.40 mA against the budget's 0.6 mA, and the core is 0.0802 mm2 against the
   plan's 0.05 mm2.

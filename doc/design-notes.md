@@ -411,7 +411,9 @@ each at the four corners.
 The runs named here are on the extraction of the drawn core with its enable cell, unless a
 note says schematic. S1 is `signoff sim signoff/vanlume.toml sp p1db pulse headroom
 --schematic --corner typ --samples 0` and `startup pulse --schematic --corner typ` (10
-samples). `make merged_check` compares the merged and the split netlists.
+samples), S2 `signoff sim signoff/vanlume.toml duty --schematic --samples 0` at the four
+corners, and R4 `.ci/run` of this design on a clean clone. `make merged_check` compares the
+merged and the split netlists.
 
 67. **The schematic's multi-finger devices carried one finger's gate fringe.** The kit's lv
    MOS parameters divide the gate fringe capacitance by the finger count (cfrw = 2e-16/ng
@@ -425,15 +427,15 @@ samples). `make merged_check` compares the merged and the split netlists.
    every multi-finger MOS in ip/ is one finger with m = N (w the finger's width, ng = 1, the
    junctions of the old instance divided by N). The drawn layout is the same to the last
    shape (rows.py draws an m = N device as one PCell of N fingers), and LVS merges the
-   fingers (216 devices match). S1 now reads 13.12 dB at 6 GHz and 12.67 dB at the band's
-   lowest, 0.89 and 0.42 dB under the extraction (14.01 and 13.08 dB). Taking every wiring
-   capacitor out of the extraction raises S21 at 6 GHz to 15.98 dB (scratch sp at typ on a
-   copy of the run without its Cw lines): the wiring costs about 2 dB.
+   fingers (216 devices match). S1 now reads 13.18 dB at 6 GHz and 12.72 dB at the band's
+   lowest, 0.89 and 0.42 dB under the extraction (14.07 and 13.14 dB, R4). Taking every wiring
+   capacitor out of the extraction raised S21 at 6 GHz from 14.01 to 15.98 dB (scratch sp at
+   typ on a copy of the run without its Cw lines, before XSW1 was widened): the wiring costs
+   about 2 dB.
 68. **With the finger form the schematic still meets the duty-cycled rows that the extraction
-   misses.** `signoff sim signoff/vanlume.toml duty hold powerdown --schematic --samples 0`
-   (S2, separate benches then) reads gain_loss_db -0.004, +0.162, +0.192 and -0.058 dB at typ,
-   slow_hot, slow_cold and fast_cold, and glitch_db -20.38 dB at worst (fast_cold), against
-   0.57 to 0.89 dB and -19.0 dB on the extraction. The rest of the gap is the enable cell's
+   misses.** S2 reads gain_loss_db -0.000, +0.168, +0.201 and -0.054 dB at typ, slow_hot,
+   slow_cold and fast_cold, and glitch_db -20.44 dB at worst (fast_cold), against 0.50 to
+   0.97 dB and -17.9 dB on the extraction (R4, 10 samples). The rest of the gap is the enable cell's
    wires (140 to 290 fF on its outputs), which the schematic has no estimate of. It is left
    to the redesign of the wake.
 69. **The sign-off netlist merges each device's fingers with m = N.** Magic's netlist of the
@@ -474,3 +476,47 @@ samples). `make merged_check` compares the merged and the split netlists.
 73. **The pulse bench's 2 ps steps.** pulse ran 26.5 s at typ (alone). At 3 ps, 55 steps a
    carrier cycle, it runs 18.4 s and its gain moves from 13.741 to 13.723 dB; at 4 ps it ran
    13.3 s and moved to 13.693 dB (scratch, the same run folder). The bench takes 3 ps.
+74. **The model's sp run at slow_cold found no operating point (note 66).** The enable cell's
+   ramps w, w2, e and r have no DC value of their own. On the earlier netlist, with no guess,
+   the sp deck's operating point fell back to a transient at 7 of 93 supply and temperature
+   points around slow_cold (scratch decks), and at slow_cold itself the model bench refused
+   it. Nodesets on all of the enable cell's nets made it worse (5 of 35 points), because 14
+   nets sit between two off devices (the gates' stack midpoints and the hold pull-downs'), have
+   no DC value at all, and any guess there is arbitrary. `.options gshunt=1e-12` cleared
+   those but still failed at 4 of 65 points, and it moved the standby current at slow_cold
+   from 0.300 to 0.305 mA by pulling the midpoints to ground. Fix: benches/start.spice
+   guesses only the four ramps, in their always-on state (w, w2 and e at 1.08 V, the lowest
+   supply, and r at 0), under both the extraction's and the schematic's names, and env.spice
+   and idle.spice include it. On the earlier netlist the model's run at slow_cold then read
+   0.102 dB; on this design the startup deck's sample 9 at slow_cold had fallen back (note
+   76), and with the guesses all ten samples found their point. In R4 no run fell back. Of
+   336 figures of eight benches at the four corners, 320 stayed equal to every digit, and the
+   transients moved by up to 0.004 dB as ngspice took one step more or less.
+75. **The references' drain switch took 114 mV, not 30 mV.** XSW1's source sits at vr1, so
+   its gate has only about 0.3 V of overdrive. At 20 um it dropped 114 mV at typ and 127 mV
+   at slow_hot_lowres, and MP3 and MP9 left saturation at 1.03 V. Widening helps less at each
+   step (schematic, slow_hot_lowres, nominal): the drop of the stack current read 6.94, 5.51,
+   5.42, 5.38 and 5.35% with XSW1 at 20, 80, 160, 320 um and 2 mm, the switch dropping 127,
+   38, 21, 10.5 and 1.7 mV. At 160 um one sample on the extraction missed (5.61%). Fix: 320
+   um, the widest that fits the bias block, as four units of 8 fingers at the left end of its
+   four pmos rows, so that every row's middle moves alike and MP1 to MP4 keep their common
+   centroid. refs_n now leaves the block by its third row's gate band (rows.py takes a port
+   as 'left:3'), since a higher exit crossed the core's vss channel. R4: 5.55% worst at
+   slow_hot_lowres against 5.6%. The rest of the drop is the bias's own: the core current I0
+   falls 3.3% for 50 mV less supply there. At each refresh's end vr1 now jumps about 40 mV
+   (4 mV before), after the pass has opened, and the held vb1 ends 3.42 mV under its always-on
+   value against 3.55 mV before. The power-down current at typ rose from 0.057 to 0.074 uA.
+76. **A failed operating point passed the startup row.** At slow_cold, sample 9, the startup
+   deck's operating point fell back to a transient that read -33 pA, so the check of the
+   ramp's current against it (off by over 3%) divided by a negative number and never
+   tripped. The ramp's own current (15.42 mA) was right. Fix: the deck prints 0 where the
+   operating point draws under 1 mA, and the guesses of note 74 made the point converge.
+77. **CI within its budget.** With the merged netlist (note 69), one duty deck (note 72),
+   pulse at 3 ps (note 73) and headroom's transients of 3 ns instead of 10 ns (equal to ten
+   digits), R4 took 101.7 core-minutes and 921 s on 8 cores, against 339 core-minutes. The
+   project rows take 10 samples where a corner's margin is under 1 dB or 10% of the limit:
+   OP1dB at slow_hot_lowres (+0.49 dBm without mismatch, +0.45 dBm at worst of 10), M1's
+   headroom at the slow and fast groups (slow_hot 4.53% against 4.9%, fast_hot_low 4.19%
+   against 4.6%), and M3's typical current against its cap (11.11 against 12 mA), which shares
+   the locked rows' runs. Every row of the duty bench takes the gain-loss rows' samples,
+   which costs no run of its own.
