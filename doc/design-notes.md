@@ -520,3 +520,8 @@ merged and the split netlists.
    against 4.6%), and M3's typical current against its cap (11.11 against 12 mA), which shares
    the locked rows' runs. Every row of the duty bench takes the gain-loss rows' samples,
    which costs no run of its own.
+78. **Two smaller failures on the way.** ngspice's KLU solver would have run p1db at typ in a
+   tenth of the time, but on the extracted core it stopped on a singular matrix at the
+   enable cell's nets and printed no figure (scratch), so the benches keep the default
+   solver. `make plots` had stopped because signoff names a run folder of an `--at` run after
+   its parameter (typ_plateaus_14.0); the target now copies from that folder.
