@@ -3,10 +3,10 @@
 import collections
 import math
 import os
-import re
 
 import pya
 
+from netlist import Device, PlanError, read_subckt  # noqa: F401
 from parts import snap
 
 LAYERS = {
@@ -17,8 +17,6 @@ LAYERS = {
     'm2label': (10, 25), 'm3label': (30, 25),
 }
 
-MODELS = {'sg13_lv_nmos': 'nmos', 'sg13_lv_pmos': 'pmos', 'rppd': 'rppd', 'cap_cmim': 'cmim'}
-SCALE = {'': 1e6, 'm': 1e3, 'u': 1.0, 'n': 1e-3, 'p': 1e-6}
 
 GAP = 0.3           # between the boxes of neighbouring units
 RESISTOR_GAP = 0.6  # beside an rppd, for its SalBlock and EXTBlock
@@ -40,59 +38,9 @@ BAR_BOTTOM, BAR_TOP = -0.48, -0.18
 BAR_M1 = (-0.46, -0.20)
 BAR_CONT = (-0.41, -0.25)
 
-Device = collections.namedtuple('Device', 'name kind w l ng nets')
-
-
-class PlanError(Exception):
-    pass
-
 
 def um(value):
     return '%gu' % value
-
-
-def length(text):
-    """A SPICE length in um."""
-    match = re.fullmatch(r'([-+0-9.eE]+)([a-z]?)', text.lower())
-    if not match or match.group(2) not in SCALE:
-        raise PlanError('cannot read the length ' + text)
-    return round(float(match.group(1)) * SCALE[match.group(2)], 6)
-
-
-def read_subckt(path, name):
-    """The ports and devices of one subcircuit; devices lose the X of their names."""
-    lines = []
-    with open(path) as netlist:
-        for line in netlist:
-            line = line.split('$')[0].rstrip()
-            if line.startswith('+') and lines:
-                lines[-1] += ' ' + line[1:]
-            elif line.strip() and not line.lstrip().startswith('*'):
-                lines.append(line)
-
-    ports, devices = None, []
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == '.subckt' and words[1] == name:
-            ports = words[2:]
-        elif ports is not None and words[0].lower() == '.ends':
-            break
-        elif ports is not None and words[0][0] in 'xX':
-            positional = [w for w in words[1:] if '=' not in w]
-            params = dict(w.split('=', 1) for w in words[1:] if '=' in w)
-            model, nets = positional[-1], tuple(positional[:-1])
-            if model not in MODELS:
-                raise PlanError('%s: %s is a %s, which no row can draw' % (path, words[0], model))
-            # a MOS written as one finger with m = N is drawn as one device of N fingers
-            fingers = int(params.get('m', '1'))
-            if fingers != 1 and (model not in ('sg13_lv_nmos', 'sg13_lv_pmos') or params.get('ng', '1') != '1'):
-                raise PlanError('%s: %s has m=%s; only a one-finger MOS may carry m'
-                                % (path, words[0], params['m']))
-            devices.append(Device(words[0][1:], MODELS[model], length(params['w']) * fingers, length(params['l']),
-                                  int(params.get('ng', 1)) * fingers, nets))
-    if ports is None:
-        raise PlanError('%s has no subcircuit %s' % (path, name))
-    return ports, devices
 
 
 class Unit:
