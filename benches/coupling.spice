@@ -6,7 +6,7 @@ Vanlume inductor coupling
 
 .param k13=0 k35=0 k24=0 k46=0 k57=0 k67=0
 
-Xenv p1 p2 ret vsup vsup ret vanlume_env
+Xenv p1 p2 ret vsup vsup ret vsup vsup vsup vanlume_env
 Vsup vsup 0 {vdd}
 V1 p1 ret dc 0 ac 1 portnum 1 z0 50
 V2 p2 ret dc 0 ac 0 portnum 2 z0 50

@@ -4,22 +4,30 @@ Vanlume duty-cycled pulses
 .include ../ip/core.spice
 .include ../ip/ind_q12.spice
 
-* window centres and pd's rise
-* The first window follows 20 ns of standby, the second 1 us, and the third 2 us after pd
-* has been high for 1.1 us. The always-on run moves the first pulse to 8 ns; the others
-* then lie past its end.
-.param on=0
-.param tp1=24n tp2=1029n tpd=1041n tp3=4144n
+* window and pin times
+* en rises lead before each pulse's centre and falls lag after it. The run leaves always-on
+* at 1 ns, then makes three windows: after 20 ns of standby (duty), after 1 us of standby
+* with a refresh in it (hold), and 2 us after 1.1 us of power-down (powerdown). The always-on
+* run moves the first pulse to 8 ns; the others then lie past its end.
+.param on=0 lead=3n lag=2n
+.param tp1={24n+lead} tp2={tp1+lag+1000n+lead} tpd={tp2+lag+10n} tup={tpd+1100n} tp3={tup+2000n+lead}
+* the hold window's refresh, ended 400 ns before en rises
+.param tr={tp2-lead-700n}
 
-Xenv p1 p2 ret vsup en pd vanlume_env
+Xenv p1 p2 ret vsup en pd ref pass join vanlume_env
 Vsup vsup 0 {vdd}
 
-* en and pd, 100 ps edges through the environment's 1 kohm
-Ven en ret PWL(0 {vdd} 0.95n {vdd} 1.05n {on*vdd}
-+ {tp1-3.05n} {on*vdd} {tp1-2.95n} {vdd} {tp1+1.95n} {vdd} {tp1+2.05n} {on*vdd}
-+ {tp2-3.05n} {on*vdd} {tp2-2.95n} {vdd} {tp2+1.95n} {vdd} {tp2+2.05n} {on*vdd}
-+ {tp3-3.05n} {on*vdd} {tp3-2.95n} {vdd} {tp3+1.95n} {vdd} {tp3+2.05n} {on*vdd})
-Vpd pd ret PWL(0 0 {tpd-0.05n} 0 {tpd+0.05n} {(1-on)*vdd} {tpd+1099.95n} {(1-on)*vdd} {tpd+1100.05n} 0)
+* the five pins, 100 ps edges, in the sequencer's order
+* Leaving always-on, join opens first, then pass, then ref, then en. A refresh is ref, pass
+* 120 ns later, join inside pass, and ref 20 ns after pass. After power-down the same order
+* runs as the init, with the holds charged for 1.2 us.
+.func hi(t) {vdd*(1-on)*min(max((time-t)/100p+0.5, 0), 1)}
+Bjoin join ret V = {on*vdd} + hi(-1) - hi(1n) + hi(tr+140n) - hi(tr+260n) + hi(tup+400n) - hi(tup+1600n)
+Bpass pass ret V = {on*vdd} + hi(-1) - hi(2n) + hi(tr+120n) - hi(tr+280n) + hi(tup+300n) - hi(tup+1700n)
+Bref ref ret V = {on*vdd} + hi(-1) - hi(3n) + hi(tr) - hi(tr+300n) + hi(tup+100n) - hi(tup+1800n)
+Ben en ret V = {on*vdd} + hi(-1) - hi(4n) + hi(tp1-lead) - hi(tp1+lag) + hi(tp2-lead) - hi(tp2+lag)
++ + hi(tp3-lead) - hi(tp3+lag)
+Bpd pd ret V = hi(tpd) - hi(tup)
 
 * the pulse bench's Gaussian pulse, once a window
 * Clip the exponent, since exp(-7200) at the operating point stalls it.
@@ -28,7 +36,7 @@ Bsrc emf ret V = burst(tp1) + burst(tp2) + burst(tp3)
 Rsrc emf p1 50
 Rload p2 ret 50
 
-.save v(emf) v(p2) v(ret) v(en) v(pd) v(vsup) i(vsup) v(xenv.vddc)
+.save v(emf) v(p2) v(ret) v(en) v(pd) v(ref) v(pass) v(join) v(vsup) i(vsup) v(xenv.vddc)
 .options method=gear reltol=1e-4 noopiter
 
 .control
@@ -36,15 +44,19 @@ set wr_singlescale
 set wr_vecnames
 
 * duty cycled
-tran 10p 4154n 0 5n
+* The run ends 8 ns past the last window for any lead and lag that add up to 5 ns.
+tran 10p 4160n 0 5n
 let emf = v(emf) - v(ret)
 let rfout = v(p2) - v(ret)
 let en = v(en) - v(ret)
 let pd = v(pd) - v(ret)
+let ref = v(ref) - v(ret)
+let pass = v(pass) - v(ret)
+let join = v(join) - v(ret)
 let isup = -i(vsup)
 let vsup = v(vsup)
 let vcore = v(xenv.vddc) - v(ret)
-wrdata duty.txt emf rfout en pd isup vsup vcore
+wrdata duty.txt emf rfout en pd ref pass join isup vsup vcore
 
 * always on
 * Reset the same circuit, which keeps its mismatch draw, so that the gain loss is the duty

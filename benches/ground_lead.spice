@@ -6,7 +6,7 @@ Vanlume common port-ground lead
 .include ../ip/core.spice
 .include ../ip/ind_q12.spice
 
-Xenv p1 p2 ret vsup vsup ret vanlume_env
+Xenv p1 p2 ret vsup vsup ret vsup vsup vsup vanlume_env
 Vsup vsup 0 {vdd}
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50
 V2 p2 0 dc 0 ac 0 portnum 2 z0 50

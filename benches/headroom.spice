@@ -6,7 +6,7 @@ Vanlume stack headroom
 .include ../ip/core.spice
 .include ../ip/ind_q12.spice
 
-Xenv p1 p2 ret vsup vsup ret vanlume_env
+Xenv p1 p2 ret vsup vsup ret vsup vsup vsup vanlume_env
 Vsup vsup 0 {vdd}
 R1 p1 ret 50
 R2 p2 ret 50

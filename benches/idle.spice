@@ -8,9 +8,12 @@ Vanlume core idle current
 * start the operating point beside xpa
 .include start.spice
 
-Xpa p1 p2 vdd 0 en pd vanlume
+Xpa p1 p2 vdd 0 en pd ref pass join vanlume
 Ren en vdd 1k
 Rpd pd 0 1k
+Rref ref vdd 1k
+Rpass pass vdd 1k
+Rjoin join vdd 1k
 Vdd vdd 0 {vdd}
 R1 p1 0 50
 R2 p2 0 50

@@ -6,7 +6,7 @@ Vanlume kick
 
 .param kick=0.5m
 
-Xenv p1 p2 ret vsup vsup ret vanlume_env
+Xenv p1 p2 ret vsup vsup ret vsup vsup vsup vanlume_env
 Vsup vsup 0 {vdd}
 Rsrc p1 ret 50
 Rload p2 ret 50

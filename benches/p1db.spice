@@ -7,7 +7,7 @@ Vanlume output compression
 .include ../ip/core.spice
 .include ../ip/ind_q12.spice
 
-Xenv p1 p2 ret vsup vsup ret vanlume_env
+Xenv p1 p2 ret vsup vsup ret vsup vsup vsup vanlume_env
 Vsup vsup 0 {vdd}
 * EMF amplitude in volts at each plateau (dBm available):
 *   -25 0.03557  -13 0.14159  -12 0.15887  -11 0.17825  -10 0.20000   -9 0.22440

@@ -7,7 +7,7 @@ Vanlume pulse gain
 .include ../ip/core.spice
 .include ../ip/ind_q12.spice
 
-Xenv p1 p2 ret vsup vsup ret vanlume_env
+Xenv p1 p2 ret vsup vsup ret vsup vsup vsup vanlume_env
 Vsup vsup 0 {vdd}
 * the bench's signal source, behind 50 ohm, returning at the chip's vss pad
 Bsrc emf ret V = 0.06325 * exp(-0.5*((time-3n)/0.2n)^2) * cos(2*3.14159265358979*6e9*(time-3n))

@@ -5,7 +5,7 @@ Vanlume S-parameters
 .include ../ip/core.spice
 .include ../ip/ind_q12.spice
 
-Xenv p1 p2 ret vsup vsup ret vanlume_env
+Xenv p1 p2 ret vsup vsup ret vsup vsup vsup vanlume_env
 Vsup vsup 0 {vdd}
 * 50 ohm ports, each returning to the chip's vss at its own pad
 V1 p1 ret dc 0 ac 1 portnum 1 z0 50

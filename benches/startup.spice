@@ -11,7 +11,7 @@ Vanlume start-up
 
 .param ramp=10u
 
-Xenv p1 p2 ret vsup vsup ret vanlume_env
+Xenv p1 p2 ret vsup vsup ret vsup vsup vsup vanlume_env
 * dc value for the operating point; the ramp for the transient
 Vsup vsup 0 dc {vdd} PWL(0 {vdd*(1-sgn(ramp))} {max(ramp, 1n)} {vdd})
 Rsrc p1 ret 50

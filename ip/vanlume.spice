@@ -1,6 +1,6 @@
 * Vanlume top level
-.subckt vanlume rfin rfout vdd vss en pd l1=0.95n l2=3.7n l3=2.15n l4=1.56n l5=0.91n l6=3.9n l7=0.68n
-Xcore rfin n_in g1c d1 s2 x g2c d2 y g3c d3 rfo vn vp vdd vss en pd vanlume_core
+.subckt vanlume rfin rfout vdd vss en pd ref pass join l1=0.95n l2=3.7n l3=2.15n l4=1.56n l5=0.91n l6=3.9n l7=0.68n
+Xcore rfin n_in g1c d1 s2 x g2c d2 y g3c d3 rfo vn vp vdd vss en pd ref pass join vanlume_core
 
 * leads from the core's pins to the inductors
 * Lengths in um follow the drawn floor plan: 150 um inductors on a 180 um pitch, 20 um off

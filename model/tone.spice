@@ -6,7 +6,7 @@ Vanlume stepped tone for the model
 .include ../ip/core.spice
 .include ../ip/ind_q12.spice
 
-Xenv p1 p2 ret vsup vsup ret vanlume_env
+Xenv p1 p2 ret vsup vsup ret vsup vsup vsup vanlume_env
 Vsup vsup 0 {vdd}
 * EMF amplitude in volts at each plateau (dBm available):
 *   -25 0.03557  -14 0.12619  -11 0.17825  -8 0.25179  -5 0.35566  -2 0.50238
