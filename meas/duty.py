@@ -25,10 +25,12 @@ PERIODS = {"50mhz": 20e-9, "10mhz": 100e-9, "1mhz": 1e-6}
 # can measure a hair short.
 SLACK = 0.01
 
-COLUMNS = ("time", "emf", "rfout", "en", "pd", "isup", "vsup", "vcore")
+COLUMNS = ("time", "emf", "rfout", "en", "pd", "ref", "pass", "join", "isup", "vsup", "vcore")
 ON_COLUMNS = ("time", "emf", "rfout")
 STANDBY = {"duty": 20e-9, "hold": 1e-6, "powerdown": 2e-6}
 AFTER = 8e-9             # a stretch runs this long past its window's en fall
+HALF_CYCLE = 1 / (2 * 499.2e6)
+PASS_AFTER_REF = 100e-9  # the references settle this long before the passes close
 
 
 def crossings(t, x, vsup):
@@ -168,6 +170,39 @@ def stretches(path, c):
     return list(zip(parts, windows)), tuple(pd)
 
 
+def sequences(path, c):
+    """The spans of ref for the hold stretch's refresh and for the init after power-down, with
+    ref, pass and join checked against the sequencer's order."""
+    t, vsup = c["time"], c["vsup"]
+    pins = {name: edges(path, name, t, c[name], vsup, [(True, (False, True, False, True, False))])
+            for name in ("ref", "pass", "join")}
+    ref, passes, join = pins["ref"], pins["pass"], pins["join"]
+
+    # leave always-on from the inside out
+    if not join[0] <= passes[0] <= ref[0]:
+        raise RecordError(path, "leaving always-on, join, pass and ref must fall in that order")
+
+    # check each refresh: pass inside ref, join inside pass
+    for k, name in ((1, "refresh"), (3, "init")):
+        if passes[k] - ref[k] < (1 - SLACK) * PASS_AFTER_REF:
+            raise RecordError(path, f"{name}: pass rises {passes[k] - ref[k]:.4g} s after ref, "
+                                    f"under {PASS_AFTER_REF:.3g} s")
+        if ref[k + 1] - passes[k + 1] < (1 - SLACK) * HALF_CYCLE:
+            raise RecordError(path, f"{name}: ref falls {ref[k + 1] - passes[k + 1]:.4g} s after pass, "
+                                    f"under half a cycle")
+        if join[k] < passes[k] or passes[k + 1] - join[k + 1] < (1 - SLACK) * HALF_CYCLE:
+            raise RecordError(path, f"{name}: join ({join[k]:.4g}..{join[k + 1]:.4g} s) is not inside pass "
+                                    f"({passes[k]:.4g}..{passes[k + 1]:.4g} s) with half a cycle before it opens")
+    return (ref[1], ref[2]), (ref[3], ref[4])
+
+
+def quiet(path, span, start, en_rise, what):
+    """Require a refresh's span of ref to lie after start and to end before the standby window."""
+    if span[0] < start or span[1] > en_rise - STANDBY_WINDOW:
+        raise RecordError(path, f"the {what} ({span[0]:.4g}..{span[1]:.4g} s) does not lie between "
+                                f"{start:.4g} s and the standby window before en rises at {en_rise:.4g} s")
+
+
 def measure_duty(path, c, on_path, on, f, window, asked=STANDBY["duty"]) -> dict[str, float]:
     t = c["time"]
     en_low, en_rise, en_fall = window
@@ -193,14 +228,16 @@ def measure_duty(path, c, on_path, on, f, window, asked=STANDBY["duty"]) -> dict
     return figures
 
 
-def measure_hold(path, c, on_path, on, f, window, asked=STANDBY["hold"]) -> dict[str, float]:
+def measure_hold(path, c, on_path, on, f, window, refresh, asked=STANDBY["hold"]) -> dict[str, float]:
     en_low, en_rise, en_fall = window
+    quiet(path, refresh, en_low, en_rise, "refresh")
     loss, _, _ = pulse(path, c, on_path, on, f, en_rise, en_fall)
     current, _ = standby(path, c, en_rise, en_low, asked)
     return {"gain_loss_db": loss, "standby_ma": current * 1e3}
 
 
-def measure_powerdown(path, c, on_path, on, f, window, pd_edges, asked=STANDBY["powerdown"]) -> dict[str, float]:
+def measure_powerdown(path, c, on_path, on, f, window, pd_edges, init,
+                      asked=STANDBY["powerdown"]) -> dict[str, float]:
     en_low, en_rise, en_fall = window
     pd_rise, pd_fall = pd_edges
 
@@ -213,6 +250,7 @@ def measure_powerdown(path, c, on_path, on, f, window, pd_edges, asked=STANDBY["
                                 f"(en falls at {en_low:.4g} s)")
     if en_rise < pd_fall:
         raise RecordError(path, f"en rises at {en_rise:.4g} s, before pd falls at {pd_fall:.4g} s")
+    quiet(path, init, pd_fall, en_rise, "init")
     pd_current = waves.mean(c["time"], c["isup"], pd_fall - PD_WINDOW, pd_fall)
 
     loss, _, _ = pulse(path, c, on_path, on, f, en_rise, en_fall)
@@ -234,12 +272,13 @@ def measure(path, on_path, f=FREQ) -> dict[str, float]:
     c = read_columns(path, COLUMNS)
     on = read_columns(on_path, ON_COLUMNS)
     ((duty, duty_window), (hold, hold_window), (down, down_window)), pd_edges = stretches(path, c)
-
     figures = named("duty", measure_duty, path, duty, on_path, on, f, duty_window)
-    held = named("hold", measure_hold, path, hold, on_path, on, f, hold_window)
+    figures["duty_standby_ma"] = figures.pop("standby_ma")
+    refresh, init = sequences(path, c)
+    held = named("hold", measure_hold, path, hold, on_path, on, f, hold_window, refresh)
     figures["hold_gain_loss_db"] = held["gain_loss_db"]
-    figures["hold_standby_ma"] = held["standby_ma"]
-    powered = named("powerdown", measure_powerdown, path, down, on_path, on, f, down_window, pd_edges)
+    figures["standby_ma"] = held["standby_ma"]
+    powered = named("powerdown", measure_powerdown, path, down, on_path, on, f, down_window, pd_edges, init)
     figures["pd_ua"] = powered["pd_ua"]
     figures["powerdown_standby_ma"] = powered["standby_ma"]
     figures["powerdown_gain_loss_db"] = powered["gain_loss_db"]
@@ -249,35 +288,40 @@ def measure(path, on_path, f=FREQ) -> dict[str, float]:
 EPILOG = """\
 The bench writes two ngspice wrdata records (wr_singlescale, wr_vecnames) of one circuit:
 the duty-cycled run, and the always-on run that the deck makes after it with en high and
-pd low throughout and its pulse at another time. The duty-cycled run starts always on,
+pd low throughout and its pulse at another time. The duty-cycled run starts always on
+(en, ref, pass and join high), leaves it with join, pass, ref and en falling in that order,
 then makes three windows of en, each around one pulse: after 20 ns of standby (duty),
-after 1 us of standby (hold), and 2 us after pd has been high for 1.1 us (powerdown). Each
-stretch of the record ends 8 ns after its window's en fall, or halfway to the next window
-when that is sooner, and is measured alone.
+after 1 us of standby with a refresh in it (hold), and 2 us after pd has been high for
+1.1 us, with the init in those 2 us (powerdown). A refresh and the init are ref, then pass
+at least 100 ns later, join inside pass, join opening half a cycle of 499.2 MHz or more
+before pass and pass as much before ref; each ends before the standby window of its
+stretch. Each stretch of the record ends 8 ns after its window's en fall, or halfway to the
+next window when that is sooner, and is measured alone.
 
 emf is the source EMF behind 50 ohm and rfout the output on 50 ohm. In the duty-cycled
 record isup is the supply current drawn (positive), vsup the source's voltage and vcore
-vdd at the core's pin. An edge of en or pd is where it crosses half of vsup. The pulse's
+vdd at the core's pin. An edge of a control pin is where it crosses half of vsup. The pulse's
 extent on the output is where the always-on |rfout| reaches 1e-3 of its peak, moved onto
 the duty-cycled record by the distance between the two EMF centres. Peaks are refined by
 a parabola through the top sample and its neighbours.
 
   gain_loss_db            20 log10(always-on peak |rfout| / duty-cycled peak |rfout|), duty
-  standby_ma              mean isup over the 10 ns before en rises, duty, mA
-  window_pj               supply energy from en rising to 5 ns after en falls, less standby, pJ
+  duty_standby_ma         mean isup over the 10 ns before en rises, duty, mA
+  window_pj               supply energy from en rising to 5 ns after en falls, less duty standby, pJ
   energy_50mhz_pj         window_pj plus the standby power over 20 ns, pJ
   energy_10mhz_pj         window_pj plus the standby power over 100 ns, pJ
   energy_1mhz_pj          window_pj plus the standby power over 1 us, pJ
   glitch_db               largest |rfout| in the duty stretch outside the pulse, in dB of its peak
   droop_mv                largest fall of vcore below its standby mean, from en rising on, mV
   hold_gain_loss_db       gain_loss_db of the hold window
-  hold_standby_ma         standby_ma before the hold window
+  standby_ma              mean isup over the 10 ns before en rises, hold, mA
   pd_ua                   mean isup over the 100 ns before pd falls, uA
-  powerdown_standby_ma    standby_ma before the powerdown window
+  powerdown_standby_ma    mean isup over the 10 ns before en rises, powerdown, mA
   powerdown_gain_loss_db  gain_loss_db of the powerdown window
 
-A record is refused, with no figure printed, when it lacks a column, when en or pd does
-not make the bench's edges, when pd is high for under 1 us or while en is high, when a
+A record is refused, with no figure printed, when it lacks a column, when a control pin
+does not make the bench's edges or breaks the order above, when a refresh runs into a
+standby window, when pd is high for under 1 us or while en is high, when a
 standby is shorter than the bench's or en is not low throughout it, when a pulse leaves
 its en window, when the standby current is not positive, or when the time steps are
 longer than an eighth of a carrier cycle anywhere a pulse reaches 1e-2 of its peak."""

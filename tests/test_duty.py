@@ -31,9 +31,14 @@ DIP, DIP_AT, DIP_SIGMA = 60e-3, 2.0e-9, 0.4e-9
 COARSE = (0.2e-9, 0.5e-9)
 LOSSES = (20 * np.log10(2), 0.3, 1.1)    # duty, hold, powerdown
 WINDOWS = ("duty", "hold", "powerdown")
-FIGURES = ["gain_loss_db", "standby_ma", "window_pj", "energy_50mhz_pj", "energy_10mhz_pj", "energy_1mhz_pj",
-           "glitch_db", "droop_mv", "hold_gain_loss_db", "hold_standby_ma", "pd_ua", "powerdown_standby_ma",
-           "powerdown_gain_loss_db"]
+FIGURES = ["gain_loss_db", "window_pj", "energy_50mhz_pj", "energy_10mhz_pj", "energy_1mhz_pj",
+           "glitch_db", "droop_mv", "duty_standby_ma", "hold_gain_loss_db", "standby_ma", "pd_ua",
+           "powerdown_standby_ma", "powerdown_gain_loss_db"]
+# ref, pass and join: their falls leaving always-on before EN_OFF, the hold stretch's refresh
+# before its en rise and the init after pd falls, as (rise, fall) pairs
+LEAVE = {"join": 0.5e-9, "pass": 1.0e-9, "ref": 1.5e-9}
+REFRESH = {"ref": (-700e-9, -400e-9), "pass": (-580e-9, -420e-9), "join": (-560e-9, -440e-9)}
+INIT = {"ref": (100e-9, 1800e-9), "pass": (300e-9, 1700e-9), "join": (400e-9, 1600e-9)}
 
 
 def fine_and_coarse(t_end, fine, seed):
@@ -110,7 +115,8 @@ def timeline(standby=(20e-9, 1e-6), pd_after=10e-9, pd_high=1.1e-6, wait=2e-6, l
     return {"rises": rises, "centres": centres, "falls": falls, "pd": (pd_rise, pd_fall), "end": falls[-1] + tail}
 
 
-def bench_record(losses=LOSSES, currents=I_STANDBY, glitches=(), pd_falls=True, regrid=None, seed=5, **times):
+def bench_record(losses=LOSSES, currents=I_STANDBY, glitches=(), pd_falls=True, regrid=None, seed=5,
+                 refresh=REFRESH, init=INIT, leave=LEAVE, **times):
     """The bench's duty-cycled record of the given timeline, with each window's output losses[k]
     below the always-on one and the standby currents before the three windows. glitches are (time
     after the duty pulse's centre, amplitude) pairs added to rfout. Returns the record and the
@@ -135,6 +141,10 @@ def bench_record(losses=LOSSES, currents=I_STANDBY, glitches=(), pd_falls=True, 
         rec["rfout"] += amp * gauss(t, tg, 0.15e-9) * np.cos(2 * np.pi * 1.5e9 * (t - tg))
     rec["en"] = level(t, True, [EN_OFF] + [x for pair in zip(rises, falls) for x in pair])
     rec["pd"] = level(t, False, [pd_rise, pd_fall] if pd_falls else [pd_rise])
+    for name in ("ref", "pass", "join"):
+        edges = [leave[name], rises[1] + refresh[name][0], rises[1] + refresh[name][1],
+                 pd_fall + init[name][0], pd_fall + init[name][1]]
+        rec[name] = level(t, True, edges)
 
     # supply current through the windows and power-down
     after = list(currents[1:]) + [currents[-1]]
@@ -161,11 +171,11 @@ def bench_record(losses=LOSSES, currents=I_STANDBY, glitches=(), pd_falls=True, 
               + WAKE_CHARGE + 0.2 * I_ACTIVE * np.sqrt(2 * np.pi) * SIGMA)
     window = V_SUP * charge
     standby_power = V_SUP * currents[0]
-    answer = {"gain_loss_db": losses[0], "standby_ma": currents[0] * 1e3, "window_pj": window * 1e12}
+    answer = {"gain_loss_db": losses[0], "duty_standby_ma": currents[0] * 1e3, "window_pj": window * 1e12}
     for name, period in (("50mhz", 20e-9), ("10mhz", 100e-9), ("1mhz", 1e-6)):
         answer[f"energy_{name}_pj"] = (window + standby_power * period) * 1e12
     answer["droop_mv"] = (R_FEED * (I_ACTIVE - currents[0]) + DIP) * 1e3
-    answer.update(hold_gain_loss_db=losses[1], hold_standby_ma=currents[1] * 1e3, pd_ua=I_POWERDOWN * 1e6,
+    answer.update(hold_gain_loss_db=losses[1], standby_ma=currents[1] * 1e3, pd_ua=I_POWERDOWN * 1e6,
                   powerdown_standby_ma=currents[2] * 1e3, powerdown_gain_loss_db=losses[2])
     return rec, answer
 
@@ -242,13 +252,13 @@ def test_each_window_gives_its_own_gain_loss(tmp_path, losses):
 
 
 def test_each_stretch_gives_its_own_standby(tmp_path):
-    """Twice the hold stretch's standby current moves hold_standby_ma alone."""
+    """Twice the hold stretch's standby current moves standby_ma alone."""
     currents = (I_STANDBY[0], 2 * I_STANDBY[1], I_STANDBY[2])
     rec, answer = bench_record(currents=currents, seed=23)
     path = write(tmp_path, "doubled.txt", rec)
     fig = duty.measure(path, on_of(path))
-    assert fig["hold_standby_ma"] == pytest.approx(2 * I_STANDBY[1] * 1e3, rel=2e-4)
-    assert fig["standby_ma"] == pytest.approx(I_STANDBY[0] * 1e3, rel=2e-4)
+    assert fig["standby_ma"] == pytest.approx(2 * I_STANDBY[1] * 1e3, rel=2e-4)
+    assert fig["duty_standby_ma"] == pytest.approx(I_STANDBY[0] * 1e3, rel=2e-4)
     assert fig["powerdown_standby_ma"] == pytest.approx(I_STANDBY[2] * 1e3, rel=2e-4)
     assert fig["window_pj"] == pytest.approx(answer["window_pj"], rel=2e-4)
 
@@ -319,7 +329,8 @@ def test_short_duty_standby_is_refused(tmp_path):
 
 
 def test_short_hold_standby_is_refused(tmp_path):
-    rec, _ = bench_record(standby=(20e-9, 0.5e-6))
+    refresh = {"ref": (-450e-9, -150e-9), "pass": (-330e-9, -170e-9), "join": (-310e-9, -190e-9)}
+    rec, _ = bench_record(standby=(20e-9, 0.5e-6), refresh=refresh)
     refused(write(tmp_path, "short_hold.txt", rec), "hold window", "standby", "shorter", "1e-06 s")
 
 
@@ -354,6 +365,40 @@ def test_coarse_steps_over_a_pulse_are_refused(tmp_path, k):
     assert ta < timeline()["centres"][k] < tb
 
 
+# ---- ref, pass and join ----
+
+def test_pass_too_soon_after_ref_is_refused(tmp_path):
+    refresh = dict(REFRESH, ref=(-600e-9, -400e-9))
+    refused(write(tmp_path, "pass_soon.txt", bench_record(refresh=refresh)[0]), "refresh", "pass rises", "after ref")
+
+
+def test_ref_falling_with_pass_is_refused(tmp_path):
+    init = dict(INIT, ref=(100e-9, 1700.5e-9))
+    refused(write(tmp_path, "ref_with_pass.txt", bench_record(init=init)[0]), "init", "ref falls", "half a cycle")
+
+
+def test_join_outside_pass_is_refused(tmp_path):
+    refresh = dict(REFRESH, join=(-590e-9, -440e-9))
+    refused(write(tmp_path, "join_early.txt", bench_record(refresh=refresh)[0]), "refresh", "join", "not inside pass")
+
+
+def test_leaving_always_on_out_of_order_is_refused(tmp_path):
+    leave = dict(LEAVE, ref=0.2e-9)
+    refused(write(tmp_path, "leave.txt", bench_record(leave=leave)[0]), "leaving always-on")
+
+
+def test_refresh_in_the_standby_window_is_refused(tmp_path):
+    """A refresh that ends 5 ns before en rises leaves standby_ma no standby state to read."""
+    refresh = {"ref": (-300e-9, -5e-9), "pass": (-180e-9, -25e-9), "join": (-160e-9, -30e-9)}
+    refused(write(tmp_path, "late_refresh.txt", bench_record(refresh=refresh)[0]), "hold window", "refresh",
+            "standby window")
+
+
+def test_init_before_pd_falls_is_refused(tmp_path):
+    init = {"ref": (-50e-9, 1800e-9), "pass": (300e-9, 1700e-9), "join": (400e-9, 1600e-9)}
+    refused(write(tmp_path, "early_init.txt", bench_record(init=init)[0]), "powerdown window", "init")
+
+
 # ---- power-down ----
 
 def test_short_pd_is_refused(tmp_path):
@@ -369,12 +414,14 @@ def test_pd_rising_in_the_hold_window_is_refused(tmp_path):
 
 
 def test_short_wait_after_pd_is_refused(tmp_path):
-    refused(write(tmp_path, "short_wait.txt", bench_record(wait=1e-6)[0]), "powerdown window", "standby", "2e-06 s")
+    init = {"ref": (100e-9, 800e-9), "pass": (300e-9, 700e-9), "join": (400e-9, 600e-9)}
+    rec, _ = bench_record(wait=1e-6, init=init)
+    refused(write(tmp_path, "short_wait.txt", rec), "powerdown window", "standby", "2e-06 s")
 
 
 # ---- missing and garbled input ----
 
-@pytest.mark.parametrize("column", ["emf", "rfout", "en", "pd", "isup", "vsup", "vcore"])
+@pytest.mark.parametrize("column", ["emf", "rfout", "en", "pd", "ref", "pass", "join", "isup", "vsup", "vcore"])
 def test_missing_column_is_refused(tmp_path, column):
     rec, _ = bench_record()
     del rec[column]
