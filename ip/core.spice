@@ -6,7 +6,7 @@ Xis   d2 y                         vanlume_interstage
 Xout  g3 d3 rfout vb3 vdd vss sr3_n k pd_i vanlume_output
 Xbias vb1 vb3 vn vp vdd vss pd_i pd_b refs_n pass_n vanlume_bias
 Xen   en pd ref pass join pd_i pd_b refs_n pass_n sr3_n vdd vss vanlume_enable
-Xsd   en pd_b kk stack_n boost_n vdd vss vanlume_stack_drive
+Xsd   en pd_b kk stack_n boost_n vb1 vdd vss vanlume_stack_drive
 Xkick en sr3_n pd_b k kk vdd vss vanlume_kick
 
 * supply decoupling

@@ -37,7 +37,7 @@ XPj2 sr3_n pd_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 .ends vanlume_enable
 
 * Stack switch drive, beside M2
-.subckt vanlume_stack_drive en pd_b kk stack_n boost_n vdd vss
+.subckt vanlume_stack_drive en pd_b kk stack_n boost_n vb1 vdd vss
 
 * on: en and not pd
 XNa1 on_n en na1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -69,6 +69,14 @@ XNs1 stack_n on vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 XNs2 stack_n kk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPs1 stack_n on ps1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPs2 ps1 kk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* vb1's charge at wake
+* When the stack starts, d1 rises and M1's gate charge lifts g1's floating net, vb1 with it,
+* by 4-7 mV; a refresh with the stack stopped left every later pulse about 0.3 dB loud at
+* fast_cold. Cm takes the same charge back as on rises, and gives it again as on falls.
+XNm cm on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPm cm on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCm vb1 cm cap_cmim w=4.5u l=4.5u                                                                   $ 30 fF against vb1's 8.5 pF: 4.3 mV for 1.2 V
 .ends vanlume_stack_drive
 
 * M3's kick, beside M3
