@@ -38,11 +38,11 @@ BAR_POLY = (-0.48, -0.18)
 BAR_M1 = (-0.46, -0.20)
 BAR_CONT = (-0.41, -0.25)
 
-# Rows from the bottom up. A unit NAME:N is N fingers of a MOS or an rppd in N serial
-# segments; dummy:NAME is one finger of NAME with every terminal on its rail. lanes lists
-# the Metal2 lanes over the row, from the bottom, that its sources, drains and upper
-# resistor ends rise to; gates lists the lanes under it, from the top, that its gates and
-# lower resistor ends drop to.
+# Rows from the bottom up. A unit NAME:N is N fingers of a MOS, or an rppd in N serial
+# segments, and dummy:NAME is one finger of NAME with every terminal on its rail. Sources,
+# drains and upper resistor ends rise to the Metal2 lanes over the row, listed from the
+# bottom from start over the Activ. Gates and lower resistor ends drop to the lanes under
+# it, listed from the top.
 Row = collections.namedtuple('Row', 'name units lanes gates start')
 
 ROWS = [
@@ -60,8 +60,8 @@ ROWS = [
                    'ptap', 'MR3a', 'MR3b', 'MR3c', 'MR3d', 'Q3a', 'Q3b', 'ptap'],
         lanes=['vss', 'q1', 'vb1', 'vr1', 'nd', 'vr3', 'q3', 'vb3'], gates=['pd_i', 'vr1', 'nd', 'vr3'], start=0.5),
 
-    # The small pmos share the n-well of the mirrors. Keep a vdd lane under their gates:
-    # fault F1 ties MS1's gate to vdd.
+    # The small pmos share the n-well of the mirrors. Keep a vdd lane under their gates,
+    # since fault F1 ties MS1's gate to vdd.
     Row('switches', ['ntap', 'P1:5', 'SW3:20', 'ntap', 'QS1', 'MS1', 'QSD', 'ntap', 'QP', 'QC', 'P3:5', 'ntap'],
         lanes=['vdd', 'vb1', 'vr1', 'ir3', 'vr3', 'vb3', 'sd', 's1', 'vn', 'vp', 'pc'],
         gates=['refs_n', 'pass_n', 'pd_i', 'pd_b', 'su', 'vdd'], start=0.6),
@@ -90,7 +90,7 @@ MIRRORS = [
         lanes=MIRROR_LANES + ['a', 'pc'], gates=['pc', 'refs_n'], start=0.9),
 ]
 
-# Metal3 trunks between rows: x of each, rails first
+# Metal3 trunks that join a net's lanes, each beside the units it serves
 TRUNKS = {
     'vss': [1.3, 45.6, 66.2], 'vdd': [35.0, 56.0, 82.6],
     'vb1': [2.6], 'vr1': [3.2], 'refs_n': [3.8], 'ir1': [4.4], 'pd_i': [5.0], 'ns': [12.0], 'ir3': [14.0],
@@ -98,7 +98,7 @@ TRUNKS = {
     'pc': [40.2], 'a': [41.0], 'vb3': [61.0],
 }
 
-# signal ports: the edge, row and lane list that each leaves by
+# signal ports: the edge, row and lanes that each leaves by
 PORTS = {'vn': ('left', 'core', 'lanes'), 'vb1': ('left', 'switches', 'lanes'),
          'refs_n': ('left', 'switches', 'gates'), 'pass_n': ('left', 'switches', 'gates'),
          'pd_i': ('left', 'switches', 'gates'), 'pd_b': ('left', 'switches', 'gates'),
@@ -149,6 +149,8 @@ def mos(layout, device, fingers, dummy=False):
     variant = layout.create_cell(device.kind, 'SG13_dev',
                                  {'w': um(snap(finger * fingers)), 'l': um(device.l), 'ng': str(fingers)})
     drain, gate, source, bulk = (device.nets[3],) * 4 if dummy else device.nets
+    if bulk != {'nmos': 'vss', 'pmos': 'vdd'}[device.kind]:
+        raise PlanError('bias: X%s has its bulk on %s, where only vdd and vss have taps' % (device.name, bulk))
     poly = shapes_of(variant, 'GatPoly')
     strips = [b for b in shapes_of(variant, 'Metal1') if b[2] - b[0] < 0.3]
 
@@ -246,8 +248,8 @@ class Bias:
         """A row's units, its taps as tall as its tallest transistor."""
         height = 2.0
         for entry in row.units:
-            name = entry.split(':')[-1]
-            device = self.devices.get(name)
+            first, _, second = entry.partition(':')
+            device = self.devices.get(second if first == 'dummy' else first)
             if device and device.kind in ('nmos', 'pmos'):
                 height = max(height, device.w / device.ng)
         units = []
@@ -275,12 +277,10 @@ class Bias:
 
     def check_placed(self):
         for name, device in self.devices.items():
-            if device.kind == 'cmim':
-                continue
-            needed = 1 if device.kind == 'rppd' else device.ng
+            needed = device.ng if device.kind in ('nmos', 'pmos') else 1
             if self.placed[name] != needed:
-                raise PlanError('bias: X%s has %d fingers placed where %s gives it %d'
-                                % (name, self.placed[name], NETLIST, needed))
+                raise PlanError('bias: the rows place %d of X%s where %s has %d'
+                                % (self.placed[name], name, NETLIST, needed))
 
     @staticmethod
     def lane_heights(row, base):
@@ -315,9 +315,13 @@ class Bias:
                         raise PlanError('bias: row %s has no %s lane for %s' % (row.name, kind, net))
                     self.tie(u.x + x, base + low, base + high, lanes[net])
                     self.reach[row.name, kind, net].append(u.x + x)
+
+        # Leave out a signal lane that nothing reaches
         for kind, lanes in (('lanes', over), ('gates', under)):
             for net, y in lanes.items():
-                self.lanes[net].append((row.name, kind, y))
+                port = PORTS.get(net, ())[1:] == (row.name, kind)
+                if self.reach[row.name, kind, net] or port or net in ('vdd', 'vss'):
+                    self.lanes[net].append((row.name, kind, y))
         return max([base + u.box[3] for u in units] + [y + width_of(n) / 2 for n, y in over.items()])
 
     def tie(self, x, low, high, y):
@@ -333,11 +337,8 @@ class Bias:
         """Draw each lane over its terminals and trunks, and a port's out to its edge."""
         for net, lanes in self.lanes.items():
             for row, kind, y in lanes:
-                ends = self.reach[row, kind, net]
-                port = PORTS.get(net) == (PORTS.get(net, ('',))[0], row, kind)
-                if not ends and not port and net not in ('vdd', 'vss'):
-                    raise PlanError('bias: the %s lane %s of row %s reaches nothing' % (kind, net, row))
-                xs = ends + TRUNKS.get(net, [])
+                port = PORTS.get(net, ())[1:] == (row, kind)
+                xs = self.reach[row, kind, net] + TRUNKS.get(net, [])
                 x1, x2 = min(xs) - 0.4, max(xs) + 0.4
                 if port:
                     side = PORTS[net][0]
@@ -374,7 +375,6 @@ def draw(layout):
     bias = Bias(layout)
     lower = [(row, bias.units(row)) for row in ROWS]
     mirrors = [(row, bias.units(row)) for row in MIRRORS]
-    bias.check_placed()
 
     # Line the lower rows up from the left edge
     right = max(line_up(units, EDGE) for row, units in lower)
@@ -419,22 +419,25 @@ def draw(layout):
     parts.label(bias.cell, 'Metal3', width / 2, STRAP / 2, 'vss')
     parts.label(bias.cell, 'Metal3', width / 2, height - STRAP / 2, 'vdd')
     loop_capacitor(bias, width)
+    bias.check_placed()
     return bias.cell
 
 
 def loop_capacitor(bias, width):
-    """XCB over the lower rows, its bottom plate on the vss strap and its top plate fed from sb."""
-    cap = bias.devices['CB']
-    side = cap.w
-    x = snap((width - side) / 2)
-    plate = parts.cmim(bias.cell, x, 0.6, side)
+    """XCB over the lower rows, its bottom plate on the vss strap and its top plate fed from a trunk."""
+    cap = bias.device('CB')
+    if cap.w != cap.l or cap.nets[1] != 'vss':
+        raise PlanError('bias: the script draws XCB square with its bottom plate on vss')
+    bias.placed['CB'] += 1
+    plate = parts.cmim(bias.cell, snap((width - cap.w) / 2), 0.6, cap.w)
     stack = (plate.left + 1.4, 0.3, plate.right - 1.4, STRAP - 0.3)
     via(bias.cell, 'Metal3', 'Metal5', *stack)
 
-    # Feed the top plate from an island over the sb trunk above it
-    trunk = min(TRUNKS['sb'], key=lambda t: abs(t - plate.center().x))
+    # Feed the top plate from an island over its net's trunk
+    net = cap.nets[0]
+    trunk = min(TRUNKS[net], key=lambda t: abs(t - plate.center().x))
     if not plate.left + 1.8 < trunk < plate.right - 1.8:
-        raise PlanError('bias: the sb trunk at %.1f misses the loop capacitor' % trunk)
+        raise PlanError('bias: the %s trunk at %.1f misses the loop capacitor' % (net, trunk))
     y = snap(plate.top + 0.6 + 2.0)
     via(bias.cell, 'Metal3', 'Metal4', trunk - TRUNK / 2, y - TRUNK / 2, trunk + TRUNK / 2, y + TRUNK / 2)
     island = via(bias.cell, 'Metal4', 'TopMetal1', trunk - 1.0, y - 1.0, trunk + 1.0, y + 1.0)

@@ -347,11 +347,12 @@ netlist, one device a finger, in place of the merged one.
 ## Files
 
 - `ip/`: one block a file, the core, its LVS schematic, the top level and the inductor model.
-- `layout/`: core.py (the core's top cell, the RF blocks and their wiring), bias.py and
-  enable.py (the bias block and the enable cell, each from its netlist and a hand-written row
-  plan), rows.py (the row placement and channel routing that they share), parts.py (PCell
-  placement, via stacks, wires, pins), merge.py (the sign-off netlist: Magic's extraction
-  with each device's fingers as one instance with m = N).
+- `layout/`: core.py (the core's top cell, the RF blocks and their wiring), bias.py (the bias
+  block, whose rows, matching, lanes and trunks are written out in the script, with sizes
+  from its netlist), enable.py (the enable cell, from its netlist and a hand-written row plan),
+  rows.py (the row placement and channel routing that enable.py uses), netlist.py (the
+  netlist reader), parts.py (PCell placement, via stacks, wires, pins), merge.py (the
+  sign-off netlist: Magic's extraction with each device's fingers as one instance with m = N).
 - `benches/`: env.spice (the bench environment), start.spice (the operating point's start)
   and one deck a bench (sp, p1db, pulse, startup, headroom, op, idle, duty, pdlegs, and the
   recorded ground_lead, kick and coupling); `benches/bias/` the bias block's own decks;
