@@ -51,9 +51,10 @@ ROWS = [
                  'RS', 'QN', 'RPD:12', 'ptap'],
         lanes=['vp', 'vn', 'ns', 'vss'], gates=['vn', 'pd_i', 'ns', 'vss'], start=9.2),
 
-    # the Ic loop and the supply share's resistor
-    Row('loop', ['ptap', 'RC:4', 'RSD:10', 'ptap', 'MV:4', 'QB', 'MF', 'MZ', 'MS3', 'ptap'],
-        lanes=['vss', 'sb', 'pc', 'su'], gates=['a', 'sb', 'pd_i', 'vdd', 'sd', 'nd', 'vss'], start=0.6),
+    # The Ic loop and the supply share's resistor. Draw RC in three segments as before, since
+    # each segment carries its own end resistance, and keep the vss lane above its upper end.
+    Row('loop', ['ptap', 'RC:3', 'RSD:10', 'ptap', 'MV:4', 'QB', 'MF', 'MZ', 'MS3', 'ptap'],
+        lanes=['sb', 'pc', 'su', 'vss'], gates=['a', 'sb', 'pd_i', 'vdd', 'sd', 'nd', 'vss'], start=8.0),
 
     # Set the reference diodes side by side as units, and MSD in the middle of MSS.
     Row('diodes', ['ptap', 'Q1b', 'Q1a', 'MR1a', 'MR1b', 'MR1c', 'MR1d', 'ptap', 'MSS:8', 'MSD', 'MSS:8',
@@ -327,10 +328,13 @@ class Bias:
     def tie(self, x, low, high, y):
         """A Metal1 stub from a terminal to its lane at y, and a Via1 onto the lane."""
         half = PAD / 2
+
+        # Widen a short stub to its pad, which would leave a notch against a wide terminal
+        side = PAD / 2 if min(abs(y - low), abs(y - high)) < 0.5 else STUB / 2
         if y - half < low:
-            rect(self.cell, 'Metal1', x - STUB / 2, y, x + STUB / 2, low + 0.1)
+            rect(self.cell, 'Metal1', x - side, y, x + side, low + 0.1)
         elif y + half > high:
-            rect(self.cell, 'Metal1', x - STUB / 2, high - 0.1, x + STUB / 2, y)
+            rect(self.cell, 'Metal1', x - side, high - 0.1, x + side, y)
         via(self.cell, 'Metal1', 'Metal2', x - half, y - half, x + half, y + half)
 
     def draw_lanes(self, width):
