@@ -5,11 +5,11 @@
 .subckt vanlume_enable en pd ref pass join pd_i pd_b refs_n pass_n sr3_n vdd vss
 
 * weak pulls
-XWen en vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u         $ about 0.3 uA from a driven pin, nA of leakage in power-down
+XWen en vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u         $ about 1 uA from a pin driven high (0.6-2.1 uA over the corners)
 XWref ref vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XWpass pass vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XWjoin join vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XWpd pd vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u           $ holds pd high
+XWpd pd vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u           $ holds pd high; 0.6 uA from vdd while pd is driven low
 
 * power-down buffers
 XNi3 pd_b pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
