@@ -55,11 +55,10 @@ layout: setup
 	  echo "layout: no sign-off netlist, since the drawn core does not match its schematic"
 	if [ -f $(EXTRACTED) ]; then $(PYTHON) layout/merge.py $(EXTRACTED) $(MERGED); fi
 
-# draw the bias and enable cells alone, for their own DRC and LVS
+# draw the bias cell alone, for its own DRC and LVS
 cells:
 	mkdir -p build/gds
 	$(KLAYOUT) -r layout/bias.py
-	$(KLAYOUT) -r layout/enable.py
 
 # print the operating point at every corner and crossing, on the schematic
 op:

@@ -7,7 +7,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bias  # noqa: E402
-import enable  # noqa: E402
+import gates  # noqa: E402
 import parts  # noqa: E402
 from parts import via, rect, wire, label, pin, snap  # noqa: E402
 
@@ -28,17 +28,22 @@ RAIL_D = (54.0, RING_D + parts.RING)     # vss rail under M3
 STRIP = {"vdd": (128.0, 136.0), "vss": (140.0, 145.0), "vb3": (145.5, 148.5)}
 VB1_LANE = (95.0, 96.0)
 COLUMN = None                  # left edge of the Cr and Ck column, right of the g3 trunk, set by fit_bias
-ENABLE = None                  # the enable cell's box, right of Ck, set by fit_enable
-RIGHT = None                   # right edge of the core, set by fit_enable
+RIGHT = None                   # right edge of the core, set by fit_kick
 CR_BOTTOM = 42.6               # Cr's lower edge, clear of rfout's lane
 CONTROL = {}                   # control nets' ends in the blocks: metal and point
-# Metal3 lanes from the left edge over R2's switches, each rising under Cdamp2 to its lane of the bus
-SIDE_LANES = {"stack_n": 106.0, "en": 107.0, "pd": 108.0, "boost_n": 109.0}
-# Metal4 lanes of the bus along the top edge, under the strips and the capacitors' bottom plates
-BUS = {name: 144.3 + 0.6 * i for i, name in
-       enumerate(["en", "pd", "stack_n", "boost_n", "vp", "pd_i", "pd_b", "refs_n", "pass_n", "sr3_n"])}
+# Metal3 lanes of the control pins from the left edge to the pin cell, under the vss rail
+LANES = {"join": 68.6, "pass": 69.3, "ref": 70.0, "pd": 70.7, "en": 71.4}
+# Metal5 rises right of Cdamp1 to the bus, and where refs_n and pass_n meet the bias block's stubs
+RISE = {name: SUPPLY + 75.2 + 0.6 * i for i, name in enumerate(["en", "sr3_n", "pd_i", "pd_b"])}
+STUB = SUPPLY + 74.8
+# Metal4 lanes of the bus along the top edge, and the kick's vdd lane under them
+# en runs at the top, farther from its one neighbour, since its wire delays the wake
+BUS = {"kk": 147.05, "pd_b": 147.65, "sr3_n": 148.25, "pd_i": 148.85, "en": 149.65}
+VDD_LANE = (144.8, 146.6)
 LANE = 0.3
 REACH = {}                     # each bus lane's span along x
+STACK = pya.DVector(118.0, 115.5)   # the stack drive's origin, over R2's switches
+KICK = None                    # the kick's origin, right of Ck, set by fit_kick
 
 
 def bias_cell(layout):
@@ -59,14 +64,12 @@ def fit_bias(extent):
     print(f"core: bias block {extent.width():.1f} x {extent.height():.1f} um at {BIAS[0]:.1f}, {BIAS[1]:.1f}")
 
 
-def fit_enable(extent):
-    """Place the enable cell right of Ck, under the bus, and set the core's right edge."""
-    global ENABLE, RIGHT
-    top = min(BUS.values()) - LANE / 2 - 0.65
-    left = COLUMN + 57.5
-    ENABLE = pya.DBox(left, top - extent.height(), left + extent.width(), top)
-    RIGHT = snap(ENABLE.right + 2.5)
-    print(f"core: enable cell {extent.width():.1f} x {extent.height():.1f} um at {ENABLE.left:.1f}, {ENABLE.bottom:.1f}")
+def fit_kick(extent):
+    """Place the kick right of Ck, its k strap on Ck's plate, and set the core's right edge."""
+    global KICK, RIGHT
+    KICK = pya.DVector(COLUMN + 49.5, CR_BOTTOM + 51.6 + 1.8)
+    RIGHT = snap(KICK.x + extent.right + 1.5)
+    print(f"core: kick {extent.width():.1f} x {extent.height():.1f} um at {KICK.x:.1f}, {KICK.y:.1f}")
 
 
 def reach(name, x):
@@ -356,23 +359,142 @@ def hold_switches(cell, b3):
     CONTROL["sr3_n"] = ("Metal1", pya.DPoint(OUT + 59.4, sr3["gate"].center().y))
 
 
-def control_bus(top):
-    """en and pd from the left edge, stack_n and boost_n from R2's switches, and the drops to R3's switches."""
-    # run the side lanes to their rises under Cdamp2
-    rise = {name: SUPPLY + 5.0 - i for i, name in enumerate(SIDE_LANES)}
-    for name, y in SIDE_LANES.items():
-        start = 0.0
-        if name in CONTROL:
-            metal, point = CONTROL[name]
-            rect(top, "Metal3", point.x - 0.2, min(point.y, y), point.x + 0.2, max(point.y, y))
-            parts.contact(top, metal, "Metal3", point.x, point.y)
-            start = point.x - 0.2
-        rect(top, "Metal3", start, y - 0.25, rise[name] + 0.2, y + 0.25)
-        rect(top, "Metal3", rise[name] - 0.2, y - 0.25, rise[name] + 0.2, BUS[name] + 0.2)
-        parts.contact(top, "Metal3", "Metal4", rise[name], BUS[name])
-        reach(name, rise[name])
+def drop(top, name, x, point, metal):
+    """Drop a bus lane on Metal3 at x to a point on the given metal."""
+    parts.contact(top, "Metal3", "Metal4", x, BUS[name])
+    rect(top, "Metal3", x - 0.15, min(point.y, BUS[name]), x + 0.15, BUS[name])
+    if point.x != x:
+        rect(top, "Metal3", min(x, point.x) - 0.15, point.y - 0.15, max(x, point.x) + 0.15, point.y + 0.15)
+    if metal != "Metal3":
+        parts.contact(top, *sorted((metal, "Metal3"), key=parts.METALS.index), point.x, point.y)
+    reach(name, x)
 
-    # drop pd_i and sr3_n under Cvb3 to the output stage's switches
+
+def wire4(top, points):
+    """A Metal4 wire of 0.3 um through the points, every step straight."""
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        rect(top, "Metal4", min(x1, x2) - 0.15, min(y1, y2) - 0.15, max(x1, x2) + 0.15, max(y1, y2) + 0.15)
+
+
+def pin_controls(top, cell, ends, origin):
+    """Place the pin cell under Cdamp1 and join it to the pins' lanes, vdd and vss."""
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(origin)))
+    at = {name: (metal, point + origin) for name, (metal, point) in ends.items() if name != "vdd"}
+
+    # run each pin's lane from the left edge to its risers
+    for name, y in LANES.items():
+        risers = [point for key, (metal, point) in at.items() if key.split()[-1] == name and " " in key]
+        end = max(point.x for point in risers)
+        if name == "en":
+            end = RISE["en"]
+        rect(top, "Metal3", 0.0, y - LANE / 2, end + 0.2, y + LANE / 2)
+        pin(top, "Metal3", 0.0, y - 0.2, 2.0, y + 0.2, name)
+        for point in risers:
+            rect(top, "Metal4", point.x - 0.15, point.y, point.x + 0.15, y + 0.2)
+            parts.contact(top, "Metal3", "Metal4", point.x, y)
+
+    # feed the ntap rail from Cdamp1's top plate right of the rises
+    rail = ends["vdd"][1].moved(origin)
+    rect(top, "Metal1", rail.right - 0.5, rail.bottom, CHANNEL_S[1] + 1.0, rail.top)
+    rect(top, "TopMetal1", SUPPLY + 72.8, rail.center().y - 1.2, CHANNEL_S[1] + 1.0, rail.center().y + 1.2)
+    via(top, "Metal1", "TopMetal1", CHANNEL_S[0] + 3.4, rail.center().y - 1.2, CHANNEL_S[1] + 1.0,
+        rail.center().y + 1.2)
+
+    # ground it on the vss rail over the lanes
+    point = at["vss"][1]
+    rect(top, "Metal4", point.x - 0.15, point.y, point.x + 0.15, RAIL_AB[0] + 1.0)
+    parts.contact(top, "Metal3", "Metal4", point.x, RAIL_AB[0] + 0.8)
+    return at
+
+
+def bias_controls(top, ports, extent, shift, at, origin):
+    """Join the pin cell's outputs to the bias block's left ports, and raise pd_i, pd_b, sr3_n and en to the bus."""
+    for name in ("pd_b", "refs_n", "pd_i", "pass_n"):
+        metal, span, port = edge_port(ports, name, "left", extent, shift)
+        x = RISE.get(name, STUB)
+        rect(top, metal, x - 0.2, span.bottom, span.right, span.top)
+        kind, point = at[name]
+        if kind == "Metal4":
+            rect(top, "Metal4", point.x - 0.15, port.y, point.x + 0.15, point.y)
+            parts.contact(top, "Metal3", "Metal4", point.x, port.y)
+        elif abs(point.y - port.y) > 1e-6:
+            raise RuntimeError(f"core: the pin cell's {name} at {point.y:.2f} misses the bias port at {port.y:.2f}")
+        rect(top, "Metal3", point.x - 0.15, port.y - 0.15, x + 0.15, port.y + 0.15)
+        if name in RISE:
+            parts.contact(top, metal, "Metal5", x, port.y)
+            rect(top, "Metal5", x - LANE / 2, port.y, x + LANE / 2, BUS[name] + 0.2)
+            parts.contact(top, "Metal4", "Metal5", x, BUS[name])
+            reach(name, x)
+        else:
+            parts.contact(top, metal, "Metal3", x, port.y)
+
+    # rise from sr3_n below the pin cell, and from en's lane
+    point = at["sr3_n"][1]
+    y = origin.y - 1.3
+    rect(top, "Metal4", point.x - 0.15, y, point.x + 0.15, point.y)
+    parts.contact(top, "Metal3", "Metal4", point.x, y)
+    rect(top, "Metal3", point.x - 0.15, y - 0.15, RISE["sr3_n"] + 0.15, y + 0.15)
+    for name, level in (("sr3_n", y), ("en", LANES["en"])):
+        parts.contact(top, "Metal3", "Metal5", RISE[name], level)
+        rect(top, "Metal5", RISE[name] - LANE / 2, level, RISE[name] + LANE / 2, BUS[name] + 0.2)
+        parts.contact(top, "Metal4", "Metal5", RISE[name], BUS[name])
+        reach(name, RISE[name])
+
+
+def stack_controls(top, cell, ends):
+    """Place the stack drive over R2's switches and join it to them, en's lane, the bus, vdd and vss."""
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(STACK)))
+    at = {name: point + STACK for name, (metal, point) in ends.items()}
+
+    # drive XSR2 and XPD2 with stack_n, XBST with boost_n
+    for name, x in (("stack_n", CONTROL["stack_n"][1].x), ("boost_n", CONTROL["boost_n"][1].x)):
+        start, end = at[name], CONTROL[name][1]
+        wire4(top, [(start.x, start.y), (x, start.y), (x, end.y)] if name == "stack_n" else
+              [(start.x, start.y), (start.x, end.y), (end.x, end.y)])
+        parts.contact(top, "Metal2", "Metal4", end.x, end.y)
+
+    # take en down from the stack drive to its lane, over VB1's lane on Metal3
+    x = at["en"].x
+    wire4(top, [(x, at["en"].y), (x, VB1_LANE[1] + 1.0)])
+    wire4(top, [(x, VB1_LANE[0] - 1.0), (x, LANES["en"])])
+    for y in (VB1_LANE[1] + 1.0, VB1_LANE[0] - 1.0, LANES["en"]):
+        parts.contact(top, "Metal3", "Metal4", x, y)
+    rect(top, "Metal3", x - 0.15, VB1_LANE[0] - 1.0, x + 0.15, VB1_LANE[1] + 1.0)
+
+    # feed vdd from the TopMetal1 strap over R2, and vss from M2's tie ring, over VB1's lane on Metal3
+    x = at["vdd"].x
+    wire4(top, [(x, at["vdd"].y), (x, 102.0)])
+    via(top, "Metal4", "TopMetal1", x - 1.0, 101.0, x + 1.0, 103.0)
+    x = at["vss"].x
+    wire4(top, [(x, at["vss"].y), (x, VB1_LANE[1] + 1.0)])
+    wire4(top, [(x, VB1_LANE[0] - 1.0), (x, 86.6)])
+    for y in (VB1_LANE[1] + 1.0, VB1_LANE[0] - 1.0):
+        parts.contact(top, "Metal3", "Metal4", x, y)
+    rect(top, "Metal3", x - 0.15, VB1_LANE[0] - 1.0, x + 0.15, VB1_LANE[1] + 1.0)
+    via(top, "Metal1", "Metal4", x - 0.5, 86.31, x + 0.5, 86.91)
+
+    # take kk and pd_b beside C3 up to the bus
+    for name, x in (("kk", SUPPLY - 1.4), ("pd_b", SUPPLY - 0.8)):
+        drop(top, name, x, at[name], "Metal3")
+
+
+def kick_controls(top, cell, ends):
+    """Place the kick and join it to the bus and to the vdd lane."""
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(KICK)))
+    at = {name: point + KICK for name, (metal, point) in ends.items()}
+    for name in ("pd_b", "en", "sr3_n", "kk"):
+        drop(top, name, at[name].x, at[name], "Metal4")
+
+    # feed vdd from the channel right of the bias on a Metal4 lane under the bus
+    drop_ = via(top, "Metal4", "TopMetal1", CHANNEL_D[0] + 0.5, STRIP["vdd"][0] + 0.5, CHANNEL_D[1] - 0.5,
+                STRIP["vdd"][1] - 0.5)
+    rect(top, "Metal4", drop_.left, drop_.bottom, drop_.right, VDD_LANE[1])
+    rect(top, "Metal4", drop_.left, VDD_LANE[0], at["vdd"].x + 0.5, VDD_LANE[1])
+    rect(top, "Metal4", at["vdd"].x - 0.5, at["vdd"].y - 0.5, at["vdd"].x + 0.5, VDD_LANE[1])
+
+
+def output_drops(top):
+    """Drop pd_i and sr3_n under Cvb3 to the output stage's switches."""
     for name, x in (("pd_i", OUT + 53.0), ("sr3_n", OUT + 54.0)):
         metal, point = CONTROL[name]
         parts.contact(top, "Metal3", "Metal4", x, BUS[name])
@@ -382,95 +504,6 @@ def control_bus(top):
         rect(top, "Metal3", point.x - 0.2, min(bend, point.y) - 0.2, point.x + 0.2, max(bend, point.y) + 0.2)
         parts.contact(top, metal, "Metal3", point.x, point.y)
         reach(name, x)
-
-
-def bias_controls(top, ports, extent, shift):
-    """Take the bias block's control ports up to the bus: left-edge ones beside the channel, vp past its right."""
-    # Rise on Metal5 left of the vss channel, the lowest port farthest out, so no stub crosses a rise.
-    names = sorted((n for n in ("pd_i", "pd_b", "refs_n", "pass_n") if n in ports),
-                   key=lambda n: ports[n][1].y)
-    for i, name in enumerate(names):
-        metal, span, at = edge_port(ports, name, "left", extent, shift)
-        x = SUPPLY + 75.0 + 0.6 * i
-        rect(top, metal, x - 0.2, span.bottom, span.right, span.top)
-        parts.contact(top, metal, "Metal5", x, at.y)
-        rect(top, "Metal5", x - LANE / 2, at.y, x + LANE / 2, BUS[name] + 0.2)
-        parts.contact(top, "Metal4", "Metal5", x, BUS[name])
-        reach(name, x)
-
-    # rise from vp on Metal5 in the gap before the vdd and vss channel
-    metal, span, at = edge_port(ports, "vp", "right", extent, shift)
-    x = CHANNEL_D[0] - 2.0
-    rect(top, metal, span.left, span.bottom, x + 0.2, span.top)
-    parts.contact(top, metal, "Metal5", x, at.y)
-    rect(top, "Metal5", x - LANE / 2, at.y, x + LANE / 2, BUS["vp"] + 0.2)
-    parts.contact(top, "Metal4", "Metal5", x, BUS["vp"])
-    reach("vp", x)
-
-
-def side(ports, name, x):
-    """A port's metal, its label's place and the span of its metal where it meets the edge at x."""
-    metal, point, polygon = ports[name]
-    band = pya.DBox(x - 0.05, point.y - 5.0, x + 0.05, point.y + 5.0)
-    touching = polygon & pya.Region(band.to_itype(DBU))
-    if touching.is_empty():
-        raise RuntimeError(f"core: enable port {name} does not reach the cell's edge at {x:.2f}")
-    return metal, point, touching.bbox().to_dtype(DBU)
-
-
-def strap(ports, name):
-    """The strap under a rail's label, without the trunks that join it."""
-    metal, point, polygon = ports[name]
-    band = pya.DBox(point.x - 1000.0, point.y - 0.5, point.x + 1000.0, point.y + 0.5)
-    return metal, (polygon & pya.Region(band.to_itype(DBU))).bbox().to_dtype(DBU)
-
-
-def enable_controls(top, ports):
-    """Join the enable cell to the bus, to Ck's plate, and to vdd and vss."""
-    # rise from the outputs on its left, the lowest port farthest out, so no stub crosses a rise
-    names = sorted((n for n in BUS if n not in ("en", "pd")), key=lambda n: ports[n][1].y)
-    for i, name in enumerate(names):
-        metal, point, span = side(ports, name, ENABLE.left)
-        x = ENABLE.left - 3.0 - 0.6 * (len(names) - 1 - i)
-        rect(top, metal, x - 0.2, span.bottom, span.left + 0.3, span.top)
-        parts.contact(top, metal, "Metal3", x, point.y)
-        rect(top, "Metal3", x - LANE / 2, point.y, x + LANE / 2, BUS[name] + 0.2)
-        parts.contact(top, "Metal3", "Metal4", x, BUS[name])
-        reach(name, x)
-
-    # rise from en and pd on its right, en farthest out
-    for i, name in enumerate(sorted(("en", "pd"), key=lambda n: -ports[n][1].y)):
-        metal, point, span = side(ports, name, ENABLE.right)
-        x = ENABLE.right + 0.8 + 0.6 * i
-        rect(top, metal, span.right - 0.3, span.bottom, x + 0.2, span.top)
-        parts.contact(top, metal, "Metal3", x, point.y)
-        rect(top, "Metal3", x - LANE / 2, point.y, x + LANE / 2, BUS[name] + 0.2)
-        parts.contact(top, "Metal3", "Metal4", x, BUS[name])
-        reach(name, x)
-
-    # drive Ck's plate from k on a wide Metal5 strap
-    metal, point, span = side(ports, "k", ENABLE.left)
-    rect(top, metal, ENABLE.left - 1.6, span.bottom, span.left + 0.3, span.top)
-    k_stack = via(top, metal, "Metal5", ENABLE.left - 1.6, span.bottom, ENABLE.left - 0.2, span.top)
-    plate = CONTROL["k"][1]
-    rect(top, "Metal5", plate.right - 1.0, point.y - 2.5, k_stack.left + 0.2, point.y + 2.5)
-
-    # feed vdd from the channel right of the bias on a wide Metal4 lane into the top strap, clear of k's stack
-    metal, rail = strap(ports, "vdd")
-    lane = (rail.top - 6.0, rail.top)
-    if k_stack.top + 0.5 > lane[0]:
-        raise RuntimeError(f"core: the enable cell's k at {point.y:.2f} leaves no room for its vdd lane")
-    drop = via(top, "Metal4", "TopMetal1", CHANNEL_D[0] + 0.5, STRIP["vdd"][0] + 0.5, CHANNEL_D[1] - 0.5,
-               STRIP["vdd"][1] - 0.5)
-    rect(top, "Metal4", drop.left, min(drop.bottom, lane[0]), drop.right, max(drop.top, lane[1]))
-    rect(top, "Metal4", CHANNEL_D[0] + 0.5, lane[0], ENABLE.left + 6.0, lane[1])
-    via(top, metal, "Metal4", ENABLE.left + 0.5, rail.bottom, ENABLE.left + 6.0, rail.top)
-    rect(top, "Metal4", ENABLE.left + 0.5, lane[0], ENABLE.left + 6.0, rail.top)
-
-    # ground the bottom strap on Cr's bottom plate
-    metal, rail = strap(ports, "vss")
-    via(top, metal, "Metal5", ENABLE.left + 0.5, rail.bottom, ENABLE.left + 6.0, rail.top)
-    rect(top, "Metal5", COLUMN + 50.0, rail.bottom, ENABLE.left + 6.0, rail.top)
 
 
 def bus(top):
@@ -493,12 +526,9 @@ def main():
     top.insert(pya.DCellInstArray(bias.cell_index(), pya.DTrans(shift)))
     ports = cell_ports(bias)
 
-    print("core: drawing the enable cell")
-    enabler = enable.draw(layout)
-    fit_enable(enabler.dbbox())
-    trans = pya.DTrans(pya.DTrans.M90, pya.DVector(ENABLE.right + enabler.dbbox().left,
-                                                   ENABLE.bottom - enabler.dbbox().bottom))
-    top.insert(pya.DCellInstArray(enabler.cell_index(), trans))
+    print("core: drawing the kick")
+    kick, kick_ends = gates.kick(layout)
+    fit_kick(kick.dbbox())
 
     print("core: drawing the blocks")
     for cell in (input_match(layout), reuse(layout), interstage(layout), output(layout)):
@@ -587,10 +617,16 @@ def main():
     # join R1 to M1's gate
     wire(top, "TopMetal2", [(50.0, 148.5), (50.0, 103.5), (4.4, 103.5), (4.4, 85.0)], 3.0)
 
-    print("core: drawing the control bus")
-    control_bus(top)
-    bias_controls(top, ports, extent, shift)
-    enable_controls(top, cell_ports(enabler, trans))
+    print("core: drawing the enable gates and their wires")
+    pd_b = edge_port(ports, "pd_b", "left", extent, shift)[2].y
+    refs_n = edge_port(ports, "refs_n", "left", extent, shift)[2].y
+    pins, pin_ends = gates.pin_cell(layout, refs_n - pd_b)
+    origin = pya.DVector(SUPPLY + 73.0 - pins.dbbox().right, pd_b - 6.5)
+    at = pin_controls(top, pins, pin_ends, origin)
+    bias_controls(top, ports, extent, shift, at, origin)
+    stack_controls(top, *gates.stack_drive(layout))
+    kick_controls(top, kick, kick_ends)
+    output_drops(top)
     bus(top)
 
     print("core: drawing the pins")
@@ -607,8 +643,6 @@ def main():
     pin(top, "TopMetal2", vss.left, vss.bottom, vss.right, vss.top, "vss")
     pin(top, "TopMetal2", vss_m1.left, vss_m1.bottom, vss_m1.right, vss_m1.top, "vss")
     pin(top, "TopMetal1", 0.0, 125.0, 2.0, 135.0, "rfin")
-    for name in ("en", "pd"):
-        pin(top, "Metal3", 0.0, SIDE_LANES[name] - 0.25, 2.0, SIDE_LANES[name] + 0.25, name)
     pin(top, "TopMetal2", RIGHT - 4.0, 35.8, RIGHT, 40.0, "rfout")
     for name in ("vn", "vp"):
         kind, point, polygon = ports[name]

@@ -208,7 +208,7 @@ def nmos(cell, x, y, fingers, finger=2.0, source_top="Metal1", source_height=1.0
     return {"gate": gate, "source": source, "drain": drain, "extent": extent, "length": length}
 
 
-def switch(cell, kind, x, y, width, fingers=1, flip=False):
+def switch(cell, kind, x, y, width, fingers=1, flip=False, length=0.13):
     """A small nmos or pmos with its Activ's lower left corner at (x, y).
 
     The gate fingers are joined by a contacted poly bar below the Activ, or above it when
@@ -217,7 +217,7 @@ def switch(cell, kind, x, y, width, fingers=1, flip=False):
     over the Activ. Returns the boxes gate (the Metal1 bar), source, drain and activ.
     """
     layout = cell.layout()
-    variant = layout.create_cell(kind, LIBRARY, {"w": f"{width:.2f}u", "l": "0.13u", "ng": str(fingers)})
+    variant = layout.create_cell(kind, LIBRARY, {"w": f"{width:.2f}u", "l": f"{length:.2f}u", "ng": str(fingers)})
     local = {}
     for name in ("Activ", "Metal1", "GatPoly"):
         found = {(round(s.dbbox().left, 3), round(s.dbbox().bottom, 3), round(s.dbbox().right, 3),

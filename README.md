@@ -323,7 +323,7 @@ Recorded runs, each writing its output to build/records/:
 | target | what it runs |
 |---|---|
 | `make layout` | layout/core.py in KLayout (build/gds/vanlume_core.gds), its extraction and the merged sign-off netlist (build/merged/vanlume_core.spice) |
-| `make cells` | the bias and enable cells alone: build/gds/vanlume_bias.gds and build/gds/vanlume_enable.gds |
+| `make cells` | the bias cell alone: build/gds/vanlume_bias.gds |
 | `make op` | the operating point with Vds - Vdsat and gm per device, every corner and crossing, on the schematic |
 | `make ramps` | start-up with vdd present at t = 0, and from 10 ns and 1 ms ramps, at the four corners |
 | `make crossings` | sp, p1db and headroom at every crossing under 10 samples (benches/grid.toml) |
@@ -347,9 +347,11 @@ netlist, one device a finger, in place of the merged one.
 ## Files
 
 - `ip/`: one block a file, the core, its LVS schematic, the top level and the inductor model.
-- `layout/`: core.py (the core's top cell, the RF blocks and their wiring), bias.py and
-  enable.py (the bias block and the enable cell, each from its netlist and a hand-written row
-  plan), rows.py (the row placement and channel routing that they share), parts.py (PCell
+- `layout/`: core.py (the core's top cell, the RF blocks and their wiring), gates.py (the
+  enable gates: the pin cell under Cdamp1, the stack drive over R2's switches and M3's kick
+  beside Ck, each gate drawn by its own function with sizes from ip/enable.spice), bias.py
+  (the bias block from its netlist and a hand-written row plan), rows.py (the bias block's
+  row placement and channel routing), netlist.py (the netlist reader), parts.py (PCell
   placement, via stacks, wires, pins), merge.py (the sign-off netlist: Magic's extraction
   with each device's fingers as one instance with m = N).
 - `benches/`: env.spice (the bench environment), start.spice (the operating point's start)
