@@ -393,12 +393,15 @@ def pin_controls(top, cell, ends, origin):
             rect(top, "Metal4", point.x - 0.15, point.y, point.x + 0.15, y + 0.2)
             parts.contact(top, "Metal3", "Metal4", point.x, y)
 
-    # feed the ntap rail from Cdamp1's top plate right of the rises
+    # feed the ntap rail from Cdamp1's top plate
+    # The via stack stands clear of Cdamp1's bottom plate and the rises, 2.5 um over the rail, so
+    # that it also clears vb1's stub where the bias block's ports sit low.
     rail = ends["vdd"][1].moved(origin)
+    low = rail.center().y + 2.5
     rect(top, "Metal1", rail.right - 0.5, rail.bottom, CHANNEL_S[1] + 1.0, rail.top)
-    rect(top, "TopMetal1", SUPPLY + 72.8, rail.center().y - 1.2, CHANNEL_S[1] + 1.0, rail.center().y + 1.2)
-    via(top, "Metal1", "TopMetal1", CHANNEL_S[0] + 3.4, rail.center().y - 1.2, CHANNEL_S[1] + 1.0,
-        rail.center().y + 1.2)
+    rect(top, "Metal1", CHANNEL_S[1] - 1.0, rail.bottom, CHANNEL_S[1] + 1.0, low + 2.4)
+    rect(top, "TopMetal1", SUPPLY + 72.8, low, CHANNEL_S[1] + 1.0, low + 2.4)
+    via(top, "Metal1", "TopMetal1", CHANNEL_S[0] + 3.4, low, CHANNEL_S[1] + 1.0, low + 2.4)
 
     # ground it on the vss rail over the lanes
     point = at["vss"][1]

@@ -502,7 +502,9 @@ def pin_cell(layout, refs_n_above):
     # take the outputs to the right end
     rect(cell, "Metal3", tap - 0.15, TRACKS[0], tap + 0.15, 6.5)
     track(cell, 6.5, tap, width + 0.5)
-    rect(cell, "Metal3", refs_n["out"].x - 0.15, refs_n["out"].y, refs_n["out"].x + 0.15, 6.5 + refs_n_above)
+    # Raise refs_n on Metal4, since pd_i and pass_n leave on Metal3 between pd_b and refs_n.
+    riser(cell, refs_n["out"], 6.5 + refs_n_above)
+    contact(cell, "Metal3", "Metal4", refs_n["out"].x, 6.5 + refs_n_above)
     track(cell, 6.5 + refs_n_above, refs_n["out"].x, width + 0.5)
     ends["pd_b"] = ("Metal3", pya.DPoint(width + 0.5, 6.5))
     ends["refs_n"] = ("Metal3", pya.DPoint(width + 0.5, 6.5 + refs_n_above))
