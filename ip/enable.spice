@@ -61,7 +61,7 @@ XPd3 dly_n dly vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 XNb1 boost_n on nb1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNb2 nb1 dly_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPb1 boost_n on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPb2 boost_n dly_n vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u          $ weak: the boost lets go of g2 over about a nanosecond
+XPb2 boost_n dly_n vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u          $ lets go of g2 over a few hundred ps, once s2 has charged; l=1u still held g2 through the pulse at slow_cold
 
 * stack: on, or k still above its middle
 * The stack stops only once M3 is nearly off, so that its transients do not reach rfout.
@@ -97,10 +97,10 @@ XPk6 kh_n sr3c pk1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=4 as=0.4p ad=0.4p ps=1.6
 
 * kick driver and its shaper
 XNk3 kf kh_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=2 as=0.44p ad=0.4p ps=2.88u pd=2.4u         $ the fall goes through Rkf
-XRkf kd kf vss rppd w=1u l=4.6u b=0                                                                   $ 1.26 kohm: M3 stops over about 2 ns
+XRkf kd kf vss rppd w=1.5u l=4.6u b=0                                                                 $ 840 ohm: M3 stops over about 1.5 ns; 630 ohm brought the sleep glitch to -20.1 dB at fast_cold
 * The driver's gate comes through Rgk, so that it opens over a few hundred ps and the kick's
 * charge leaves the supply as a ramp, not a step.
-XRgk kh_n khg vss rppd w=0.5u l=6u b=0                                                                 $ 3.2 kohm into the driver's 0.2 pF gate
+XRgk kh_n khg vss rppd w=0.5u l=9u b=0                                                                 $ 4.8 kohm into the driver's 0.2 pF gate: 3.2 kohm gave -19.2 dB of wake glitch at typ on the drawn core
 XPk3 kd khg vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=48 as=0.4p ad=0.4p ps=1.6u pd=1.6u          $ strong once open at every corner, so that the resistors set the rise
 XRk1 kd k1 vss rppd w=2u l=0.79u b=0                                                                 $ 135 ohm
 XCk1 k1 vss cap_cmim w=14.1u l=14.1u                                                                $ 0.3 pF
