@@ -397,7 +397,11 @@ def pin_controls(top, cell, ends, origin):
     rail = ends["vdd"][1].moved(origin)
     rect(top, "Metal1", rail.right - 0.5, rail.bottom, CHANNEL_S[1] + 1.0, rail.top)
     rect(top, "TopMetal1", SUPPLY + 72.8, rail.center().y - 1.2, CHANNEL_S[1] + 1.0, rail.center().y + 1.2)
-    via(top, "Metal1", "TopMetal1", CHANNEL_S[0] + 3.4, rail.center().y - 1.2, CHANNEL_S[1] + 1.0,
+    # Keep the lower metals of this stack under the rail's centre. vb1 leaves the bias block on Metal2
+    # just above it, and refs_n just below, both across the stack.
+    rect(top, "Metal1", CHANNEL_S[0] + 3.4, rail.center().y - 1.4, CHANNEL_S[1] + 1.0, rail.top)
+    via(top, "Metal1", "Metal5", CHANNEL_S[0] + 3.4, rail.center().y - 1.4, CHANNEL_S[1] + 1.0, rail.center().y)
+    via(top, "Metal5", "TopMetal1", CHANNEL_S[0] + 3.4, rail.center().y - 1.2, CHANNEL_S[1] + 1.0,
         rail.center().y + 1.2)
 
     # ground it on the vss rail over the lanes
@@ -426,7 +430,8 @@ def bias_controls(top, ports, extent, shift, at, origin):
             parts.contact(top, "Metal4", "Metal5", x, BUS[name])
             reach(name, x)
         else:
-            parts.contact(top, metal, "Metal3", x, port.y)
+            # Keep these pads narrow. pass_n and refs_n meet their stubs 0.6 um apart.
+            parts.contact(top, metal, "Metal3", x, port.y, 0.3)
 
     # rise from sr3_n below the pin cell, and from en's lane
     point = at["sr3_n"][1]
@@ -442,7 +447,7 @@ def bias_controls(top, ports, extent, shift, at, origin):
 
 
 def stack_controls(top, cell, ends):
-    """Place the stack drive over R2's switches and join it to them, en's lane, the bus, vdd and vss."""
+    """Place the stack drive over R2's switches and join it to them, en's lane, the bus, vdd, vss and vb1."""
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(STACK)))
     at = {name: point + STACK for name, (metal, point) in ends.items()}
 
@@ -476,6 +481,10 @@ def stack_controls(top, cell, ends):
     # take kk and pd_b beside C3 up to the bus
     for name, x in (("kk", SUPPLY - 1.4), ("pd_b", SUPPLY - 0.8)):
         drop(top, name, x, at[name], "Metal3")
+
+    # join Cm's island to VB1's lane
+    x, y = at["vb1"].x, at["vb1"].y
+    rect(top, "Metal4", x - 0.25, VB1_LANE[0], x + 0.25, y)
 
 
 def kick_controls(top, cell, ends):

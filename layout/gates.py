@@ -68,6 +68,12 @@ def to_vdd(cell, device, y):
     rect(cell, "Metal1", device["source"].left, device["source"].bottom, device["source"].right, y + ROW - 0.8)
 
 
+def activ_width(layout, kind, device):
+    variant = layout.create_cell(kind, parts.LIBRARY, {"w": f"{device.w:.2f}u", "l": f"{device.l:.2f}u",
+                                                       "ng": str(device.ng)})
+    return variant.dbbox_per_layer(layout.layer(*parts.LAYERS["Activ"])).right
+
+
 def column(cell, x, y, n=None, p=None, track=0):
     """An nmos under a pmos at x with their gates joined; the input on Metal3 at the track, left of them."""
     placed = {"n": nmos(cell, n, x, y) if n else None, "p": pmos(cell, p, x, y) if p else None}
@@ -184,10 +190,11 @@ def end_pad(cell, end, top="Metal4"):
 
 
 def capacitor(cell, device, x, y, feed):
-    """A cap_cmim with its Metal5 (vss) lower left corner at (x, y); its top plate fed from an island beside it.
+    """A cap_cmim with its Metal5 plate's lower left corner at (x, y); its top plate fed from an island beside it.
 
     The island sits right of the plate at its lower edge ("right"), right of it at its upper edge ("upper
-    right"), or over the plate's upper left corner ("top"). Returns the island's box and the plate's box.
+    right"), left of it at its lower edge ("left"), or over the plate's upper left corner ("top"). Returns
+    the island's box and the plate's box.
     """
     side = device.w
     mim = parts.cmim(cell, x + 0.6, y + 0.6, side)
@@ -195,6 +202,9 @@ def capacitor(cell, device, x, y, feed):
     if feed == "top":
         island = pya.DBox(x + 0.6, plate.top + 0.4, x + 2.6, plate.top + 2.4)
         rect(cell, "TopMetal1", island.left, mim.top - 1.0, island.right, island.top)
+    elif feed == "left":
+        island = pya.DBox(x - 2.4, y + 0.6, x - 0.4, y + 2.6)
+        rect(cell, "TopMetal1", island.left, island.bottom, mim.left + 1.0, island.top)
     else:
         bottom = y + 0.6 if feed == "right" else mim.top - 2.0
         island = pya.DBox(plate.right + 0.4, bottom, plate.right + 2.4, bottom + 2.0)
@@ -221,7 +231,7 @@ def aoi21(cell, x, y, a, b, c, tracks):
 
 
 def stack_drive(layout):
-    """M2's stack switch drive: on, its delay, the boost and the stack gate in one row, Cd over them."""
+    """M2's stack switch drive: cm, the stack gate, the boost, on and its delay in one row, Cd over them."""
     cell = layout.create_cell("vanlume_stack_drive")
     sizes = Sizes("vanlume_stack_drive")
 
@@ -235,10 +245,16 @@ def stack_drive(layout):
     on = inverter(cell, dn["right"] + GAP, 0.0, sizes["No"], sizes["Po"], (1, 0))
     on_n = nand2(cell, on["right"] + GAP, 0.0, (sizes["Na1"], sizes["Pa1"]), (sizes["Na2"], sizes["Pa2"]), (0, 2, 1))
     width = snap(on_n["right"] + 0.9)
-    supply = rails(cell, -0.6, width, 0.0)
+
+    # put cm's inverter left of the stack gate, on on's track
+    widest = max(activ_width(layout, "nmos", sizes.devices["Nm"]), activ_width(layout, "pmos", sizes.devices["Pm"]))
+    x = snap(0.9 - GAP - widest)
+    cm = inverter(cell, x, 0.0, sizes["Nm"], sizes["Pm"], (0, 2))
+    left = snap(x - 1.5)
+    supply = rails(cell, left, width, 0.0)
 
     # wire the row
-    track(cell, TRACKS[0], stack["a"].x, on["out"].x)
+    track(cell, TRACKS[0], cm["a"].x, on["out"].x)
     track(cell, TRACKS[1], on["a"].x, on_n["out"].x)
     track(cell, TRACKS[1], dly_n["a"].x, dly["out"].x)
     track(cell, TRACKS[2], boost["b"].x, dly_n["out"].x)
@@ -256,7 +272,7 @@ def stack_drive(layout):
     track(cell, level, start.x, island.center().x, "Metal4")
     rect(cell, "Metal4", island.center().x - 0.15, level, island.center().x + 0.15, island.top)
 
-    # tie Cd's plate and the ptap rail to a vss spine at the left end
+    # tie Cd's plate and the ptap rail to a vss spine left of the stack gate
     spine = pya.DBox(-0.6, -0.5, -0.1, plate.top - 1.0)
     rect(cell, "Metal4", spine.left, spine.bottom, spine.right, spine.top)
     via(cell, "Metal1", "Metal4", spine.left, supply["vss"].bottom, spine.right, supply["vss"].top)
@@ -268,6 +284,13 @@ def stack_drive(layout):
         rect(cell, "Metal3", pad.x - 0.15, pad.y, pad.x + 0.15, level)
         track(cell, level, pad.x, width + 0.5)
         ends[name] = ("Metal3", pya.DPoint(width + 0.5, level))
+
+    # put Cm left of the row, cm on its Metal5 plate at cm's track, vb1 on an island at its left
+    island, plate = capacitor(cell, sizes["Cm"], snap(left - 7.2), snap(TRACKS[2] - 2.85), "left")
+    tab = plate.right - 0.3
+    track(cell, TRACKS[2], tab, cm["out"].x)
+    contact(cell, "Metal3", "Metal5", tab, TRACKS[2])
+    ends["vb1"] = ("Metal4", pya.DPoint(island.center().x, island.bottom))
 
     # take en, stack_n and boost_n below the row
     for name, pad in (("en", on_n["a"]), ("stack_n", stack["out"]), ("boost_n", boost["out"])):
@@ -502,7 +525,9 @@ def pin_cell(layout, refs_n_above):
     # take the outputs to the right end
     rect(cell, "Metal3", tap - 0.15, TRACKS[0], tap + 0.15, 6.5)
     track(cell, 6.5, tap, width + 0.5)
-    rect(cell, "Metal3", refs_n["out"].x - 0.15, refs_n["out"].y, refs_n["out"].x + 0.15, 6.5 + refs_n_above)
+    # Lift refs_n on Metal4, since pd_i and pass_n cross over it on Metal3 to their ports.
+    lift = riser(cell, refs_n["out"], 6.5 + refs_n_above)
+    contact(cell, "Metal3", "Metal4", lift.x, lift.y)
     track(cell, 6.5 + refs_n_above, refs_n["out"].x, width + 0.5)
     ends["pd_b"] = ("Metal3", pya.DPoint(width + 0.5, 6.5))
     ends["refs_n"] = ("Metal3", pya.DPoint(width + 0.5, 6.5 + refs_n_above))
