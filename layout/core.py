@@ -393,15 +393,16 @@ def pin_controls(top, cell, ends, origin):
             rect(top, "Metal4", point.x - 0.15, point.y, point.x + 0.15, y + 0.2)
             parts.contact(top, "Metal3", "Metal4", point.x, y)
 
-    # feed the ntap rail from Cdamp1's top plate
-    # The via stack stands clear of Cdamp1's bottom plate and the rises, 2.5 um over the rail, so
-    # that it also clears vb1's stub where the bias block's ports sit low.
+    # feed the ntap rail from Cdamp1's top plate right of the rises
     rail = ends["vdd"][1].moved(origin)
-    low = rail.center().y + 2.5
     rect(top, "Metal1", rail.right - 0.5, rail.bottom, CHANNEL_S[1] + 1.0, rail.top)
-    rect(top, "Metal1", CHANNEL_S[1] - 1.0, rail.bottom, CHANNEL_S[1] + 1.0, low + 2.4)
-    rect(top, "TopMetal1", SUPPLY + 72.8, low, CHANNEL_S[1] + 1.0, low + 2.4)
-    via(top, "Metal1", "TopMetal1", CHANNEL_S[0] + 3.4, low, CHANNEL_S[1] + 1.0, low + 2.4)
+    rect(top, "TopMetal1", SUPPLY + 72.8, rail.center().y - 1.2, CHANNEL_S[1] + 1.0, rail.center().y + 1.2)
+    # Keep the lower metals of this stack under the rail's centre. vb1 leaves the bias block on Metal2
+    # just above it, and refs_n just below, both across the stack.
+    rect(top, "Metal1", CHANNEL_S[0] + 3.4, rail.center().y - 1.4, CHANNEL_S[1] + 1.0, rail.top)
+    via(top, "Metal1", "Metal5", CHANNEL_S[0] + 3.4, rail.center().y - 1.4, CHANNEL_S[1] + 1.0, rail.center().y)
+    via(top, "Metal5", "TopMetal1", CHANNEL_S[0] + 3.4, rail.center().y - 1.2, CHANNEL_S[1] + 1.0,
+        rail.center().y + 1.2)
 
     # ground it on the vss rail over the lanes
     point = at["vss"][1]
@@ -429,7 +430,8 @@ def bias_controls(top, ports, extent, shift, at, origin):
             parts.contact(top, "Metal4", "Metal5", x, BUS[name])
             reach(name, x)
         else:
-            parts.contact(top, metal, "Metal3", x, port.y)
+            # Keep these pads narrow. pass_n and refs_n meet their stubs 0.6 um apart.
+            parts.contact(top, metal, "Metal3", x, port.y, 0.3)
 
     # rise from sr3_n below the pin cell, and from en's lane
     point = at["sr3_n"][1]
@@ -445,7 +447,7 @@ def bias_controls(top, ports, extent, shift, at, origin):
 
 
 def stack_controls(top, cell, ends):
-    """Place the stack drive over R2's switches and join it to them, en's lane, the bus, vdd and vss."""
+    """Place the stack drive over R2's switches and join it to them, en's lane, the bus, vdd, vss and vb1."""
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(STACK)))
     at = {name: point + STACK for name, (metal, point) in ends.items()}
 
@@ -479,6 +481,10 @@ def stack_controls(top, cell, ends):
     # take kk and pd_b beside C3 up to the bus
     for name, x in (("kk", SUPPLY - 1.4), ("pd_b", SUPPLY - 0.8)):
         drop(top, name, x, at[name], "Metal3")
+
+    # join Cm's island to VB1's lane
+    x, y = at["vb1"].x, at["vb1"].y
+    rect(top, "Metal4", x - 0.25, VB1_LANE[0], x + 0.25, y)
 
 
 def kick_controls(top, cell, ends):
