@@ -402,7 +402,8 @@ def kick(layout):
     contact(cell, "Metal3", "Metal4", kh_n["out"].x, low + 7.4)
     track(cell, low + 7.4, nk3["in"].x, kh_n["out"].x)
     rect(cell, "Metal3", nk3["in"].x - 0.15, nk3["in"].y, nk3["in"].x + 0.15, low + 7.4)
-    level = khg_pad.y + 1.15
+    # Run khg's track clear of Rkf's end pads, which rise with Rkf's width.
+    level = khg_pad.y + 1.15 + max(0.0, sizes.devices["Rkf"].w - 1.0)
     jog(cell, khg_pad, [(khg_pad.x, level)])
     contact(cell, "Metal3", "Metal4", khg_pad.x, level)
     track(cell, level, pk3["in"].x, khg_pad.x)
