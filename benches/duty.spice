@@ -20,14 +20,26 @@ Vsup vsup 0 {vdd}
 * the five pins, 100 ps edges, in the sequencer's order
 * Leaving always-on, join opens first, then pass, then ref, then en. A refresh is ref, pass
 * 120 ns later, join inside pass, and ref 20 ns after pass. After power-down the same order
-* runs as the init, with the holds charged for 1.2 us.
-.func hi(t) {vdd*(1-on)*min(max((time-t)/100p+0.5, 0), 1)}
-Bjoin join ret V = {on*vdd} + hi(-1) - hi(1n) + hi(tr+140n) - hi(tr+260n) + hi(tup+400n) - hi(tup+1600n)
-Bpass pass ret V = {on*vdd} + hi(-1) - hi(2n) + hi(tr+120n) - hi(tr+280n) + hi(tup+300n) - hi(tup+1700n)
-Bref ref ret V = {on*vdd} + hi(-1) - hi(3n) + hi(tr) - hi(tr+300n) + hi(tup+100n) - hi(tup+1800n)
-Ben en ret V = {on*vdd} + hi(-1) - hi(4n) + hi(tp1-lead) - hi(tp1+lag) + hi(tp2-lead) - hi(tp2+lag)
-+ + hi(tp3-lead) - hi(tp3+lag)
-Bpd pd ret V = hi(tpd) - hi(tup)
+* runs as the init, with the holds charged for 1.2 us. The always-on run holds every pin at
+* its always-on level.
+Vjoin join ret PWL(0 {vdd} {1n-0.05n} {vdd} {1n+0.05n} {on*vdd} {tr+140n-0.05n} {on*vdd}
++ {tr+140n+0.05n} {vdd} {tr+260n-0.05n} {vdd} {tr+260n+0.05n} {on*vdd}
++ {tup+400n-0.05n} {on*vdd} {tup+400n+0.05n} {vdd} {tup+1600n-0.05n} {vdd}
++ {tup+1600n+0.05n} {on*vdd})
+Vpass pass ret PWL(0 {vdd} {2n-0.05n} {vdd} {2n+0.05n} {on*vdd} {tr+120n-0.05n} {on*vdd}
++ {tr+120n+0.05n} {vdd} {tr+280n-0.05n} {vdd} {tr+280n+0.05n} {on*vdd}
++ {tup+300n-0.05n} {on*vdd} {tup+300n+0.05n} {vdd} {tup+1700n-0.05n} {vdd}
++ {tup+1700n+0.05n} {on*vdd})
+Vref ref ret PWL(0 {vdd} {3n-0.05n} {vdd} {3n+0.05n} {on*vdd} {tr-0.05n} {on*vdd}
++ {tr+0.05n} {vdd} {tr+300n-0.05n} {vdd} {tr+300n+0.05n} {on*vdd} {tup+100n-0.05n} {on*vdd}
++ {tup+100n+0.05n} {vdd} {tup+1800n-0.05n} {vdd} {tup+1800n+0.05n} {on*vdd})
+Ven en ret PWL(0 {vdd} {4n-0.05n} {vdd} {4n+0.05n} {on*vdd} {tp1-lead-0.05n} {on*vdd}
++ {tp1-lead+0.05n} {vdd} {tp1+lag-0.05n} {vdd} {tp1+lag+0.05n} {on*vdd}
++ {tp2-lead-0.05n} {on*vdd} {tp2-lead+0.05n} {vdd} {tp2+lag-0.05n} {vdd}
++ {tp2+lag+0.05n} {on*vdd} {tp3-lead-0.05n} {on*vdd} {tp3-lead+0.05n} {vdd}
++ {tp3+lag-0.05n} {vdd} {tp3+lag+0.05n} {on*vdd})
+Vpd pd ret PWL(0 0 {tpd-0.05n} 0 {tpd+0.05n} {(1-on)*vdd} {tup-0.05n} {(1-on)*vdd}
++ {tup+0.05n} 0)
 
 * the pulse bench's Gaussian pulse, once a window
 * Clip the exponent, since exp(-7200) at the operating point stalls it.
