@@ -285,7 +285,7 @@ this design (R3) has not been run yet: on the extraction the duty-cycled rows ar
        0.05 nH, fast_cold.
      - recorded
    * - R4.7
-     - meas/*.py opened with usage and option summaries.
+     - ``meas/*.py`` opened with usage and option summaries.
      - minor
      - Each file opens with a one-line title; usage is in argparse's help.
      - Reading.
@@ -382,8 +382,10 @@ slow timing to the sequencer, gave R5.1 to R5.13. R4 is ``.ci/run`` of the finge
 design on a clean clone (``signoff run`` on both configurations, with the merged sign-off
 netlist). S1 is ``signoff sim signoff/vanlume.toml sp p1db pulse headroom --schematic
 --corner typ --samples 0`` of the finger-form schematic, with startup and pulse under 10
-samples. The rows that stay open are taken by the next issue, "The wake on the drawn core",
-or by the sequencer's after it.
+samples. R5 is ``.ci/run`` on a clean clone of the design with the static enable gates drawn
+beside M2 and M3, C4 its ``signoff run signoff/vanlume_core.toml``, and S3 the duty deck on
+that design's schematic (README, "Duty-cycled operation"). The rows that stay open are taken
+by the sequencer's issue.
 
 .. list-table::
    :header-rows: 1
@@ -420,19 +422,28 @@ or by the sequencer's after it.
      - The enable cell has no unique DC state: the model's sp run at slow_cold found no
        operating point.
      - serious
-     - Stand-in until the cell is static: benches/start.spice guesses the four ramps of the
-       always-on state for every deck. The static cell comes with the next issue.
-     - R4: model_agreement with a value at the four corners; no run there fell back to a
-       transient operating point.
-     - answered for the model row; the static cell is open
+     - The slow timing left the cell for the pins ref, pass and join. The gates that stay are
+       static CMOS and RC shapers with one DC state, and benches/start.spice guesses only the
+       bias's running state.
+     - R5: model_agreement with a value at the four corners (0.100 to 0.149 dB); no run fell
+       back to a transient operating point.
+     - fixed
    * - R5.4
      - The wake is about 1 ns late on the extraction; gain loss 0.54 to 0.91 dB, glitch
        -19.0 dB.
      - serious
-     - Taken by the next issue: the stack's gates beside M2, the kick's beside M3, the wake
-       redesigned on the finger-form schematic.
-     - R4: the duty-cycled rows, in signoff/pending.
-     - open
+     - The stack drive beside M2 and the kick beside M3, en straight to both (boost_n 3.7 fF
+       of wire against 124 fF). On the drawn core the kick's gate resistor is 4.8 kohm, the
+       boost's release device 0.3/0.5 um and M3's stop resistor 840 ohm; Cm returns the
+       charge that M1's gate gives vb1 at wake. The window stays 3.0 ns and 2.0 ns. Design
+       notes 79-89.
+     - R5: gain loss -0.158 to +0.162 dB over the duty, hold and powerdown windows at the four
+       corners and 10 samples; glitch -20.57 dB at worst (fast_cold, sample 3); energy
+       135.1-148.5 pJ at typ. On the schematic the glitch misses at fast_cold (-18.1 dB, S3 of
+       the README). 1 ns before the pulse's centre k is still 195 and 232 mV short at slow_hot
+       and slow_cold (design notes 90).
+     - rows met on the extraction; the schematic's glitch at fast_cold and the kick's settling
+       at the slow corners are listed
    * - R5.5
      - XSW1 took M1's headroom: 7.02% at slow_hot_lowres against 5.6%.
      - serious
@@ -444,9 +455,12 @@ or by the sequencer's after it.
    * - R5.6
      - layout/rows.py is a general row placer and channel router.
      - minor
-     - Taken by the next issue: short scripts that place and wire their own devices.
-     - Reading.
-     - open
+     - rows.py and the enable cell's script are gone. layout/bias.py places and wires the bias
+       block's own devices, its common centroid, interleaved units and dummies written out in
+       the script; layout/gates.py draws the enable gates with an inverter, NAND, NOR and AOI
+       of its own and explicit wires, beside M2 and M3, from core.py.
+     - Reading; C4: DRC zero, LVS match, F3 caught.
+     - fixed
    * - R5.7
      - doc/layout.png showed the core without the enable cell.
      - minor
@@ -456,15 +470,19 @@ or by the sequencer's after it.
    * - R5.8
      - No refresh fits between windows at 10 MHz and above.
      - serious
-     - Taken by the next issue (ref may span windows) and by the sequencer's.
-     - The sequencer's bench and the in-the-loop deck, to come.
-     - open
+     - ref is a pin that may span windows; pass and join are pins whose edges the sequencer
+       keeps clear of windows. The core holds no timing of its own.
+     - R5: hold with ref, pass and join in its standby. The sequencer's bench with the 1 ms
+       packet and the in-the-loop deck come with the sequencer.
+     - answered in the core; the sequencer's part open
    * - R5.9
      - The island b3 leaks and was charged only at the init.
      - serious
-     - Taken by the next issue: join in every refresh, the kick following en or join.
-     - hold with a refresh in its standby, to come.
-     - open
+     - join closes SR3 in every refresh, and the kick is high while en is, or SR3 is closed,
+       and pd is not, so b3 is joined to vb3 with k where a window puts it.
+     - R5: hold_gain_loss -0.112 to +0.162 dB after a refresh with join, at the four corners
+       and 10 samples.
+     - fixed
    * - R5.10
      - The sequencer's own current was left out of the standby and energy rows.
      - serious
@@ -486,7 +504,10 @@ or by the sequencer's after it.
    * - R5.13
      - A stopped clock leaves pd unknown; floating control inputs; the budget's samples.
      - minor
-     - The budget is counted with the locked samples (README's bench-time table). The weak
-       pulls come with the next issue, pd's asynchronous set with the sequencer's.
-     - R4 for the budget.
-     - answered for the budget; open for the rest
+     - A weak pull on every control pin inside the core, pd to vdd and the others to vss
+       (about 1 uA from a pin driven to its active level). The budget is counted with the
+       locked samples (README's bench-time table). pd's asynchronous set comes with the
+       sequencer.
+     - P1 of the datasheet: power-down with the five pins open, 53 nA at typ and 2.51 uA at
+       fast_hot_low on the schematic; R5 for the budget.
+     - answered for the pulls and the budget; open for the sequencer

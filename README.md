@@ -12,11 +12,13 @@ block is hand-written SPICE on the kit's devices (sg13_lv MOS, cap_cmim, rppd, r
 drawn core holds every device but the seven inductors, which are the project's lumped model
 with a Q of 12 at 6 GHz, outside the core.
 
-Two CMOS inputs make it duty cycled. With en high and pd low it is always on, as every row
-of the specification is measured. Your transmitter raises en 3.0 ns before each pulse's
-centre and drops it 2.0 ns after, so at 10 MHz a pulse costs about 140 pJ instead of
-2.04 nJ. Between pulses the amplifier idles in standby on about 0.2 mA with its gate biases
-held on their capacitors, and between packets pd powers it down to under 1 uA.
+Five CMOS inputs make it duty cycled. With en, ref, pass and join high and pd low it is
+always on, as every row of the specification is measured. Your transmitter raises en 3.0 ns
+before each pulse's centre and drops it 2.0 ns after, so at 10 MHz a pulse costs 135 to
+149 pJ at typ instead of 2.04 nJ. Between pulses the amplifier idles in standby on about
+0.2 mA with its gate biases held on their capacitors, which your sequencer refreshes through
+ref, pass and join, and between packets pd powers it down to under 1 uA. Every input has a
+weak pull to its inactive level, so an undriven core is powered down.
 
 The core is drawn by a KLayout script from the kit's PCells, passes the kit's DRC and LVS,
 and every row below runs on its extraction, with each device's fingers merged into one
@@ -40,8 +42,11 @@ agrees with the transistors' within 0.15 dB at the four corners. The datasheet,
    constant-gm + threshold-referenced shares -> vb1 (M1's mirror),
    constant-gm + threshold-referenced - supply shares -> vb3 (M3's mirror);
    references switched off in standby, vb1 and vb3 held behind pass switches
- enable (vanlume_enable): en, pd -> stack switch at R2 and g2, M3's kick (k into b3 behind R3),
-   reference and pass switches, init and periodic refresh timers, power-down switches
+ enable gates (ip/enable.spice), static CMOS and RC shapers:
+   pin cell: weak pulls on en, pd, ref, pass, join; pd buffers; ref, pass, join -> drain
+     switches, pass switches and SR3
+   stack drive beside M2: on = en and not pd -> stack switch at R2 and g2, g2's boost, Cm on vb1
+   kick beside M3: (en or join) and not pd -> k into b3 behind R3
 ```
 
 M1 and M2 stack on one current, from vdd through L4, M2, s2, L2 and M1 to vss. M1 sets it (a
@@ -49,7 +54,7 @@ mirror of vb1 through R1). M2's gate is fed from vdd through R2, so s2 settles a
 
 ## Blocks, budget lines, benches
 
-Figures are at typ on the extracted core (run R4 below) unless the column says otherwise.
+Figures are at typ on the extracted core (run R5 below) unless the column says otherwise.
 
 | block | file | budget line (architecture) | bench | figure here |
 |---|---|---|---|---|
@@ -58,12 +63,12 @@ Figures are at typ on the extracted core (run R4 below) unless the column says o
 | interstage | ip/interstage.spice | d2 to g3 -1 dB | sp | -5.1 dB at 6 GHz |
 | output stage | ip/output.spice | g3 to d3 +6.5 dB, d3 to rfout -3.5 dB, 9-12 mA | sp, p1db | +8.1 and -0.4 dB; 11.11 mA in L6 |
 | bias | ip/bias.spice | 0.6 mA | bias_dc, bias_startup, bias_temp (benches/bias/); startup | 1.40 mA; M1 3.91-4.46 mA and M3 11.49-12.31 mA from -40 to 105 C (bias_temp, schematic) |
-| core | ip/core.spice, ip/core_lvs.spice (LVS schematic), layout/ | under 0.05 mm2 | signoff/vanlume_core.toml: drc, lvs, pex, idle | 534.8 x 150 um, 0.0802 mm2; 16.97 mA idle (C3) |
-| enable logic and switches | ip/enable.spice; switches in ip/bias.spice, ip/reuse.spice, ip/output.spice | standby 0.3 mA, 150 pJ a pulse at 10 MHz | duty, pdlegs | see Duty-cycled operation |
+| core | ip/core.spice, ip/core_lvs.spice (LVS schematic), layout/ | under 0.05 mm2 | signoff/vanlume_core.toml: drc, lvs, pex, idle | 498.3 x 150 um, 0.0747 mm2; 16.97 mA idle (C4) |
+| enable gates and switches | ip/enable.spice; switches in ip/bias.spice, ip/reuse.spice, ip/output.spice | standby 0.3 mA, 150 pJ a pulse at 10 MHz | duty, pdlegs | see Duty-cycled operation |
 | top, inductor | ip/vanlume.spice, ip/ind_q12.spice | | tests/test_ind_q12.py | Q 12.0 at 6 GHz |
 | bench environment | benches/env.spice, benches/start.spice | | every deck | |
-| sign-off netlist | layout/merge.py (`make layout`) | | tests/test_merge.py, `make merged_check` | 671 fingers into 170 MOS instances |
-| real-number model | model/vanlume.sv; model/fit.py, model/bench.py | | model, modelbench (command benches) | pulse peak within 0.15 dB of the transistors' (R4) |
+| sign-off netlist | layout/merge.py (`make layout`) | | tests/test_merge.py, `make merged_check` | 639 fingers into 116 devices |
+| real-number model | model/vanlume.sv; model/fit.py, model/bench.py | | model, modelbench (command benches) | pulse peak within 0.15 dB of the transistors' (R5) |
 
 The bias figures are `signoff sim signoff/vanlume.toml bias_dc bias_temp --corner typ` on
 the schematic. The bias block draws 1.40 mA against the budget's 0.6 mA, because M1's and
@@ -71,7 +76,8 @@ M3's references are four separate instances each (design review R3.2). M1's curr
 lowered from 5.1 to 4.2 mA at typ to pay for it, and the whole amplifier stays within the
 budget's 21 mW at typ. The core misses the plan's area aim of 0.05 mm2 by 60%. Its MIM
 capacitors alone take 0.033 mm2, most of it the 16 pF damping leg, the 8 pF bypass of s2 and
-the two 6.1 pF decouplers of the gate feeds, and the enable cell adds 0.0155 mm2.
+the two 6.1 pF decouplers of the gate feeds. The enable gates now sit beside the devices
+they drive, and the core is 36.5 um narrower than with the enable cell at its far end.
 
 ## Results
 
@@ -82,50 +88,53 @@ with each device's fingers merged into one instance with m = N (`make layout`, d
 69), which gives the same S-parameters as Magic's own netlist within 1e-6 from 0.1 to
 20 GHz at two to three times the speed. These runs give the figures:
 
-- R4: `.ci/run` on a clean clone of this design (2026-12-24), with `signoff run
-  signoff/vanlume.toml`: every row on the merged extraction, each binding row at the four
-  corners with 10 fixed-seed mismatch samples, the project rows as the configuration sets them.
-- C3: `signoff run signoff/vanlume_core.toml` in the same run: DRC, LVS, pex, the core's
+- R5: `.ci/run` on a clean clone of this design, the static enable gates drawn beside M2
+  and M3 (2026-12-24), with `signoff run signoff/vanlume.toml`: every row on the merged
+  extraction, each binding row at the four corners with 10 fixed-seed mismatch samples, the
+  project rows as the configuration sets them.
+- C4: `signoff run signoff/vanlume_core.toml` in the same run: DRC, LVS, pex, the core's
   idle row and fault F3.
+- R4 and C3: the same runs of the earlier design, with the enable cell at the core's far end
+  (2026-12-24). Figures that only they give say so.
 - S1: `signoff sim signoff/vanlume.toml sp p1db pulse headroom --schematic --corner typ
   --samples 0`, and `startup pulse --schematic --corner typ` under 10 samples, on the
   schematic in finger form with no wire load at all.
 - N1: `signoff sim signoff/vanlume.toml sp p1db headroom --samples 0` at all 13 corners on
-  the merged extraction of this design. Where R4 has the same nominal run, the figures agree
-  to every digit.
+  the merged extraction of the earlier design. Where R4 has the same nominal run, the figures
+  agree to every digit.
 
 The typ columns are the nominal runs at typ (no mismatch), or the span of the 10 samples
 where only samples ran. Every figure comes from the transistors, except the two model rows,
 which compare the model with them.
 
-| row | limit | budget aim at typ | typ, schematic (S1) | typ, extracted (R4) | worst, extracted (R4) | where (R4) |
+| row | limit | budget aim at typ | typ, schematic (S1) | typ, extracted (R5) | worst, extracted (R5) | where (R5) |
 |---|---|---|---|---|---|---|
-| s21: lowest S21, 4-8 GHz | >= 9 dB | >= 13.5 dB | 12.72 dB | 13.14 dB | 10.44 dB | slow_hot, sample 2 |
-| flatness, 4-8 GHz | <= 3 dB | <= 2 dB | 1.00 dB | 0.97 dB | 1.64 dB | slow_cold, sample 7 |
-| s11: highest, 4-8 GHz | <= -5 dB | <= -8 dB | -13.22 dB | -13.62 dB | -13.02 dB | slow_hot, sample 2 |
-| s22: highest, 4-8 GHz | <= -6 dB | <= -9 dB | -10.16 dB | -9.30 dB | -7.71 dB | slow_hot, sample 8 |
+| s21: lowest S21, 4-8 GHz | >= 9 dB | >= 13.5 dB | 12.72 dB | 13.13 dB | 10.28 dB | slow_hot, sample 2 |
+| flatness, 4-8 GHz | <= 3 dB | <= 2 dB | 1.00 dB | 0.95 dB | 1.63 dB | slow_cold, sample 4 |
+| s11: highest, 4-8 GHz | <= -5 dB | <= -8 dB | -13.22 dB | -13.62 dB | -13.08 dB | slow_hot, sample 6 |
+| s22: highest, 4-8 GHz | <= -6 dB | <= -9 dB | -10.16 dB | -9.26 dB | -7.68 dB | slow_hot, sample 2 |
 | mu: lowest, 0.1-20 GHz | > 1 | | 1.0008 | 1.0008 | 1.0006 | fast_cold, sample 1 |
-| mu_high (project): lowest, 1-20 GHz | >= 1.2 | >= 1.2 | 1.338 | 1.342 | 1.265 | fast_cold, sample 10 |
-| op1db at 6 GHz | >= 0 dBm | >= +1 dBm | +2.44 dBm | +2.74 dBm | +0.66 dBm | slow_hot, sample 1 |
-| pulse_gain_typ | >= 9 dB | 15 dB | 13.06 dB | 13.78 dB | | typ only |
-| pulse_gain | >= 9 dB | | 12.80-13.24 dB (10 samples) | 13.42-14.30 dB (10 samples) | 11.33 dB | slow_hot, sample 2 |
-| power, idle, typ | <= 35 mW | <= 21 mW | 20.46 mW | 20.35 mW | 20.82 mW | typ, sample 7 |
-| startup, least current after the ramp | >= 4 mA | | 16.74-17.46 mA (10 samples) | 16.51-17.35 mA (10 samples) | 15.00 mA | slow_cold, sample 4 |
-| m3_current (project) | >= 9.5 mA | | 11.17 mA | 11.11 mA | 10.06 mA | slow_cold, sample 1 |
-| m3_current_typ (project) | <= 12 mA | | 11.17 mA | 10.68-11.55 mA (10 samples) | 11.55 mA | typ, sample 10 |
-| s12 (stretch) | <= -40 dB | | -42.15 dB | -44.94 dB | -43.08 dB | fast_hot_low_highres |
-| op1db_stretch (stretch) | >= +3 dBm | | +2.44 dBm | +2.74 dBm, missed | +0.49 dBm, missed at 10 of 13 corners | slow_hot_lowres |
-| core_idle (project, C3) | 12-20 mA | | | 16.97 mA | 15.40-17.41 mA | slow_cold, fast_cold |
-| model_agreement | <= 1 dB | | | 0.129 dB | 0.146 dB | fast_cold |
+| mu_high (project): lowest, 1-20 GHz | >= 1.2 | >= 1.2 | 1.338 | 1.341 | 1.265 | fast_cold, sample 4 |
+| op1db at 6 GHz | >= 0 dBm | >= +1 dBm | +2.44 dBm | +2.72 dBm | +0.53 dBm | slow_hot, sample 2 |
+| pulse_gain_typ | >= 9 dB | 15 dB | 13.06 dB | 13.75 dB | | typ only |
+| pulse_gain | >= 9 dB | | 12.80-13.24 dB (10 samples) | 13.19-14.47 dB (10 samples) | 11.11 dB | slow_hot, sample 2 |
+| power, idle, typ | <= 35 mW | <= 21 mW | 20.46 mW | 20.35 mW | 21.28 mW | typ, sample 4 |
+| startup, least current after the ramp | >= 4 mA | | 16.74-17.46 mA (10 samples) | 16.13-17.73 mA (10 samples) | 14.68 mA | slow_cold, sample 2 |
+| m3_current (project) | >= 9.5 mA | | 11.17 mA | 11.11 mA | 10.09 mA | slow_cold, sample 2 |
+| m3_current_typ (project) | <= 12 mA | | 11.17 mA | 10.62-11.57 mA (10 samples) | 11.57 mA | typ, sample 4 |
+| s12 (stretch) | <= -40 dB | | -42.15 dB | -44.96 dB | -43.09 dB | fast_hot_low_highres |
+| op1db_stretch (stretch) | >= +3 dBm | | +2.44 dBm | +2.72 dBm, missed | +0.47 dBm, missed at 10 of 13 corners | slow_hot_lowres |
+| core_idle (project, C4) | 12-20 mA | | | 16.97 mA | 15.40-17.42 mA | slow_cold, fast_cold |
+| model_agreement | <= 1 dB | | | 0.127 dB | 0.149 dB | fast_cold |
 | model_table | 0 failures | | | 0 | | typ only |
 
 Every binding row is met on the extraction at every corner and sample. Against the budget's
-aims at typ, the extraction misses the S21 aim (13.14 against 13.5 dB), and OP1dB misses the
-+1 dBm aim at slow_hot by 0.34 dB (the row is 0 dBm). mu's locked row is decided at 0.1 GHz,
+aims at typ, the extraction misses the S21 aim (13.13 against 13.5 dB), and OP1dB misses the
++1 dBm aim at slow_hot by 0.47 dB (the row is 0 dBm). mu's locked row is decided at 0.1 GHz,
 where both ports are nearly lossless reactances and mu tends to 1/|S22|, so the project row
 mu_high shows the margin from 1 GHz up. The S-parameter plot is doc/sparams.png (`make plots`,
 the sp deck on the extraction at each corner, no mismatch, with R4's worst cases), and the
-drawn core is doc/layout.png (`make picture`).
+drawn core is doc/layout.png (`make picture`, this design).
 
 The schematic in finger form now reads 0.42 dB under the extraction at the band's lowest S21
 and 0.89 dB under it at 6 GHz (13.18 against 14.07 dB), though it carries no wire load. The
@@ -137,78 +146,89 @@ traced. The ng = N form read 3.4 dB over the extraction.
 
 The command bench `model` runs sp, a stepped tone, the pulse and a supply ramp on the
 extracted core at each corner, fits the model's parameters to them and runs the model on the
-same pulse in Icarus. Its pulse peak is 0.129, 0.103, 0.126 and 0.146 dB above the
-transistors' at typ, slow_hot, slow_cold and fast_cold (R4), against the specification's
-1 dB. Every run's operating point is found directly: benches/start.spice guesses the enable
-cell's four ramps in the always-on state, which ended the transient fallback of the sp run at
-slow_cold (design notes 74). The command bench `modelbench` fits the model at typ and runs
-its own bench against tests/cases/model_reference.csv: no output is more than 0.5 dB off
-(R4). Fault F2 (L3 entered ten times too small) makes it fail (R4). The datasheet's model
-section gives every parameter, the spectra and the linearity record, from the earlier
+same pulse in Icarus. Its pulse peak is 0.127, 0.100, 0.125 and 0.149 dB above the
+transistors' at typ, slow_hot, slow_cold and fast_cold (R5), against the specification's
+1 dB. Every run's operating point is found directly: with the enable gates static the core
+has one DC state, and benches/start.spice guesses only the bias's running state; no run of
+R5 fell back to a transient operating point. The command bench `modelbench` fits the model
+at typ and runs its own bench against tests/cases/model_reference.csv: no output is more
+than 0.5 dB off (R5). Fault F2 (L3 entered ten times too small) makes it fail (R5). The
+datasheet's model section gives every parameter, the spectra and the linearity record, from
+the earlier
 signed-off core without its enable cell, under the run names the datasheet gives.
 
 ### Duty-cycled operation
 
-en and pd are CMOS inputs on the core's left edge and ports of `vanlume_core` and `vanlume`.
-Every bench but duty drives en from the supply and pd from vss through 1 kohm, so every row
-above runs always on.
+en, pd, ref, pass and join are CMOS inputs on the core's left edge and ports of
+`vanlume_core` and `vanlume`. Every bench but duty and pdlegs drives en, ref, pass and join
+from the supply and pd from vss through 1 kohm, so every row above runs always on. Each pin
+has a weak pull to its inactive level inside the core (pd up, the others down).
 
-| state | pd | en | what runs | leaving it |
+| state | pd | en | ref, pass, join | what runs |
 |---|---|---|---|---|
-| power-down | 1 | x | nothing | standby 2 us after pd falls, the holds charged again |
-| standby | 0 | 0 | the bias core and start-up; references off; vb1 and vb3 held | active when en rises 3.0 ns before the pulse's centre |
-| active | 0 | 1 | everything, as always on | standby after en falls |
+| power-down | 1 | x | x | nothing |
+| standby | 0 | 0 | 0 | the bias core and start-up; references off; vb1 and vb3 held |
+| refresh or init | 0 | 0 | ref, then pass, then join inside pass | the references; while join is high, the whole amplifier |
+| active | 0 | 1 | 0 | everything, as always on |
 
-One deck, benches/duty.spice, runs the circuit duty cycled and then always on, in the same
-run and mismatch draw, and meas.duty compares the pulses. Its duty-cycled transient holds
-three windows: after 20 ns of standby (duty), after 1 us of standby (hold), and 2 us after
-1.1 us of power-down (powerdown). S2 is `signoff sim signoff/vanlume.toml duty --schematic
---samples 0` at the four corners on the schematic in finger form.
+The enable gates are static CMOS and RC shapers with one DC state, so every bench finds its
+operating point directly; benches/start.spice guesses only the bias's running state. One
+deck, benches/duty.spice, runs the circuit duty cycled and then always on, in the same run
+and mismatch draw, and meas.duty compares the pulses. Its duty-cycled transient drives the
+five pins in the sequencer's order with 100 ps edges through 1 kohm. It leaves always-on
+(join, pass, ref, then en), makes a window after 20 ns of standby (duty), one after 1 us of
+standby with a refresh in it (hold: ref 300 ns, pass 160 ns, join 120 ns, ending 400 ns
+before en rises), and one 2 us after 1.1 us of power-down with the init in those 2 us
+(powerdown: ref 1.7 us, pass 1.4 us, join 1.2 us). meas.duty refuses a record whose pins
+break the order of the architecture's pin table. standby_ma is read over the last 10 ns of
+the hold stretch's standby. S3 is `signoff sim signoff/vanlume.toml duty --schematic
+--samples 0` at the four corners on this design's schematic, and X1 the same on its
+extraction.
 
-| row (project) | limit | typ, schematic (S2) | worst, schematic (S2) | typ, extracted (R4, 10 samples) | worst, extracted (R4) |
+| row (project) | limit | typ, schematic (S3) | worst, schematic (S3) | typ, extracted (R5, 10 samples) | worst, extracted (R5) |
 |---|---|---|---|---|---|
-| duty_gain_loss | within 0.5 dB | -0.000 dB | +0.201 dB, slow_cold | +0.747 to +0.811 dB, missed | +0.970 dB, slow_cold, sample 1, missed |
-| hold_gain_loss | within 0.5 dB | -0.000 dB | +0.201 dB, slow_cold | +0.750 to +0.813 dB, missed | +0.969 dB, slow_cold, sample 1, missed |
-| powerdown_gain_loss | within 0.5 dB | +0.003 dB | +0.202 dB, slow_cold | +0.751 to +0.814 dB, missed | +0.969 dB, slow_cold, sample 1, missed |
-| standby_current | at most 0.3 mA | 0.170 mA | 0.229 mA, slow_hot | 0.168-0.175 mA | 0.414 mA, slow_hot, sample 1, missed |
-| wake_glitch | at most -20 dB | -23.6 dB | -20.4 dB, fast_cold | -19.8 to -18.7 dB, missed | -17.9 dB, fast_cold, sample 6, missed |
-| powerdown_current_typ | at most 2 uA | 0.074 uA | | 0.072-0.074 uA | |
-| powerdown_current | at most 100 uA | 0.074 uA | 0.246 uA, slow_hot | 0.072-0.074 uA | 0.248 uA, slow_hot, sample 2 |
-| energy_10mhz | at most 150 pJ | 140.5 pJ | | 140.8-148.5 pJ | |
+| duty_gain_loss | within 0.5 dB | -0.121 dB | -0.256 dB, slow_hot | -0.143 to -0.098 dB | -0.158 dB, slow_hot, sample 5 |
+| hold_gain_loss | within 0.5 dB | -0.096 dB | -0.218 dB, slow_hot | -0.071 to -0.022 dB | +0.162 dB, slow_cold, sample 7 |
+| powerdown_gain_loss | within 0.5 dB | -0.128 dB | -0.232 dB, slow_hot | -0.125 to -0.080 dB | +0.145 dB, slow_cold, sample 7 |
+| standby_current | at most 0.3 mA | 0.208 mA | 0.255 mA, slow_hot | 0.203-0.212 mA | 0.266 mA, slow_hot, sample 4 |
+| wake_glitch | at most -20 dB | -24.4 dB | -18.1 dB, fast_cold, missed | -23.6 to -22.3 dB | -20.57 dB, fast_cold, sample 3 |
+| powerdown_current_typ | at most 2 uA | 0.084 uA | | 0.084-0.085 uA | |
+| powerdown_current | at most 100 uA | 0.084 uA | 0.248 uA, slow_hot | 0.084-0.085 uA | 0.252 uA, slow_hot, sample 2 |
+| energy_10mhz | at most 150 pJ | 141.2 pJ | | 135.1-148.5 pJ | 148.5 pJ, sample 4 |
 
-On the schematic every row is met at the four corners. On the extraction the wake is about
-1 ns late and M2's boost never lets go of g2, so the gain-loss, glitch and standby rows are
-missed; they stand in signoff/pending with the three attempts of the design notes ("On the
-drawn core"), and the next issue redesigns the wake. The schematic in finger form still
-meets what the extraction misses, because it has no estimate of the enable cell's long wires
-(design notes 68). The drawn core with its enable cell passes DRC, LVS, pex, its idle row
-and fault F3 (C3).
+Every duty-cycled row is met on the extraction at the four corners and 10 samples. The
+glitch at fast_cold and the energy at typ have the thinnest margins (0.57 dB and 1.5 pJ).
+On the schematic in finger form the wake glitch misses at fast_cold (-18.1 dB), where the
+extraction reads -21.3 dB (X1). The glitch follows the kick's speed steeply, and
+the schematic has no wire capacitance on the kick's nets (design notes 89). The window stays
+3.0 ns before the pulse's centre and 2.0 ns after it (design notes 81). The drawn core passes
+DRC, LVS, pex, its idle row and fault F3 (C4).
 
 ### Crossings
 
 The crossings of the specification's ranges are project corners in signoff/vanlume.toml,
-where the project rows and the stretch rows run. In R4 they run without mismatch, except
+where the project rows and the stretch rows run. In R5 they run without mismatch, except
 where a row's margin is under 1 dB or 10% of its limit: OP1dB at slow_hot_lowres,
 fast_hot_low and fast_hot_low_highres, and M1's headroom at every crossing but the three at
 1.32 V. `make crossings` runs the whole grid under 10 samples.
 
 | crossing | process, vdd, temp, passives | stack, M3 (mA, N1) | S21 min (dB) | flatness (dB) | S22 (dB) | OP1dB (dBm) | headroom drop (%, limit) |
 |---|---|---|---|---|---|---|---|
-| slow_hot_lowres | ss, 1.08 V, 105 C, bcs | 4.94, 13.04 | 10.91 | 0.75 | -10.70 | +0.45 worst of 10 | 5.55 worst of 10 (5.6) |
-| slow_cold_lowres | ss, 1.08 V, -40 C, bcs | 4.25, 12.59 | 13.41 | 0.87 | -11.01 | +1.70 | 4.81 worst of 10 (5.2) |
-| fast_hot_low | ff, 1.08 V, 105 C, bcs | 4.77, 12.00 | 11.38 | 0.70 | -11.15 | +0.64 worst of 10 | 4.30 worst of 10 (4.6) |
-| fast_hot_low_highres | ff, 1.08 V, 105 C, wcs | 3.61, 8.72 | 10.18 | 1.08 | -7.91 | +0.49 worst of 10 | 4.11 worst of 10 (4.6) |
-| fast_cold_highres | ff, 1.32 V, -40 C, wcs | 3.61, 8.46 | 13.37 | 1.25 | -7.59 | +3.08 | 2.84 (3.6) |
-| sf_cold_low | sf, 1.08 V, -40 C | 3.73, 11.42 | 13.30 | 1.18 | -9.55 | +2.07 | 4.33 worst of 10 (4.9) |
-| sf_hot_high | sf, 1.32 V, 105 C | 5.11, 12.95 | 13.05 | 0.89 | -9.17 | +3.09 | 2.98 (3.6) |
-| fs_cold_low | fs, 1.08 V, -40 C | 3.48, 9.85 | 12.54 | 1.04 | -9.33 | +1.88 | 4.13 worst of 10 (4.6) |
-| fs_hot_high | fs, 1.32 V, 105 C | 4.84, 11.17 | 12.61 | 0.79 | -9.06 | +2.46 | 2.99 (3.6) |
+| slow_hot_lowres | ss, 1.08 V, 105 C, bcs | 4.94, 13.04 | 10.90 | 0.72 | -10.66 | +0.38 worst of 10 | 5.57 worst of 10 (5.6) |
+| slow_cold_lowres | ss, 1.08 V, -40 C, bcs | 4.25, 12.59 | 13.40 | 0.85 | -11.00 | +1.67 | 4.80 worst of 10 (5.2) |
+| fast_hot_low | ff, 1.08 V, 105 C, bcs | 4.77, 12.00 | 11.36 | 0.67 | -11.12 | +0.49 worst of 10 | 4.24 worst of 10 (4.6) |
+| fast_hot_low_highres | ff, 1.08 V, 105 C, wcs | 3.61, 8.72 | 10.16 | 1.06 | -7.86 | +0.34 worst of 10 | 4.06 worst of 10 (4.6) |
+| fast_cold_highres | ff, 1.32 V, -40 C, wcs | 3.61, 8.46 | 13.35 | 1.23 | -7.54 | +3.07 | 2.84 (3.6) |
+| sf_cold_low | sf, 1.08 V, -40 C | 3.73, 11.42 | 13.29 | 1.16 | -9.52 | +2.05 | 4.28 worst of 10 (4.9) |
+| sf_hot_high | sf, 1.32 V, 105 C | 5.11, 12.95 | 13.04 | 0.87 | -9.12 | +3.07 | 2.98 (3.6) |
+| fs_cold_low | fs, 1.08 V, -40 C | 3.48, 9.85 | 12.53 | 1.02 | -9.30 | +1.86 | 4.07 worst of 10 (4.6) |
+| fs_hot_high | fs, 1.32 V, 105 C | 4.84, 11.17 | 12.58 | 0.76 | -9.00 | +2.45 | 2.99 (3.6) |
 
-Figures are R4's nominal runs on the extraction, except those marked worst of 10 (R4's
-samples) and the stack and M3 currents (N1: the current in L2 and in L6). `make crossings`
-last ran on the earlier signed-off core, at p1db's earlier 2 ps step (S21 at least 10.06 dB,
-flatness at most 1.34 dB and OP1dB at least +0.58 dBm over 90 runs); it was not rerun on this
-design.
+Figures are R5's nominal runs on the extraction, except those marked worst of 10 (R5's
+samples) and the stack and M3 currents (N1, on the earlier design: the current in L2 and in
+L6). `make crossings` last ran on the signed-off core before the enable cell was drawn, at
+p1db's earlier 2 ps step (S21 at least 10.06 dB, flatness at most 1.34 dB and OP1dB at least
++0.58 dBm over 90 runs); it was not rerun on this design.
 
 M1's headroom is read from core ports: the drop of the stack current (the current in L2) when
 the supply falls by 50 mV. The bias itself moves 1.3-2.7% per 50 mV, so each group of corners
@@ -219,24 +239,24 @@ about 5.35%, so the rest of the drop is the bias's own supply sensitivity.
 
 ### Stage table (design review DR3)
 
-Node-to-node voltage ratios printed by the sp deck at typ on the extraction (R4), against the
+Node-to-node voltage ratios printed by the sp deck at typ on the extraction (R5), against the
 budget at 6 GHz. Their sum is the ac S21; the last row is the .sp analysis' S21 at the same
 frequencies.
 
 | step | budget at 6 GHz | 4 GHz | 6 GHz | 8 GHz |
 |---|---|---|---|---|
-| source (available) to g1 | +2.5 | +0.76 | +1.38 | +1.20 |
-| g1 to g2 | +4 | +13.48 | +6.09 | +6.16 |
-| g2 to d2 | +6.5 | -1.45 | +3.99 | +0.31 |
+| source (available) to g1 | +2.5 | +0.75 | +1.40 | +1.22 |
+| g1 to g2 | +4 | +13.45 | +6.07 | +6.13 |
+| g2 to d2 | +6.5 | -1.47 | +3.96 | +0.31 |
 | d2 to g3 | -1 | -6.74 | -5.09 | -2.35 |
-| g3 to d3 | +6.5 | +8.32 | +8.12 | +8.57 |
-| d3 to rfout | -3.5 | -0.61 | -0.42 | -0.75 |
-| sum | 15 | 13.76 | 14.07 | 13.13 |
+| g3 to d3 | +6.5 | +8.32 | +8.10 | +8.55 |
+| d3 to rfout | -3.5 | -0.59 | -0.40 | -0.74 |
+| sum | 15 | 13.71 | 14.04 | 13.12 |
 
 The sum is the ac run's S21 at the same frequencies to the printed digit. The tuned design
 departs from the budget's split. The Cc-L3 series resonance steps M2's gate voltage up (g1 to
 g2), the interstage loses 2-7 dB into Cgs3 and R3, and the output is a shunt-L, series-C
-high-pass to 50 ohm, so d3 to rfout is near 0 dB. g3 swings 0.19 V at OP1dB at typ (R4's
+high-pass to 50 ohm, so d3 to rfout is near 0 dB. g3 swings 0.19 V at OP1dB at typ (R5's
 p1db; the budget asks under 0.25 V).
 
 ### Measured allowances (design review DR4)
@@ -262,43 +282,43 @@ capacitance costs about 2 dB at 6 GHz of what the schematic would give without i
 t = 0 from the zero state, and with 10 ns and 1 ms ramps. On the earlier signed-off core every
 run landed on the operating point (17.03, 16.48, 15.77 and 17.45 mA at typ, slow_hot,
 slow_cold and fast_cold, within 5e-7 of the operating point's current). It was not rerun on
-this design. With the start-up device's gate tied to its source (fault F1), R4's startup row
+this design. With the start-up device's gate tied to its source (fault F1), R5's startup row
 fails on the patched copy. The startup deck prints 0 where the operating point itself draws
 under 1 mA, so that a failed operating point cannot pass (design notes 76).
 
 ### Bench times (design review DR9)
 
-R4 ran on an 8-core AMD EPYC machine (`nproc` 8, "AMD EPYC" as /proc/cpuinfo names it),
+R5 ran on an 8-core AMD EPYC machine (`nproc` 8, "AMD EPYC" as /proc/cpuinfo names it),
 eight runs at a time, one ngspice thread each. Each run's time is taken from its run folder
 (the start of its command log to its last file), times its number of runs:
 
 | bench | one run (median) | runs | core-minutes |
 |---|---|---|---|
-| sp | 5.6 s | 53 | 5.8 |
-| p1db | 30.1 s | 83 | 42.3 |
-| pulse | 16.2 s | 41 | 11.5 |
-| startup | 5.8 s | 40 | 3.9 |
-| startup under F1 | 4.2 s | 40 | 3.1 |
-| headroom | 5.1 s | 85 | 7.5 |
-| duty | 23.4 s | 40 | 15.6 |
-| model | 80.6 s | 4 | 5.5 |
-| modelbench | 72.0 s | 1 | 1.2 |
-| modelbench under F2 | 79.1 s | 1 | 1.3 |
-| idle (vanlume_core.toml) | 3.7 s | 4 | 0.3 |
-| simulations in all | | 392 | 98.0 |
-| the whole of `.ci/run` | | | 101.7 |
+| sp | 2.8 s | 53 | 2.5 |
+| p1db | 14.8 s | 83 | 20.8 |
+| pulse | 8.0 s | 41 | 5.5 |
+| startup | 2.7 s | 40 | 1.9 |
+| startup under F1 | 2.6 s | 40 | 1.8 |
+| headroom | 2.2 s | 85 | 3.3 |
+| duty | 25.1 s | 40 | 16.9 |
+| model | 42.8 s | 4 | 2.8 |
+| modelbench | 42.3 s | 1 | 0.7 |
+| modelbench under F2 | 46.5 s | 1 | 0.8 |
+| idle (vanlume_core.toml) | 1.3 s | 4 | 0.1 |
+| simulations in all | | 392 | 57.1 |
+| the whole of `.ci/run` | | | 61.0 |
 
-The whole of `.ci/run`, as `times` prints it at its end, took 100.9 minutes of user time and
-0.7 of system time, within the 150 core-minutes that CI may spend: besides the simulations,
-pytest (63 s), the layout, its extraction, DRC, LVS and the fault copies. Its wall time was
-921 s on 8 cores. On a machine of 2 cores the same work takes about 51 minutes, or up to
-twice that on a machine half as fast, within CI's 120 minutes.
+The whole of `.ci/run`, as `times` prints it at its end, took 60.4 minutes of user time and
+0.7 of system time, within the 100 core-minutes that CI may spend: besides the simulations,
+pytest, the layout, its extraction, DRC, LVS and the fault copies. Its wall time was 599 s on
+8 cores. On a machine of 2 cores the same work takes about 31 minutes, or up to twice that on
+a machine half as fast, within CI's 120 minutes.
 
-The savings against the landed design's 339 core-minutes come from the merged netlist (sp and
-p1db at typ together 45 s against 89 s on Magic's own netlist, `make merged_check`), one deck
-for the three duty-cycled windows (40 runs of 23 s against 132 runs of about 13 to 21 s),
-3 ps steps in pulse, 3 ns transients in headroom, and 10 samples only where a project row's
-margin is under 1 dB or 10% of its limit (design notes 73 and 77).
+Against R4's 101.7 core-minutes, the extracted benches other than duty run about twice as
+fast (p1db 14.8 s a run against 30.1 s). The enable cell that the design review found to
+slow every extracted bench is gone, and the merged netlist holds 116 devices instead of 170.
+The duty deck now takes the most time after p1db, since it runs 4.16 us of transient at
+every corner and sample (design notes 72 and 77).
 
 ## Set-up and use
 

@@ -4,8 +4,9 @@ Vanlume is a 4.0 to 8.0 GHz power amplifier for the impulse-radio transmitter of
 body-area-network chip, built in IHP SG13G2 with its sg13_lv MOS devices, MIM capacitors and
 rppd and rsil resistors. You drive it with a Gaussian-modulated 6 GHz pulse from an on-chip
 driver, and it delivers the same pulse at least 9 dB stronger into 50 ohm, from 1.08 to
-1.32 V and -40 to 105 C. It draws 17 mA from 1.2 V while it is on. Two CMOS inputs, en and
-pd, let your transmitter wake it for each pulse and power it down between packets.
+1.32 V and -40 to 105 C. It draws 17 mA from 1.2 V while it is on. Five CMOS inputs let your
+transmitter's sequencer wake it for each pulse (en), power it down between packets (pd) and
+refresh its held gate biases (ref, pass and join).
 
 The amplifier is a current-reused two-stage design. Two common-source devices, M1 and M2,
 stack on one current of about 4.2 mA. M2's source is bypassed, and a series LC carries M1's
@@ -15,7 +16,7 @@ and is matched to 50 ohm by a shunt inductor and a series capacitor and inductor
 constant-gm bias with a start-up circuit sets both currents and holds them over process and
 temperature.
 
-The IP is the subcircuit `vanlume rfin rfout vdd vss en pd` in ip/vanlume.spice. It holds the
+The IP is the subcircuit `vanlume rfin rfout vdd vss en pd ref pass join` in ip/vanlume.spice. It holds the
 drawn core, `vanlume_core`, and seven inductors. The core holds every transistor, capacitor
 and resistor, and passes the kit's DRC and LVS. The inductors are the project's lumped model
 with a Q of 12 at 6 GHz and are not drawn, so the area given below is an estimate.
@@ -28,8 +29,14 @@ with a Q of 12 at 6 GHz and are not drawn, so the area given below is an estimat
 | rfout | output | the 50 ohm load at the output pad, with about 80 fF of pad and ESD capacitance. A 1.6 pF MIM capacitor blocks DC inside, with L7 in series. |
 | vdd | supply | 1.08 to 1.32 V through the package. The core holds 4 pF of decoupling and a 16 pF leg damped by 16 ohm. |
 | vss | ground | the chip's ground. Both RF ports and the supply return here, and it is the only ground. |
-| en | input, CMOS | high to run the RF stages, low for standby. Tie it to vdd to keep the amplifier always on. |
-| pd | input, CMOS | high for power-down, which overrides en. Tie it to vss to keep the amplifier always on. |
+| en | input, CMOS | high to run the RF stages, low for standby. Weak pull to vss. |
+| pd | input, CMOS | high for power-down, which overrides every other pin. Weak pull to vdd. |
+| ref | input, CMOS | high to run the references. Weak pull to vss. |
+| pass | input, CMOS | high to join the reference diodes to their hold capacitors. Weak pull to vss. |
+| join | input, CMOS | high to join M3's gate island to its hold. Weak pull to vss. |
+
+To keep the amplifier always on, tie en, ref, pass and join to vdd and pd to vss. An
+undriven core is powered down. "Duty-cycled operation" below gives the pins' order.
 
 ## Integrating the amplifier
 
@@ -61,8 +68,8 @@ only the threshold-referenced share conducts. On silicon the start-up circuit le
 during the supply ramp, and the startup rows show this at every corner (below). In your own
 simulations, note that ngspice's operating point can land on either of them. Start a
 transient from a supply ramp, or set the nodesets that benches/start.spice gives (vn at
-0.45 V and vp at vdd - 0.55 V, and the enable cell's four ramps in their always-on state),
-and take the idle current from a transient.
+0.45 V and vp at vdd - 0.55 V), and take the idle current from a transient. The enable gates
+are static, so they need no guess.
 
 To simulate the IP on its own, run one of the project's benches, for example
 `signoff sim signoff/vanlume.toml sp --corner typ`, which uses the extracted core. The
@@ -71,58 +78,91 @@ benches are plain ngspice decks in benches/, and each includes the bench environ
 ## Duty-cycled operation
 
 An impulse-radio transmitter sends one pulse of about 1.5 ns a symbol, so you need the
-amplifier on only around each pulse. Drive en high 3.0 ns before the pulse's centre and low
-2.0 ns after it. Between packets, drive pd high.
+amplifier on only around each pulse. Five CMOS inputs control it. en opens a window around
+each pulse, pd powers the whole amplifier down between packets, and ref, pass and join let
+your sequencer charge the held gate biases again from time to time. Hold all four of en,
+ref, pass and join high, and pd low, to keep the amplifier always on.
 
-| state | pd | en | what runs | supply current |
-|---|---|---|---|---|
-| power-down | 1 | x | nothing | under 2 uA at typ, at most 100 uA at every corner |
-| standby | 0 | 0 | the bias core and its start-up. The references are off, and M1's and M3's gate biases are held on their 6.1 pF capacitors | at most 0.3 mA |
-| active | 0 | 1 | everything, as when always on | 17 mA |
+| pin | high means | weak pull inside | your sequencer drives it |
+|---|---|---|---|
+| en | the RF stages run | to vss | high 3.0 ns before each pulse's centre, low 2.0 ns after it |
+| pd | power-down; it overrides every other pin | to vdd | high between packets, and in reset |
+| ref | the references run, their drain switches closed | to vss | for the init after power-down and for each refresh. It may span windows |
+| pass | the reference diodes join their hold capacitors | to vss | inside ref, rising at least 100 ns after ref and falling at least 1.0 ns before it |
+| join | M3's gate island b3 joins its hold | to vss | inside pass, falling at least 1.0 ns before pass |
 
-en and pd are plain CMOS inputs, switching between vss and vdd. Each drives a few logic gates
-inside the core, so any logic output of your chip can drive it. The benches drive each
-through 1 kohm with 100 ps edges.
+Each pin drives a few static gates inside the core and takes about 1 uA through its weak
+pull when you drive it to its active level (0.6 to 2.1 uA over the corners; pd's pull-up
+draws 0.3 to 1.1 uA from vdd while you hold pd low). The pulls put an undriven core in
+power-down. Any logic output of your chip can drive a pin. The benches drive each through
+1 kohm with 100 ps edges. The 1.0 ns above is half a cycle of 499.2 MHz.
+
+| state | pd | en | ref, pass, join | what runs | supply current |
+|---|---|---|---|---|---|
+| power-down | 1 | x | x | nothing | under 2 uA at typ, at most 100 uA at every corner |
+| standby | 0 | 0 | 0 | the bias core and its start-up; the references are off, and M1's and M3's gate biases are held on their 6.1 pF capacitors | at most 0.3 mA |
+| refresh | 0 | 0 | as in the timing below | the references, and while join is high the whole amplifier | up to 17 mA while join is high |
+| active | 0 | 1 | 0 | everything, as when always on | 17 mA |
+| always on | 0 | 1 | 1 | everything | 17 mA |
 
 ### Timing
 
-| step | time | what you do |
-|---|---|---|
-| lead | 3.0 ns | raise en at least 3.0 ns before the pulse's centre |
-| window | 5.0 ns | keep en high until 2.0 ns after the pulse's centre |
-| back to standby | about 4 ns | the supply current falls to standby within 4 ns of en falling |
-| wake from power-down | 2 us | after pd falls, keep en low and send no pulse for 2 us |
-| hold | 50 to 100 us | nothing to do. The amplifier refreshes its held biases by itself in standby |
+A window around one pulse, in half cycles of 499.2 MHz (1.0 ns):
+
+```
+              |<-- 3.0 ns -->|<-- 2.0 ns -->|
+en   _________/------------------------------\__________
+rfin  _______________________/\/\/\_____________________
+                             ^ pulse centre
+```
+
+A refresh, between windows or across them, at least every 50 us of standby or packet:
+
+```
+ref   ____/--------------------------------------------\____
+pass  ____________/-----------------------------------\______
+join  _________________/----------------------\_____________
+          |>=100 ns|      |                  |>=1 ns|>=1 ns|
+```
+
+After pd falls, run the same sequence as the init: ref, then pass at least 100 ns later,
+then join, and keep pass and join closed until the holds are charged. The benches hold pass
+for 1.4 us and join for 1.2 us, and send the first pulse 2 us after pd falls. Keep en low
+until then. A refresh holds join for 120 ns in the hold bench.
 
 When en rises, the stack (M1 and M2) starts at once and M3's current ramps up over about
-1.5 ns, so that the supply's step and the output's glitch stay small. When en falls, M3
-stops first and the stack follows. After pd falls, the references charge the hold
-capacitors with the RF stages off, which takes about 0.7 us at ss, 105 C, and then M3's gate
-island is joined to its hold for about 130 ns. A pulse sent earlier than 2 us after pd falls
-comes out weaker.
-
-While en is low, a slow timer restarts the references every 50 to 100 us for under 1 us, so
-that leakage does not move the held biases. During those refreshes the RF stages run for
-about 130 ns as M3's gate island is set again, so the average standby current is a little
-higher than the figures below.
+1.5 ns, so that the supply's step and the output's glitch stay small. When en falls, M3 stops
+first and the stack follows once M3 is nearly off. While join is high, M3's kick is held high
+as it is in a window, so that its gate island is joined to the hold where the next window
+will put it, and the whole amplifier runs. The holds leak, so refresh at least every 50 us.
 
 ### Energy per pulse
 
 The duty bench gives the supply energy of one window, from en rising to 5 ns after en falls,
-less standby, and adds the standby power over the rest of the pulse period. At typ on the
-schematic of the core in finger form (S2 of the README), and on the extraction (R4, the span
-of 10 samples at 10 MHz):
+less standby, and adds the standby power over the rest of the pulse period. On the
+extraction at typ (D1, `make duty_plot`: the duty deck at typ without mismatch), and R5's 10
+samples at 10 MHz:
 
-| pulse rate | energy per pulse, schematic | energy per pulse, extracted | always on |
+| pulse rate | energy per pulse (D1) | over 10 samples (R5) | always on |
 |---|---|---|---|
-| 50 MHz | 124.1 pJ | | 0.41 nJ |
-| 10 MHz | 140.5 pJ | 140.8 to 148.5 pJ | 2.04 nJ |
-| 1 MHz | 324.4 pJ | | 20.4 nJ |
+| 50 MHz | 125.0 pJ | | 0.41 nJ |
+| 10 MHz | 142.0 pJ | 135.1 to 148.5 pJ | 2.04 nJ |
+| 1 MHz | 332.9 pJ | | 20.4 nJ |
+
+The plot below is D1's first window: en, the output against the always-on run's, and the
+supply current. The current rises over about 1.5 ns as M3's kick ramps, and falls over about
+4 ns after en falls, M3 first and the stack once M3 is nearly off.
+
+![A duty-cycled pulse at typ on the extraction](duty.png)
+
+A refresh every 50 us adds the energy of 120 ns at 17 mA, about 2.4 nJ, or about 5 pJ a pulse
+at 10 MHz. Your sequencer's own supply current is not counted here.
 
 ### Power-down legs
 
 `make pdlegs` prints each leg's current from vdd in power-down from the operating point, on
-the schematic. Every leg from vdd is cut by a series device or has its gate driven off.
+the schematic, with the five control pins left open, so that their pulls set power-down
+(P1). Every leg from vdd is cut by a series device or has its gate driven off.
 
 | leg | cut by | typ | slow_hot | fast_hot_low |
 |---|---|---|---|---|
@@ -130,11 +170,12 @@ the schematic. Every leg from vdd is cut by a series device or has its gate driv
 | start-up (MS1, MS2) | XQS1 in MS1's source | 0.10 nA | 0.74 nA | 16 nA |
 | supply share (RSD) | XQSD in series | 0.05 nA | 0.13 nA | 6.8 nA |
 | Ic loop (MP6, MP7, MP8) | XQC lifts pc, XQB empties sb | 0.09 nA | 1.3 nA | 15 nA |
-| references (MP3, MP9, MP4, MP5) | vp and pc at vdd; drain switches open | 1.3 nA | 5.7 nA | 202 nA |
+| references (MP3, MP9, MP4, MP5) | vp and pc at vdd; drain switches open | 1.6 nA | 11.9 nA | 252 nA |
 | stack (M2) and R2's feed | XSR2 open, g2 low | 0.79 nA | 2.7 nA | 113 nA |
-| M3 | b3 pulled to vss | 4.3 nA | 13 nA | 505 nA |
-| the rest: the enable logic and the pull-downs | | 35 nA | 178 nA | 1.41 uA |
-| total | | 41 nA | 203 nA | 2.29 uA |
+| M3 | b3 pulled to vss | 4.3 nA | 12.8 nA | 505 nA |
+| the control pins' weak pulls | each pin at its inactive level | 5.7 nA | 1.5 nA | 20 nA |
+| the rest: the enable gates' leakage and the hold pull-downs | | 40 nA | 186 nA | 1.56 uA |
+| total | | 53 nA | 220 nA | 2.51 uA |
 
 ## Operating conditions
 
@@ -190,12 +231,14 @@ A kick of 0.5 mA for 20 ps into d2 or g3 at fast_cold rings down at every node
 
 These runs give the figures of this page.
 
-- R4: `signoff run signoff/vanlume.toml` in `.ci/run` of this design, every row with the
+- R5: `signoff run signoff/vanlume.toml` in `.ci/run` of this design, every row with the
   extracted core (capacitance only, each device's fingers merged into one instance) and the
   lumped inductors, each binding row at the four corners with 10 fixed-seed mismatch samples,
   and the project's crossing corners.
-- C3: `signoff run signoff/vanlume_core.toml` in the same run, the core's DRC, LVS,
+- C4: `signoff run signoff/vanlume_core.toml` in the same run, the core's DRC, LVS,
   extraction, area and idle current.
+- R4 and C3: the same runs of the previous design, whose enable cell sat at the core's far
+  end. The sections that still give their figures say so.
 - S1: `signoff sim signoff/vanlume.toml sp p1db pulse headroom --schematic --corner typ`, the
   same rows on the schematic of the core, with no wire load, every multi-finger device
   written as one finger with m = N.
@@ -211,56 +254,56 @@ each) for most rows, and the margin is its distance from the specification's lim
 figure comes from the transistors, except the two model rows, which compare the model with
 them.
 
-| row | specification's limit | typ, schematic (S1) | typ, extracted (R4) | worst, extracted (R4) | where | margin |
+| row | specification's limit | typ, schematic (S1) | typ, extracted (R5) | worst, extracted (R5) | where | margin |
 |---|---|---|---|---|---|---|
-| lowest S21, 4.0 to 8.0 GHz | at least 9 dB | 12.72 dB | 13.14 dB | 10.44 dB | slow_hot, sample 2 | 1.44 dB |
-| gain flatness, peak to peak, 4.0 to 8.0 GHz | at most 3 dB | 1.00 dB | 0.97 dB | 1.64 dB | slow_cold, sample 7 | 1.36 dB |
-| highest S11, 4.0 to 8.0 GHz | at most -5 dB | -13.22 dB | -13.62 dB | -13.02 dB | slow_hot, sample 2 | 8.02 dB |
-| highest S22, 4.0 to 8.0 GHz | at most -6 dB | -10.16 dB | -9.30 dB | -7.71 dB | slow_hot, sample 8 | 1.71 dB |
-| output 1 dB compression at 6 GHz | at least 0 dBm | +2.44 dBm | +2.74 dBm | +0.66 dBm | slow_hot, sample 1 | 0.66 dB |
+| lowest S21, 4.0 to 8.0 GHz | at least 9 dB | 12.72 dB | 13.13 dB | 10.28 dB | slow_hot, sample 2 | 1.28 dB |
+| gain flatness, peak to peak, 4.0 to 8.0 GHz | at most 3 dB | 1.00 dB | 0.95 dB | 1.63 dB | slow_cold, sample 4 | 1.37 dB |
+| highest S11, 4.0 to 8.0 GHz | at most -5 dB | -13.22 dB | -13.62 dB | -13.08 dB | slow_hot, sample 6 | 8.08 dB |
+| highest S22, 4.0 to 8.0 GHz | at most -6 dB | -10.16 dB | -9.26 dB | -7.68 dB | slow_hot, sample 2 | 1.68 dB |
+| output 1 dB compression at 6 GHz | at least 0 dBm | +2.44 dBm | +2.72 dBm | +0.53 dBm | slow_hot, sample 2 | 0.53 dB |
 | lowest stability factor mu, 0.1 to 20 GHz | above 1 | 1.0008 | 1.0008 | 1.0006 | fast_cold, sample 1 | 0.0006 |
-| pulse gain at typ (peak output over peak available input) | at least 9 dB | 13.06 dB | 13.78 dB | | typ only | 4.78 dB |
-| pulse gain at every corner | at least 9 dB | 12.80 to 13.24 dB over 10 samples | 13.42 to 14.30 dB over 10 samples | 11.33 dB | slow_hot, sample 2 | 2.33 dB |
-| idle power at 1.2 V, 27 C, typical process | at most 35 mW | 20.46 mW | 20.35 mW | 20.82 mW | typ, sample 7 | 14.18 mW |
-| start-up: least current after a 10 us supply ramp | at least 4 mA | 16.74 to 17.46 mA over 10 samples | 16.51 to 17.35 mA over 10 samples | 15.00 mA | slow_cold, sample 4 | 11.00 mA |
-| stretch: highest S12, 4.0 to 8.0 GHz | at most -40 dB | -42.15 dB | -44.94 dB | -43.08 dB | fast_hot_low_highres | 3.08 dB |
-| stretch: output 1 dB compression at 6 GHz | at least +3 dBm | +2.44 dBm | +2.74 dBm | +0.49 dBm | slow_hot_lowres | missed by 2.51 dB |
-| model's pulse peak against the transistors' | within 1 dB | | 0.129 dB | 0.146 dB | fast_cold | 0.854 dB |
+| pulse gain at typ (peak output over peak available input) | at least 9 dB | 13.06 dB | 13.75 dB | | typ only | 4.75 dB |
+| pulse gain at every corner | at least 9 dB | 12.80 to 13.24 dB over 10 samples | 13.19 to 14.47 dB over 10 samples | 11.11 dB | slow_hot, sample 2 | 2.11 dB |
+| idle power at 1.2 V, 27 C, typical process | at most 35 mW | 20.46 mW | 20.35 mW | 21.28 mW | typ, sample 4 | 13.72 mW |
+| start-up: least current after a 10 us supply ramp | at least 4 mA | 16.74 to 17.46 mA over 10 samples | 16.13 to 17.73 mA over 10 samples | 14.68 mA | slow_cold, sample 2 | 10.68 mA |
+| stretch: highest S12, 4.0 to 8.0 GHz | at most -40 dB | -42.15 dB | -44.96 dB | -43.09 dB | fast_hot_low_highres | 3.09 dB |
+| stretch: output 1 dB compression at 6 GHz | at least +3 dBm | +2.44 dBm | +2.72 dBm | +0.47 dBm | slow_hot_lowres | missed by 2.53 dB |
+| model's pulse peak against the transistors' | within 1 dB | | 0.127 dB | 0.149 dB | fast_cold | 0.851 dB |
 | model bench outputs more than 0.5 dB from its table | 0 | | 0 | | typ only | |
 
 Every binding row is met on the extraction at every corner and sample. The stretch row for
-compression is missed at 10 of its 13 corners, typ among them. Its lowest figure is +0.49 dBm
+compression is missed at 10 of its 13 corners, typ among them. Its lowest figure is +0.47 dBm
 at ss, 1.08 V, 105 C with low-R passives. The two stretch rows run
 without mismatch at the four corners and the nine crossings below, so their worst is at a
 crossing. The start-up row runs only under mismatch, so its typ columns give the range of the 10
 samples. The locked mu row is decided at 0.1 GHz, where both ports see nearly lossless
 reactances and mu tends to 1/|S22|. From 1 GHz up, mu is at least 1.265 (fast_cold,
-sample 10, R4).
+sample 4, R5).
 
-The core's idle current, loaded by the top level's inductors, is 16.97 mA at typ and 15.40
-to 17.41 mA over the four corners (C3, without mismatch), within the project's 12 to 20 mA.
+The core's idle current, loaded by the top level's inductors, is 16.97 mA at typ and
+15.40 to 17.42 mA over the four corners (C4, without mismatch), within the project's 12 to 20 mA.
 
 ### The whole supply and temperature range
 
 The four corners do not cover every combination that the ranges allow, so the project runs
 nine more corners, the crossings. They are ss at 1.08 V with low-R passives, hot and cold,
 ff at 1.08 V and 105 C with low- and high-R passives, ff at 1.32 V and -40 C with high-R
-passives, and sf and fs at 1.08 V and -40 C and at 1.32 V and 105 C. In R4 they run without
+passives, and sf and fs at 1.08 V and -40 C and at 1.32 V and 105 C. In R5 they run without
 mismatch, except OP1dB at ss, 1.08 V, 105 C with low-R passives and at ff, 1.08 V, 105 C,
 where its margin is under 1 dB. The recorded `make crossings` runs the sp and p1db decks at
 all 13 corners with 10 samples each; it last ran on the earlier signed-off core (R1's
 circuit).
 
-| figure | specification's limit | worst at the crossings, extracted (R4) | worst of 13 corners and 10 samples, extracted (`make crossings`, earlier core) | where (R4) |
+| figure | specification's limit | worst at the crossings, extracted (R5) | worst of 13 corners and 10 samples, extracted (`make crossings`, earlier core) | where (R5) |
 |---|---|---|---|---|
-| lowest S21, 4.0 to 8.0 GHz | at least 9 dB | 10.18 dB | 10.06 dB | ff, 1.08 V, 105 C, high-R |
-| gain flatness | at most 3 dB | 1.25 dB | 1.71 dB | ff, 1.32 V, -40 C, high-R |
-| highest S11 | at most -5 dB | -12.67 dB | -12.17 dB | ss, 1.08 V, 105 C, low-R |
-| highest S22 | at most -6 dB | -7.59 dB | -7.18 dB | ff, 1.32 V, -40 C, high-R |
-| highest S12 (stretch) | at most -40 dB | -43.08 dB | -42.64 dB | ff, 1.08 V, 105 C, high-R |
-| lowest mu, 0.1 to 20 GHz | above 1 | 1.0006 | 1.0006 | several |
-| lowest mu, 1 to 20 GHz | | 1.271 | 1.274 | ss, 1.08 V, -40 C, low-R |
-| output 1 dB compression | at least 0 dBm | +0.45 dBm (sample 2) | +0.58 dBm (2 ps step) | ss, 1.08 V, 105 C, low-R |
+| lowest S21, 4.0 to 8.0 GHz | at least 9 dB | 10.16 dB | 10.06 dB | ff, 1.08 V, 105 C, high-R |
+| gain flatness | at most 3 dB | 1.23 dB | 1.71 dB | ff, 1.32 V, -40 C, high-R |
+| highest S11 | at most -5 dB | -12.69 dB | -12.17 dB | ss, 1.08 V, 105 C, low-R |
+| highest S22 | at most -6 dB | -7.54 dB | -7.18 dB | ff, 1.32 V, -40 C, high-R |
+| highest S12 (stretch) | at most -40 dB | -43.09 dB | -42.64 dB | ff, 1.08 V, 105 C, high-R |
+| lowest mu, 0.1 to 20 GHz | above 1 | 1.0006 | 1.0006 | ss, 1.08 V, 105 C, low-R |
+| lowest mu, 1 to 20 GHz | | 1.269 | 1.274 | ss, 1.08 V, -40 C, low-R |
+| output 1 dB compression | at least 0 dBm | +0.34 dBm (sample 2) | +0.58 dBm (2 ps step) | ff, 1.08 V, 105 C, high-R |
 
 Every figure stays within the specification's limits across the whole range. The pulse,
 power and start-up rows were not run at the crossings.
@@ -368,9 +411,10 @@ deck without mismatch at every corner on this design's extraction (see the READM
 
 ## Area
 
-The drawn core measures 534.8 by 150 um, 80,214 um2 (vanlume_core.area_um2, C3). That is
-0.0802 mm2, 60% over the 0.05 mm2 that the plan aimed at. Its MIM capacitors alone take
-0.033 mm2, and the enable cell with its wiring adds 0.0155 mm2.
+The drawn core measures 498.3 by 150 um, 74,742 um2 (vanlume_core.area_um2, C4). That is
+0.0747 mm2, 49% over the 0.05 mm2 that the plan aimed at. Its MIM capacitors alone take
+0.033 mm2. The enable gates sit beside the devices they drive: the pin cell under Cdamp1,
+the stack drive over R2's switches and M3's kick right of Ck.
 
 The inductors are not drawn, so the amplifier's area is an estimate. The floor plan that sets
 the lead lengths in ip/vanlume.spice places 150 um inductors on a 180 um pitch, 20 um off the
@@ -379,7 +423,7 @@ beside rfout on the right.
 
 | part | size | area | basis |
 |---|---|---|---|
-| drawn core | 534.8 x 150 um | 0.0802 mm2 | C3 |
+| drawn core | 498.3 x 150 um | 0.0747 mm2 | C4 |
 | seven inductors | 150 x 150 um each | 0.158 mm2 | estimate |
 | core and inductors | | 0.238 mm2 | sum of the footprints |
 | floor-plan rectangle | about 705 x 490 um | 0.35 mm2 | estimate, with rows of three inductors 510 um long and the core with L7 about 705 um wide |
@@ -536,21 +580,17 @@ transistors' compression was measured at 6 GHz only.
 
 ## Not built or not met
 
-- Duty-cycled operation meets its rows on the schematic of the core only. On the extraction
-  of the drawn core the pulse after a wake comes out 0.50 to 0.97 dB weaker than always on
-  over the four corners and 10 samples (limit 0.5 dB), the wake glitch reaches -17.9 dB
-  (limit -20 dB) and the standby current 20 ns after en falls is up to 0.41 mA at slow_hot
-  (limit 0.3 mA, all R4). Until this is mended, raise en
-  at least 8 ns before the pulse's centre, where the loss is 0.29 dB at typ on the
-  extraction (one scratch run), or keep the amplifier always on.
-- The enable sequencer and the model's en and pd are not built yet.
+- On the schematic in finger form the wake glitch misses its row at fast_cold (-18.1 dB,
+  S3 of the README). The rows are met on the extraction, where it reads -20.57 dB at worst.
+- The enable sequencer that drives the five pins, and the model's en and pd, are not built yet.
+  Your sequencer's own supply current is not in the standby and energy figures.
 
 - The seven inductors are not drawn, and no inductor layout has been simulated. The area with
   inductors is an estimate.
-- The stretch row for output compression (+3 dBm) is missed, at +0.49 dBm in the worst case (R4).
+- The stretch row for output compression (+3 dBm) is missed, at +0.47 dBm in the worst case (R5).
 - Power-added efficiency comes from the model command's stepped tone at typ only, not from a
   row. The tone's plateaus are 3 dB apart, so its peak may lie between them.
 - The model has no AM-PM term, and its compression was fitted at 6 GHz only.
 - No noise figure is claimed.
-- The bias draws 1.40 mA against the budget's 0.6 mA, and the core is 0.0802 mm2 against the
+- The bias draws 1.40 mA against the budget's 0.6 mA, and the core is 0.0747 mm2 against the
   plan's 0.05 mm2.

@@ -525,3 +525,70 @@ merged and the split netlists.
    enable cell's nets and printed no figure (scratch), so the benches keep the default
    solver. `make plots` had stopped because signoff names a run folder of an `--at` run after
    its parameter (typ_plateaus_14.0); the target now copies from that folder.
+
+## The static enable gates and the wake on the drawn core
+
+The slow timing left the core for the pins ref, pass and join, and what stays is static:
+the pin cell (weak pulls, pd buffers, the three NAND gates), the stack drive beside M2 and
+M3's kick beside M3. S3 is `signoff sim signoff/vanlume.toml duty --schematic --corner
+typ,slow_hot,slow_cold,fast_cold --samples 0` on the final schematic, X1 the same on the
+extraction and X2 the same with `--samples 10`. The trials named scratch edited copies of
+one run folder's extracted netlist, one device's size at a time. R5 is `.ci/run` of this
+design on a clean clone.
+
+79. **The first static kick left the wake glitch at -19.8 dB at fast_cold (schematic).** The
+   kick's driver, 24 fingers whose gate came through 6.4 kohm, opened at a rate that followed
+   the corner. With 48 fingers through 3.2 kohm it read -22.2 dB at fast_cold and -22.5 dB at
+   slow_cold, and the window's energy at typ rose from 141.8 to 146.6 pJ.
+80. **After a refresh, every pulse came out 0.30 dB loud at fast_cold (schematic).** When the
+   stack starts, d1 rises, and M1's gate charge lifts g1's floating net, vb1 with it, by
+   4 to 7 mV. A refresh sets the hold with the stack stopped, so every later window runs M1
+   that much high: hold -0.30 and powerdown -0.34 dB at fast_cold. Fix: Cm, 30 fF from vb1
+   to an inverter of on, takes the same charge back as on rises. 40 fF on stack_n itself
+   slowed stack_n's edge and brought the fast_cold glitch to -19.4 dB, so Cm has an inverter
+   of its own; 40 fF gave +0.19 dB at slow_cold, 30 fF -0.08 to +0.13 dB at the four corners.
+81. **A window of 4.0 ns lead and 1.0 ns lag was refused.** The output pulse runs 1.1 ns past
+   its centre to 1e-3 of its peak, so a 1.0 ns lag cuts it, and a 4.0 ns lead with the 2.0 ns
+   lag costs about 20 pJ at 10 MHz. The window stays 3.0 ns and 2.0 ns.
+82. **On the drawn core the wake glitch read -19.2 dB at typ.** With the gates beside M2 and
+   M3 the wake was on time (gain loss +0.001 dB at typ, X1), but the kick's start was too
+   fast there. Its gate resistor set it: about 2.1, 3.2, 4.2 and 4.8 kohm gave -17.6, -19.2, -21.5
+   and -23.0 dB at typ (scratch). Fix: 4.8 kohm.
+83. **M2's boost held g2 through the pulse at slow_cold.** The boost's release device, 0.3/1 um,
+   let boost_n rise only 2.7 ns after en, so XBST still held g2 at the pulse: +0.42 dB at
+   slow_cold with the 4.8 kohm kick (scratch). An XBST of 8 fingers made it worse, +1.19 dB,
+   since its larger gate was released later still. A 1/0.13 um release let go while C2 still
+   charged, and s2 then lifted g2 over vdd through Cgs2: -0.23 to -0.39 dB, too loud. Fix:
+   0.3/0.5 um, -0.12 to +0.01 dB at the four corners (scratch, with Cm added to the copy).
+84. **The window's energy read 149.2 pJ at typ against 150.** M3 ran at full current for 1 ns
+   after en fell and then decayed over 4 ns through its 1.26 kohm stop resistor. With 840 ohm
+   it read 141.9 pJ and every glitch stayed within 0.05 dB; 630 ohm gave 138.5 pJ but brought
+   the glitch at M3's stop to -20.1 dB at fast_cold, and stopping the stack with en instead of
+   with k's middle gave 129.1 pJ and -13.1 dB at fast_cold (scratch). Fix: 840 ohm.
+85. **The two layout branches did not meet.** The bias block's new script brought its ports out
+   in another order (vb1 above pd_b, pd_i, pass_n and refs_n) and 5 um lower. The pin cell's
+   pd_i and pass_n then crossed refs_n's Metal3 riser, and its vdd via stack sat on vb1's
+   stub: LVS shorted vb1 to vdd. Fix: refs_n rises on Metal4, the via stack is split at the
+   rail, and two stub vias got 0.3 um pads for M2.b and M3.b.
+86. **The bias block's RC read high when drawn in four segments.** Each rppd segment carries its
+   own end resistance in the extraction, so Ic fell and core_idle read 16.85 mA. Three segments,
+   as before, gave 16.97 mA again.
+87. **One typ sample stopped on a timestep too small.** The duty deck's pins were B sources with
+   100 ps edges made of min and max, which give ngspice no breakpoints; with 5 ns steps in
+   standby one run stepped into an edge (typ, sample 2, at 23.1 ns). Fix: PWL sources, which
+   set a breakpoint at every corner; all 40 runs of X2 then finished.
+88. **Kick layout: M3.b after Rkf grew to 1.5 um.** khg's Metal3 track passed 0.02 um from Rkf's
+   taller end pads. Fix: the track rises with Rkf's width.
+89. **The schematic and the extraction disagree on the wake glitch at fast_cold.** With the
+   final sizes S3 reads -18.1 dB there, X1 -21.3 dB. The glitch at wake follows the kick's
+   speed steeply (note 82), and the schematic has none of the kick's wire capacitance (kd 23 fF,
+   khg 13 fF and kh_n 11 fF on the extraction); the difference was not traced further. The
+   rows are the extraction's; the schematic's figure is listed in the README.
+90. **The wake meets its rows, but M3's kick has not settled 1 ns before the pulse at the slow
+   corners.** X1, against the always-on values: 1 ns before the pulse's centre k is 61 mV
+   short at typ, 195 mV at slow_hot, 232 mV at slow_cold and 21 mV at fast_cold, and b3 24,
+   81, 96 and 8 mV low. At the centre k is 4 to 28 mV short and b3 2 to 11 mV low. g2 sits 17
+   to 49 mV over its always-on value half a nanosecond before the centre, lifted through Cgs2
+   as s2 finishes charging. The two errors partly cancel, and the gain loss stays within
+   -0.16 to +0.16 dB over the three windows, the four corners and 10 samples (R5). A faster
+   kick costs wake glitch (note 82) and a longer lead costs energy (note 81).
