@@ -98,7 +98,7 @@ XPk6 kh_n sr3c pk1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=4 as=0.4p ad=0.4p ps=1.6
 * kick driver and its shaper
 XNk3 kf kh_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=2 as=0.44p ad=0.4p ps=2.88u pd=2.4u         $ the fall goes through Rkf
 XRkf kd kf vss rppd w=1.5u l=4.6u b=0                                                                 $ 840 ohm: M3 stops over about 1.5 ns; 630 ohm brought the sleep glitch to -20.1 dB at fast_cold
-* The driver's gate comes through Rgk, so that it opens over a few hundred ps and the kick's
+* The driver's gate comes through Rgk, so that it opens over about a nanosecond and the kick's
 * charge leaves the supply as a ramp, not a step.
 XRgk kh_n khg vss rppd w=0.5u l=9u b=0                                                                 $ 4.8 kohm into the driver's 0.2 pF gate: 3.2 kohm gave -19.2 dB of wake glitch at typ on the drawn core
 XPk3 kd khg vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=48 as=0.4p ad=0.4p ps=1.6u pd=1.6u          $ strong once open at every corner, so that the resistors set the rise
@@ -117,8 +117,8 @@ XNe3 kdly kdr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 XPe3 kdly kdr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * finisher
-* After the delay a second path takes k1 the last few percent, so M3 has settled by the pulse at
-* ss, 1.08 V, while the first path alone sets the ramp.
+* After the delay a second path takes k1 the last few percent, so that k is within about 30 mV
+* of the supply at the pulse's centre at ss, 1.08 V, while the first path alone sets the ramp.
 XNfa fa_n kon nfa vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNfb nfa kdly vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPfa fa_n kon vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
