@@ -198,6 +198,9 @@ extraction.
 
 Every duty-cycled row is met on the extraction at the four corners and 10 samples. The
 glitch at fast_cold and the energy at typ have the thinnest margins (0.57 dB and 1.5 pJ).
+The energy row takes its standby power 20 ns after always-on, where the current is 0.02 mA
+below what follows a window; integrated as a pulse train, one typ run reads 144.0 instead of
+142.0 pJ at 10 MHz, and R5's worst sample would read about 150.5 pJ (design notes 91).
 On the schematic in finger form the wake glitch misses at fast_cold (-18.1 dB), where the
 extraction reads -21.3 dB (X1). The glitch follows the kick's speed steeply, and
 the schematic has no wire capacitance on the kick's nets (design notes 89). The window stays

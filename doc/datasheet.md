@@ -155,6 +155,11 @@ supply current. The current rises over about 1.5 ns as M3's kick ramps, and fall
 
 ![A duty-cycled pulse at typ on the extraction](duty.png)
 
+These figures take the standby power from the duty stretch, 20 ns after the amplifier left
+always-on (0.177 mA at typ). After a window the supply settles a little higher, about
+0.2 mA, so a train of pulses costs a little more: 125.3, 144.0 and 365.1 pJ at 50, 10 and
+1 MHz when D1's own record is integrated as a train (design notes 91).
+
 A refresh every 50 us adds the energy of 120 ns at 17 mA, about 2.4 nJ, or about 5 pJ a pulse
 at 10 MHz. Your sequencer's own supply current is not counted here.
 

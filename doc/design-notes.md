@@ -592,3 +592,13 @@ design on a clean clone.
    as s2 finishes charging. The two errors partly cancel, and the gain loss stays within
    -0.16 to +0.16 dB over the three windows, the four corners and 10 samples (R5). A faster
    kick costs wake glitch (note 82) and a longer lead costs energy (note 81).
+91. **The energy rows read the standby power 20 ns after always-on, not after a window.** The
+   duty stretch's standby reads 0.177 mA at typ (D1 of the datasheet), while after a window
+   the supply averages 0.199 mA over the next 90 ns and settles near 0.204 mA. Integrated as a
+   pulse train from D1's own record, a pulse costs 125.3, 144.0 and 365.1 pJ at 50, 10 and
+   1 MHz, against the figures' 125.0, 142.0 and 332.9 pJ; R5's worst sample at 10 MHz,
+   148.5 pJ, would read about 150.5 pJ so. The rows keep their definition. A kk inverter that
+   trips at 0.72 V instead of 0.62 V stops the stack sooner and saved 3.3 pJ at typ (X1
+   scratch), but it brought the wake glitch at fast_cold to -19.0 dB in one of 10 samples
+   (sample 7, -20.8 dB before), and was dropped. The sequencer's in-the-loop deck, which
+   runs real pulse trains, is where the energy per pulse is measured next.
