@@ -599,6 +599,6 @@ design on a clean clone.
    1 MHz, against the figures' 125.0, 142.0 and 332.9 pJ; R5's worst sample at 10 MHz,
    148.5 pJ, would read about 150.5 pJ so. The rows keep their definition. A kk inverter that
    trips at 0.72 V instead of 0.62 V stops the stack sooner and saved 3.3 pJ at typ (X1
-   scratch), but it brought the wake glitch at fast_cold to -19.0 dB in one of 10 samples
-   (sample 7, -20.8 dB before), and was dropped. The sequencer's in-the-loop deck, which
+   scratch), but with 10 samples it brought the wake glitch at fast_cold over -20 dB in two
+   of them (-19.0 dB in sample 7, where this design reads -20.8 dB), and was dropped. The sequencer's in-the-loop deck, which
    runs real pulse trains, is where the energy per pulse is measured next.
