@@ -135,6 +135,8 @@ When en rises, the stack (M1 and M2) starts at once and M3's current ramps up ov
 first and the stack follows once M3 is nearly off. While join is high, M3's kick is held high
 as it is in a window, so that its gate island is joined to the hold where the next window
 will put it, and the whole amplifier runs. The holds leak, so refresh at least every 50 us.
+The benches run one refresh inside 1 us of standby; a 50 us interval between refreshes has
+not been simulated.
 
 ### Energy per pulse
 
