@@ -370,12 +370,6 @@ def drop(top, name, x, point, metal):
     reach(name, x)
 
 
-def wire4(top, points):
-    """A Metal4 wire of 0.3 um through the points, every step straight."""
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        rect(top, "Metal4", min(x1, x2) - 0.15, min(y1, y2) - 0.15, max(x1, x2) + 0.15, max(y1, y2) + 0.15)
-
-
 def pin_controls(top, cell, ends, origin):
     """Place the pin cell under Cdamp1 and join it to the pins' lanes, vdd and vss."""
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(origin)))
@@ -454,25 +448,24 @@ def stack_controls(top, cell, ends):
     # drive XSR2 and XPD2 with stack_n, XBST with boost_n
     for name, x in (("stack_n", CONTROL["stack_n"][1].x), ("boost_n", CONTROL["boost_n"][1].x)):
         start, end = at[name], CONTROL[name][1]
-        wire4(top, [(start.x, start.y), (x, start.y), (x, end.y)] if name == "stack_n" else
-              [(start.x, start.y), (start.x, end.y), (end.x, end.y)])
+        gates.jog(top, start, [(x, start.y), (x, end.y)] if name == "stack_n" else [(start.x, end.y), (end.x, end.y)])
         parts.contact(top, "Metal2", "Metal4", end.x, end.y)
 
     # take en down from the stack drive to its lane, over VB1's lane on Metal3
     x = at["en"].x
-    wire4(top, [(x, at["en"].y), (x, VB1_LANE[1] + 1.0)])
-    wire4(top, [(x, VB1_LANE[0] - 1.0), (x, LANES["en"])])
+    gates.jog(top, at["en"], [(x, VB1_LANE[1] + 1.0)])
+    gates.jog(top, (x, VB1_LANE[0] - 1.0), [(x, LANES["en"])])
     for y in (VB1_LANE[1] + 1.0, VB1_LANE[0] - 1.0, LANES["en"]):
         parts.contact(top, "Metal3", "Metal4", x, y)
     rect(top, "Metal3", x - 0.15, VB1_LANE[0] - 1.0, x + 0.15, VB1_LANE[1] + 1.0)
 
     # feed vdd from the TopMetal1 strap over R2, and vss from M2's tie ring, over VB1's lane on Metal3
     x = at["vdd"].x
-    wire4(top, [(x, at["vdd"].y), (x, 102.0)])
+    gates.jog(top, at["vdd"], [(x, 102.0)])
     via(top, "Metal4", "TopMetal1", x - 1.0, 101.0, x + 1.0, 103.0)
     x = at["vss"].x
-    wire4(top, [(x, at["vss"].y), (x, VB1_LANE[1] + 1.0)])
-    wire4(top, [(x, VB1_LANE[0] - 1.0), (x, 86.6)])
+    gates.jog(top, at["vss"], [(x, VB1_LANE[1] + 1.0)])
+    gates.jog(top, (x, VB1_LANE[0] - 1.0), [(x, 86.6)])
     for y in (VB1_LANE[1] + 1.0, VB1_LANE[0] - 1.0):
         parts.contact(top, "Metal3", "Metal4", x, y)
     rect(top, "Metal3", x - 0.15, VB1_LANE[0] - 1.0, x + 0.15, VB1_LANE[1] + 1.0)
