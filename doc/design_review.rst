@@ -511,3 +511,10 @@ by the sequencer's issue.
      - P1 of the datasheet: power-down with the five pins open, 53 nA at typ and 2.51 uA at
        fast_hot_low on the schematic; R5 for the budget.
      - answered for the pulls and the budget; open for the sequencer
+   * - datasheet
+     - Windows inside pass, short joins, supply moves after a refresh, an abrupt change to
+       always-on, 0.06 nH beside a separate supply bond, power-down under 1 uA everywhere.
+     - serious
+     - Datasheet and README corrected.
+     - Reading; not rerun.
+     - fixed

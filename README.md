@@ -17,8 +17,8 @@ always on, as every row of the specification is measured. Your transmitter raise
 before each pulse's centre and drops it 2.0 ns after, so at 10 MHz a pulse costs 135 to
 149 pJ at typ instead of 2.04 nJ. Between pulses the amplifier idles in standby on about
 0.2 mA with its gate biases held on their capacitors, which your sequencer refreshes through
-ref, pass and join, and between packets pd powers it down to under 1 uA. Every input has a
-weak pull to its inactive level, so an undriven core is powered down.
+ref, pass and join, and between packets pd powers it down to under 1 uA at typ. Every input
+has a weak pull to its inactive level, so an undriven core is powered down.
 
 The core is drawn by a KLayout script from the kit's PCells, passes the kit's DRC and LVS,
 and every row below runs on its extraction, with each device's fingers merged into one

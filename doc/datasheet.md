@@ -35,8 +35,11 @@ with a Q of 12 at 6 GHz and are not drawn, so the area given below is an estimat
 | pass | input, CMOS | high to join the reference diodes to their hold capacitors. Weak pull to vss. |
 | join | input, CMOS | high to join M3's gate island to its hold. Weak pull to vss. |
 
-To keep the amplifier always on, tie en, ref, pass and join to vdd and pd to vss. An
-undriven core is powered down. "Duty-cycled operation" below gives the pins' order.
+To keep the amplifier always on, tie en, ref, pass and join to vdd and pd to vss. To change
+to always-on from standby, raise ref, then pass at least 100 ns later, then join and en, as
+in the init, and send no pulse until 2 us after ref rises, as after power-down. Raising the
+four together takes the pulse gain under the specification's 9 dB for a while at fast_cold.
+An undriven core is powered down. "Duty-cycled operation" below gives the pins' order.
 
 ## Integrating the amplifier
 
@@ -81,14 +84,17 @@ An impulse-radio transmitter sends one pulse of about 1.5 ns a symbol, so you ne
 amplifier on only around each pulse. Five CMOS inputs control it. en opens a window around
 each pulse, pd powers the whole amplifier down between packets, and ref, pass and join let
 your sequencer charge the held gate biases again from time to time. Hold all four of en,
-ref, pass and join high, and pd low, to keep the amplifier always on.
+ref, pass and join high, and pd low, to keep the amplifier always on. To change to always-on
+from standby, raise ref, then pass at least 100 ns later, then join and en, as in the init,
+and send no pulse until 2 us after ref rises, as after power-down. Raising the four together
+takes the pulse gain under the specification's 9 dB for a while at fast_cold.
 
 | pin | high means | weak pull inside | your sequencer drives it |
 |---|---|---|---|
 | en | the RF stages run | to vss | high 3.0 ns before each pulse's centre, low 2.0 ns after it |
 | pd | power-down; it overrides every other pin | to vdd | high between packets, and in reset |
 | ref | the references run, their drain switches closed | to vss | for the init after power-down and for each refresh. It may span windows |
-| pass | the reference diodes join their hold capacitors | to vss | inside ref, rising at least 100 ns after ref and falling at least 1.0 ns before it |
+| pass | the reference diodes join their hold capacitors | to vss | inside ref, rising at least 100 ns after ref and falling at least 1.0 ns before it. No window may open while pass is high; a window then is weaker and has a larger wake glitch. At 10 MHz and faster pass does not fit between two windows, so a refresh takes the place of one window at 10 MHz, and of more at higher rates |
 | join | M3's gate island b3 joins its hold | to vss | inside pass, falling at least 1.0 ns before pass |
 
 Each pin drives a few static gates inside the core and takes about 1 uA through its weak
@@ -116,7 +122,8 @@ rfin  _______________________/\/\/\_____________________
                              ^ pulse centre
 ```
 
-A refresh, between windows or across them, at least every 50 us of standby or packet:
+A refresh, whose ref may span windows but whose pass must not, at least every 50 us of
+standby or packet:
 
 ```
 ref   ____/--------------------------------------------\____
@@ -128,7 +135,8 @@ join  _________________/----------------------\_____________
 After pd falls, run the same sequence as the init: ref, then pass at least 100 ns later,
 then join, and keep pass and join closed until the holds are charged. The benches hold pass
 for 1.4 us and join for 1.2 us, and send the first pulse 2 us after pd falls. Keep en low
-until then. A refresh holds join for 120 ns in the hold bench.
+until then. Hold join for at least 120 ns, as the hold bench does. A shorter join leaves the
+holds low and every later pulse weaker until the next refresh.
 
 When en rises, the stack (M1 and M2) starts at once and M3's current ramps up over about
 1.5 ns, so that the supply's step and the output's glitch stay small. When en falls, M3 stops
@@ -136,7 +144,9 @@ first and the stack follows once M3 is nearly off. While join is high, M3's kick
 as it is in a window, so that its gate island is joined to the hold where the next window
 will put it, and the whole amplifier runs. The holds leak, so refresh at least every 50 us.
 The benches run one refresh inside 1 us of standby; a 50 us interval between refreshes has
-not been simulated.
+not been simulated. The held biases keep the supply of the last refresh, so refresh after any
+change of the supply before the next window. Without that refresh, a move from 1.32 to
+1.08 V takes the pulse gain under the specification's 9 dB at slow_hot.
 
 ### Energy per pulse
 
@@ -209,13 +219,15 @@ The down-bond matters little. With it at nearly zero instead of 0.2 nH, the lowe
 moved by less than 0.01 dB (`make dr2`, extracted core).
 
 The RF returns matter a great deal. Keep the inductance that the input's and the output's
-returns share to at most 0.05 nH. `make ground_lead` returns both ports through one common
-lead on the extracted core at the four corners. Every row of the specification holds up to
+returns share to at most 0.05 nH. `make ground_lead` returns both ports and the supply
+through one common lead on the extracted core at the four corners, and the margins below
+hold for that lead. With the supply returned on its own bond, 0.06 nH fails the stability
+row at fast_cold, so keep to 0.05 nH. Every row of the specification holds up to
 0.06 nH at every corner (0.08 nH at typ), and mu from 1 GHz stays over 1.2 up to 0.05 nH.
 At 0.07 nH mu falls to 0.85 near 9 GHz at fast_cold, and at 0.2 nH the amplifier is unstable
 at every corner.
 
-At fast_cold, the corner with the least margin:
+At fast_cold, with the supply's return on the common lead:
 
 | common lead | lowest S21 | highest S11 | highest S22 | lowest mu | lowest mu from 1 GHz |
 |---|---|---|---|---|---|
